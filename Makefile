@@ -1,0 +1,37 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/skybisar.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RTL := rtl/sar_logic_cosim.sv rtl/sar_logic.sv
+TRIM_RUN := build/signoff/skybisar.sim.trim/spec/trim/tt
+
+.PHONY: all rtl unit logic signoff test trim clean
+
+# EIGHT CONVERSIONS AT TYPICAL
+all: rtl
+	$(SIGNOFF) sim $(CONFIG) conversion --corner tt
+
+build/rtl/sar_logic.vvp: $(RTL)
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $(RTL)
+
+rtl: build/rtl/sar_logic.vvp
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+logic: rtl
+	bash tests/logic/run_logic.sh
+
+signoff: rtl
+	@for config in $(CONFIGS); do echo "== $$config"; $(SIGNOFF) run $$config || exit 1; done
+
+test: unit logic signoff
+
+# TYPICAL TRIM WORDS, NOMINAL DEVICES
+trim: rtl
+	$(SIGNOFF) sim $(CONFIG) trim --corner tt
+	cp $(TRIM_RUN)/trim_words.txt trim/typical.txt
+
+clean:
+	rm -rf build

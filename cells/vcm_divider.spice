@@ -1,0 +1,19 @@
+.subckt vcm_divider vref vdd vss vcm vlsb vbias
+
+* REFERENCE TAPS
+xupper1 vref upper_mid vss sky130_fd_pr__res_high_po w=0.35 l=214  $ 214 kohm unit: 1.4 uA from vref at tt
+xupper2 upper_mid vcm vss sky130_fd_pr__res_high_po w=0.35 l=214  $ unit
+xmiddle vcm vlsb vss sky130_fd_pr__res_high_po w=0.35 l=214  $ unit
+xlower vlsb vss vss sky130_fd_pr__res_high_po w=0.35 l=214  $ unit: vlsb at vref/4
+xdecouple_vcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31  $ 2 pF: a 10 fC kick moves vcm 3.5 mV with the top plates on it
+xdecouple_vlsb vlsb vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF: a 10 fC kick leaves 2 mV after 300 ns
+
+* GATE BIAS REPLICA
+* The replica runs near the pair's current density, so the tail keeps the drop across xbias_top at
+* every corner, and vbias follows vdd and the PMOS threshold: 0.49 V at ss_cold, 1.03 V at ff_hot.
+xreplica replica replica vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.18 as=2.32 ad=2.32 ps=16.58 pd=16.58  $ 1/10 of a pair device
+xbias_top replica vbias vss sky130_fd_pr__res_high_po w=0.35 l=128  $ 128 kohm: 0.29 of (vdd - Vsg) left for the tail
+xbias_bottom vbias vss vss sky130_fd_pr__res_high_po w=0.35 l=314  $ 313 kohm: gates stay above -0.05 V at ss_cold
+xdecouple_vbias vbias vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF: a 10 fC kick leaves 1.2 mV after 300 ns
+
+.ends vcm_divider

@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had only the requirements and the plan, and a
+second round of cases followed. Each row below is a failing case they showed, what we changed, and
+the test or run that covers it. "Exists" says whether that test or run is in the project now.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 24 8
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - LSB section sampled the input, then dropped to vss: P LSB node at -0.60 V at +95 % input,
+       clamped by the reset junction (0.65 LSB at tt, 1.5 LSB at ff_hot)
+     - high
+     - LSB section does not sample and holds its code-0 state while tracking; sampling unit U on the
+       MSB node keeps 128 sampled units; P LSB node reset to vlsb by an NMOS, N LSB node to vref by a
+       PMOS; test-mode LSB moves go one way only
+     - conversion bench prints both LSB nodes' extremes and the code error, run at tt (CI) and at
+       ff_hot
+     - yes
+   * - Bridge error cannot be trimmed: 7 delta stays at every eighth code, about 0.08 LSB per fF on
+       the LSB node
+     - high
+     - Cb = (8 Cu + Cp)/7 with Cp estimated now and extracted later; compact LSB section
+     - block bench stepping P0 to P2 against P3 on the extracted array; model test with a planted
+       bridge error; model_dnl
+     - no (array not drawn, model not built)
+   * - Trim resolved only 1 LSB, so words were rounding noise
+     - medium
+     - single-sided final step of 0.5 LSB (T on the P array); 16 dithered repeats in the model;
+       reltol 1e-4 in the trim bench; reference values include the LSB node's load
+     - unit test with a planted 0.3 LSB difference (tests/test_trim.py); trim bench lists measured
+       and netlist values of all 12 differences
+     - yes (model part no)
+   * - Preamplifier tail without headroom at ss_cold for a PMOS pair at vcm
+     - high
+     - preamplifier AC coupled through C_c, gates reset to vbias
+     - comparator_noise deck prints tail Vsd and gain at every corner and temperature
+     - yes
+   * - TG dead band at ss_cold (80 kOhm near 0.8 V)
+     - high
+     - n-well of the PMOS follows the input while tracking; each TG sized with its component for
+       R C <= 0.4 ns
+     - sample_switch_rc deck at ss_cold, 0 to 1.2 V in 25 mV steps
+     - yes
+   * - Trim run and CI over their time budgets
+     - medium
+     - test conversions of 10 cycles; CPU rate measured and bench minutes set from it
+     - README records the CPU rate and the bench times
+     - yes
+   * - Assembly selection too deep for one cycle
+     - medium
+     - per-level and option sums registered on trim_load; one fixed-level sum and three
+       compare-select stages per trial
+     - flow_setup_slow; logic bench over all 1024 codes with random words
+     - logic bench yes, flow no
+   * - One latch output sampled by two flops
+     - medium
+     - one flop registers the SR output and drives both the code bit and the candidate mux
+     - gate-level simulation with SDF sweeping the decision edge across the clock edge
+     - no (RTL holds the fix)
+   * - Greedy rule ignored fixed words (M = 65 picked +1/16 where 0 exists)
+     - low
+     - running sum starts at the fixed components' words, sites decided from the top
+     - the case in the logic bench
+     - yes
+   * - valid flagged codes that no conversion made
+     - low
+     - a flag set in cycle 15 of a normal conversion, cleared by reset and test mode, gates valid
+     - Icarus reset test
+     - yes
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 24 8
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - A fixed 0.35 V gate bias leaves the PMOS pair in triode at ff_hot (|Vthp| 0.31 V, drains
+       near 0.8 V), so its gain collapses
+     - high
+     - see the comparator notes in the datasheet for the bias that replaced the fixed tap
+     - comparator_noise deck prints gain and tail Vsd at every corner and temperature
+     - yes
+   * - Preamplifier gates go below vss at the first trial near full scale and leak through the
+       reset switch at ff_hot
+     - medium
+     - gate reset level and coupling chosen so the gates stay above -0.1 V
+     - conversion bench prints the gates' extremes; comparator_decision deck at each corner
+     - yes
+   * - U sent to vss on both arrays shifts every code by 4 LSB
+     - high
+     - after sampling U goes to vss on the P array and to vref on the N array, as the complement
+       rule gives
+     - conversion_typical (offset printed beside the error)
+     - yes

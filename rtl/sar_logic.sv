@@ -1,0 +1,546 @@
+// SAR sequencer and trim-aware assembly selection of the skybisar ADC.
+module sar_logic (
+  input  logic         clk,
+  input  logic         rst_n,
+  input  logic         comp,
+  input  logic [129:0] trim,
+  input  logic         trim_load,
+  input  logic         test_mode,
+  input  logic [17:0]  test_a,
+  input  logic [17:0]  test_b,
+  input  logic [17:0]  test_search,
+  output logic [9:0]   code,
+  output logic         valid,
+  output logic [17:0]  dp,
+  output logic [17:0]  dn,
+  output logic         track,
+  output logic         drive,
+  output logic         sample_top,
+  output logic         comp_clk
+);
+
+  localparam int STORED_WIDTH = 12; // sum of three words
+  localparam int SUM_WIDTH = 16;    // twice the running sum plus two option sums
+
+  function automatic logic [STORED_WIDTH-1:0] widen_word(input logic [9:0] value);
+    return {{(STORED_WIDTH - 10){value[9]}}, value};
+  endfunction
+
+  function automatic logic [SUM_WIDTH-1:0] widen(input logic [STORED_WIDTH-1:0] value);
+    return {{(SUM_WIDTH - STORED_WIDTH){value[STORED_WIDTH-1]}}, value};
+  endfunction
+
+  function automatic logic [9:0] highest_set(input logic [9:0] bits);
+    logic found;
+    found = 1'b0;
+    for (int i = 9; i >= 0; i--) begin
+      highest_set[i] = bits[i] & ~found;
+      found = found | bits[i];
+    end
+  endfunction
+
+  // RESET SYNCHRONISER
+  // rst_n clears every flop at once, but its release passes two flops, so the
+  // third rising edge after rst_n rises is the first to move the sequencer.
+  logic [1:0] reset_sync;
+  logic       reset_n;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) reset_sync <= '0;
+    else        reset_sync <= {reset_sync[0], 1'b1};
+
+  assign reset_n = reset_sync[1];
+
+  // TRIM SUMS
+  // The words are captured three rising edges after trim_load rises, so trim
+  // must be steady from trim_load rising until then. A load during a
+  // conversion mixes old and new words in that conversion.
+  logic [2:0]                    load_sync;
+  logic                          load_strobe;
+  logic [12:0][9:0]              word;              // P3, P4, S0, P5, S1, ..., P9, S5
+  logic [6:0][STORED_WIDTH-1:0]  level_next, level_sum;
+  logic [6:1][STORED_WIDTH-1:0]  primary_next, primary_sum;
+  logic [6:1][STORED_WIDTH-1:0]  secondary_next, secondary_sum;
+
+  assign word = trim;
+  assign load_strobe = load_sync[1] & ~load_sync[2];
+
+  // Combinational blocks use always @* because Icarus 13 prints a warning for
+  // every constant select inside always_comb.
+  always @* begin
+    level_next[0] = widen_word(word[0]);
+    for (int j = 1; j <= 6; j++) begin
+      level_next[j]     = widen_word(word[2*j-1]) + widen_word(word[2*j]);
+      primary_next[j]   = widen_word(word[2*j-1]) + level_next[j-1];
+      secondary_next[j] = widen_word(word[2*j]) + level_next[j-1];
+    end
+  end
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      load_sync     <= '0;
+      level_sum     <= '0;
+      primary_sum   <= '0;
+      secondary_sum <= '0;
+    end else begin
+      load_sync <= {load_sync[1:0], trim_load};
+      if (load_strobe) begin
+        level_sum     <= level_next;
+        primary_sum   <= primary_next;
+        secondary_sum <= secondary_next;
+      end
+    end
+
+  // OPTION CONSTANTS
+  // |r + a| <= |r + b| exactly when (a - b) * (2r + a + b) <= 0. The sign and
+  // zero of a - b and the sum a + b are fixed by the words, which leaves one
+  // adder per comparison on the trial path.
+  logic [6:0][SUM_WIDTH-1:0] level_value;
+  logic [6:1][SUM_WIDTH-1:0] both_value, primary_value, secondary_value;
+  logic [6:1][SUM_WIDTH-1:0] both_primary_sum, both_secondary_sum, primary_secondary_sum;
+  logic [6:1]                both_primary_below, both_secondary_below, primary_secondary_below;
+  logic [6:1]                both_primary_equal, both_secondary_equal, primary_secondary_equal;
+
+  always @* begin
+    for (int j = 0; j <= 6; j++)
+      level_value[j] = widen(level_sum[j]);
+
+    for (int j = 1; j <= 6; j++) begin
+      logic [SUM_WIDTH-1:0] both_minus_primary, both_minus_secondary, primary_minus_secondary;
+
+      both_value[j]      = widen(level_sum[j]);
+      primary_value[j]   = widen(primary_sum[j]);
+      secondary_value[j] = widen(secondary_sum[j]);
+
+      both_primary_sum[j]      = both_value[j] + primary_value[j];
+      both_secondary_sum[j]    = both_value[j] + secondary_value[j];
+      primary_secondary_sum[j] = primary_value[j] + secondary_value[j];
+
+      both_minus_primary      = both_value[j] - primary_value[j];
+      both_minus_secondary    = both_value[j] - secondary_value[j];
+      primary_minus_secondary = primary_value[j] - secondary_value[j];
+
+      both_primary_below[j]      = both_minus_primary[SUM_WIDTH-1];
+      both_secondary_below[j]    = both_minus_secondary[SUM_WIDTH-1];
+      primary_secondary_below[j] = primary_minus_secondary[SUM_WIDTH-1];
+      both_primary_equal[j]      = both_minus_primary == '0;
+      both_secondary_equal[j]    = both_minus_secondary == '0;
+      primary_secondary_equal[j] = primary_minus_secondary == '0;
+    end
+  end
+
+  // SEQUENCER
+  // Normal conversions count cycles 0 to 15 and test conversions t0 to t9.
+  // Reset leaves the sequencer at the end of a normal cycle 15, so the third
+  // rising edge after rst_n rises begins the first cycle 0. The first rising
+  // edge that samples test_mode high sets test_request and the next one begins
+  // the first t0; leaving test mode works the same way into cycle 0.
+  logic       test_request, test_active;
+  logic [3:0] cycle, next_cycle;
+  logic       restart;
+
+  assign restart    = (test_request != test_active) | (test_active ? cycle == 4'd9 : cycle == 4'd15);
+  assign next_cycle = restart ? 4'd0 : cycle + 4'd1;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      test_request <= 1'b0;
+      test_active  <= 1'b0;
+      cycle        <= 4'd15;
+    end else begin
+      test_request <= test_mode;
+      test_active  <= test_request;
+      cycle        <= next_cycle;
+    end
+
+  // TRIAL BITS
+  logic [9:0]  trial_bit;      // bit under trial in this cycle
+  logic [9:0]  decided_bit;    // bit whose decision sits in the decision flop
+  logic [9:0]  result;         // decided bits other than decided_bit
+  logic [9:0]  remaining;      // searched bits not yet tried
+  logic [11:0] lead;           // one-hot at bit 14 - cycle in normal cycles 3 to 14
+  logic [9:0]  known, next_trial;
+  logic [17:0] test_b_held;
+  logic        decision;
+
+  assign known = result | (decision ? decided_bit : 10'd0);
+
+  always @*
+    if (restart)
+      next_trial = '0;
+    else if (test_active)
+      next_trial = (cycle >= 4'd2 && cycle <= 4'd7) ? highest_set(remaining & ~trial_bit) : '0;
+    else
+      next_trial = lead[10:1];
+
+  // comp is sampled by this flop alone. The code bits and the plate mux both
+  // read it, so a late decision cannot leave them disagreeing.
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n)        decision <= 1'b0;
+    else if (|trial_bit) decision <= comp;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      trial_bit   <= '0;
+      decided_bit <= '0;
+      result      <= '0;
+      remaining   <= '0;
+      test_b_held <= '0;
+      lead        <= '0;
+    end else if (restart) begin
+      trial_bit   <= '0;
+      decided_bit <= '0;
+      result      <= '0;
+      remaining   <= test_request ? test_search[9:0] : 10'd0;
+      lead        <= '0;
+      if (test_request) test_b_held <= test_b;
+    end else begin
+      trial_bit   <= next_trial;
+      decided_bit <= trial_bit;
+      result      <= known;
+      remaining   <= remaining & ~trial_bit;
+      lead        <= (!test_active && cycle == 4'd2) ? 12'h800 : lead >> 1;
+    end
+
+  // LOOKAHEAD
+  // Only the decision flop is new at a rising edge, so the fixed sum and the
+  // first site of the next cycle's candidates are worked out one cycle early
+  // for both values of the decision still pending. The trial path then starts
+  // at a mux on the decision and holds two compare-select stages.
+  logic [1:0][1:0][SUM_WIDTH-1:0] ahead_running;
+  logic [1:0][1:0]                ahead_primary, ahead_secondary;
+
+  for (genvar y = 0; y < 2; y++) begin : ahead_decision
+    for (genvar x = 0; x < 2; x++) begin : ahead_trial
+      logic [9:0]           code_ahead;
+      logic [6:0]           site, fixed;
+      logic [2:0][6:0]      stage_level;
+      logic [SUM_WIDTH-1:0] fixed_sum, next_running;
+      logic                 primary_win, secondary_win;
+
+      assign code_ahead = known | (y ? lead[9:0] : 10'd0) | (x ? lead[10:1] : 10'd0) | lead[11:2];
+
+      sar_site_decode #(.SUM_WIDTH(SUM_WIDTH)) decode (
+        .msb(code_ahead[9:3]), .level_value(level_value),
+        .site(site), .fixed(fixed), .stage_level(stage_level), .fixed_sum(fixed_sum)
+      );
+
+      sar_compare_select #(.SUM_WIDTH(SUM_WIDTH), .TOP_LEVEL(6)) first_site (
+        .running(fixed_sum), .level(stage_level[0]),
+        .both_value(both_value), .primary_value(primary_value), .secondary_value(secondary_value),
+        .both_primary_sum(both_primary_sum), .both_secondary_sum(both_secondary_sum),
+        .primary_secondary_sum(primary_secondary_sum),
+        .both_primary_below(both_primary_below), .both_secondary_below(both_secondary_below),
+        .primary_secondary_below(primary_secondary_below),
+        .both_primary_equal(both_primary_equal), .both_secondary_equal(both_secondary_equal),
+        .primary_secondary_equal(primary_secondary_equal),
+        .both_running(), .primary_running(), .secondary_running(),
+        .next_running(next_running), .primary_win(primary_win), .secondary_win(secondary_win)
+      );
+
+      always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+          ahead_running[y][x]   <= '0;
+          ahead_primary[y][x]   <= 1'b0;
+          ahead_secondary[y][x] <= 1'b0;
+        end else begin
+          ahead_running[y][x]   <= next_running;
+          ahead_primary[y][x]   <= primary_win;
+          ahead_secondary[y][x] <= secondary_win;
+        end
+    end
+  end
+
+  // ASSEMBLY SELECTION
+  logic [1:0][9:0]  candidate_code;   // 1: current trial bit kept, 0: cleared
+  logic [1:0][17:0] candidate_plates;
+
+  assign candidate_code[1] = known | trial_bit | lead[10:1];
+  assign candidate_code[0] = known | lead[10:1];
+
+  for (genvar x = 0; x < 2; x++) begin : candidate
+    logic [6:0]           site, fixed, borrowed, primary_pick, secondary_pick;
+    logic [2:0][6:0]      stage_level;
+    logic [SUM_WIDTH-1:0] fixed_sum, first_running;
+    logic [2:0][SUM_WIDTH-1:0] second_running;     // after both, primary, secondary
+    logic                 first_primary, first_secondary, second_primary, second_secondary;
+    logic [2:0]           third_primaries, third_secondaries;
+    logic                 third_primary, third_secondary;
+
+    sar_site_decode #(.SUM_WIDTH(SUM_WIDTH)) decode (
+      .msb(candidate_code[x][9:3]), .level_value(level_value),
+      .site(site), .fixed(fixed), .stage_level(stage_level), .fixed_sum(fixed_sum)
+    );
+
+    assign first_running   = decision ? ahead_running[1][x] : ahead_running[0][x];
+    assign first_primary   = decision ? ahead_primary[1][x] : ahead_primary[0][x];
+    assign first_secondary = decision ? ahead_secondary[1][x] : ahead_secondary[0][x];
+
+    sar_compare_select #(.SUM_WIDTH(SUM_WIDTH), .TOP_LEVEL(4)) second_site (
+      .running(first_running), .level(stage_level[1]),
+      .both_value(both_value), .primary_value(primary_value), .secondary_value(secondary_value),
+      .both_primary_sum(both_primary_sum), .both_secondary_sum(both_secondary_sum),
+      .primary_secondary_sum(primary_secondary_sum),
+      .both_primary_below(both_primary_below), .both_secondary_below(both_secondary_below),
+      .primary_secondary_below(primary_secondary_below),
+      .both_primary_equal(both_primary_equal), .both_secondary_equal(both_secondary_equal),
+      .primary_secondary_equal(primary_secondary_equal),
+      .both_running(second_running[0]), .primary_running(second_running[1]),
+      .secondary_running(second_running[2]),
+      .next_running(), .primary_win(second_primary), .secondary_win(second_secondary)
+    );
+
+    // The third site is decided for all three outcomes of the second while the
+    // second is still comparing, which takes its select off the trial path.
+    for (genvar option = 0; option < 3; option++) begin : third_site
+      sar_compare_select #(.SUM_WIDTH(SUM_WIDTH), .TOP_LEVEL(2)) select (
+        .running(second_running[option]), .level(stage_level[2]),
+        .both_value(both_value), .primary_value(primary_value), .secondary_value(secondary_value),
+        .both_primary_sum(both_primary_sum), .both_secondary_sum(both_secondary_sum),
+        .primary_secondary_sum(primary_secondary_sum),
+        .both_primary_below(both_primary_below), .both_secondary_below(both_secondary_below),
+        .primary_secondary_below(primary_secondary_below),
+        .both_primary_equal(both_primary_equal), .both_secondary_equal(both_secondary_equal),
+        .primary_secondary_equal(primary_secondary_equal),
+        .both_running(), .primary_running(), .secondary_running(),
+        .next_running(), .primary_win(third_primaries[option]), .secondary_win(third_secondaries[option])
+      );
+    end
+
+    assign third_primary   = second_primary   ? third_primaries[1]
+                           : second_secondary ? third_primaries[2] : third_primaries[0];
+    assign third_secondary = second_primary   ? third_secondaries[1]
+                           : second_secondary ? third_secondaries[2] : third_secondaries[0];
+
+    // Plate states
+    always @* begin
+      primary_pick   = (stage_level[0] & {7{first_primary}})
+                     | (stage_level[1] & {7{second_primary}})
+                     | (stage_level[2] & {7{third_primary}});
+      secondary_pick = (stage_level[0] & {7{first_secondary}})
+                     | (stage_level[1] & {7{second_secondary}})
+                     | (stage_level[2] & {7{third_secondary}});
+      for (int j = 0; j <= 5; j++)
+        borrowed[j] = primary_pick[j+1] | secondary_pick[j+1];
+      borrowed[6] = 1'b0;
+
+      candidate_plates[x]      = '0;
+      candidate_plates[x][3:1] = candidate_code[x][2:0];
+      candidate_plates[x][4]   = fixed[0] | borrowed[0];
+      for (int j = 1; j <= 6; j++) begin
+        candidate_plates[x][2*j+3] = fixed[j] | borrowed[j] | (site[j] & ~secondary_pick[j]);
+        candidate_plates[x][2*j+4] = fixed[j] | borrowed[j] | (site[j] & ~primary_pick[j]);
+      end
+    end
+  end
+
+  // PLATES
+  // Normal cycles 0 to 4 show the plates of code 0, all at vss on P.
+  logic [17:0] plates_keep, plates_clear;
+  logic        assembling;
+
+  assign assembling = !restart && cycle >= 4'd4;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      plates_keep  <= '0;
+      plates_clear <= '0;
+    end else if (!test_request) begin
+      plates_keep  <= assembling ? candidate_plates[1] : 18'd0;
+      plates_clear <= assembling ? candidate_plates[0] : 18'd0;
+    end else if (restart) begin
+      plates_keep  <= test_a;
+      plates_clear <= test_a;
+    end else if (cycle >= 4'd2) begin
+      plates_keep  <= test_b_held | {8'd0, known | trial_bit | next_trial};
+      plates_clear <= test_b_held | {8'd0, known | next_trial};
+    end
+
+  assign dp = decision ? plates_keep : plates_clear;
+  assign dn = {~dp[17:1], 1'b0};
+
+  // TRACK AND SAMPLING
+  // sample_top is the AND of a rising-edge window and a falling-edge flag, and
+  // only one of them moves at each of its edges, so it cannot glitch. The flag
+  // stays low before a mode change so that the new t0 or cycle 0 samples from
+  // its rising edge.
+  logic sample_window, sample_end;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      track         <= 1'b1;
+      sample_window <= 1'b1;
+    end else begin
+      track         <= !test_request && (next_cycle <= 4'd4);
+      sample_window <= test_request ? (next_cycle <= 4'd2) : (next_cycle <= 4'd4);
+    end
+
+  always_ff @(negedge clk or negedge reset_n)
+    if (!reset_n) sample_end <= 1'b0;
+    else          sample_end <= !restart && (test_active ? cycle == 4'd2 : cycle == 4'd4);
+
+  assign drive      = ~track;
+  assign sample_top = sample_window & ~sample_end;
+
+  // LATCH CLOCK
+  // comp_clk is the XOR of two toggles that change on opposite clock edges, so
+  // each of its edges comes from one flop and it cannot glitch.
+  logic compare_fall, compare_rise;
+
+  always_ff @(negedge clk or negedge reset_n)
+    if (!reset_n)        compare_fall <= 1'b0;
+    else if (|trial_bit) compare_fall <= ~compare_fall;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) compare_rise <= 1'b0;
+    else          compare_rise <= compare_fall;
+
+  assign comp_clk = compare_fall ^ compare_rise;
+
+  // CODE AND VALID
+  // The last search decision of a test conversion reaches code straight from
+  // the decision flop during t9 and is folded into code_held at the next edge,
+  // so comp never has a second flop.
+  logic [9:0] code_held, code_pending;
+  logic       converted;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      code_held    <= '0;
+      code_pending <= '0;
+      converted    <= 1'b0;
+      valid        <= 1'b0;
+    end else begin
+      if (!test_active && cycle == 4'd15) begin
+        code_held    <= known;
+        code_pending <= '0;
+      end else if (test_active && test_request && cycle == 4'd8) begin
+        code_held    <= known;
+        code_pending <= trial_bit;
+      end else begin
+        code_held    <= code;
+        code_pending <= '0;
+      end
+
+      if (test_request || test_active) converted <= 1'b0;
+      else if (next_cycle == 4'd15)    converted <= 1'b1;
+
+      valid <= !test_request && !test_active && cycle == 4'd15 && converted;
+    end
+
+  assign code = code_held | (decision ? code_pending : 10'd0);
+
+endmodule
+
+// Sites, fixed levels and fixed-level sum of one trial code
+module sar_site_decode #(
+  parameter int SUM_WIDTH = 16
+) (
+  input  logic [6:0]                msb,
+  input  logic [6:0][SUM_WIDTH-1:0] level_value,
+  output logic [6:0]                site,
+  output logic [6:0]                fixed,
+  output logic [2:0][6:0]           stage_level,
+  output logic [SUM_WIDTH-1:0]      fixed_sum
+);
+
+  logic [6:0][SUM_WIDTH-1:0] fixed_term;
+
+  function automatic logic [6:0] highest_level(input logic [6:0] levels);
+    logic found;
+    found = 1'b0;
+    for (int j = 6; j >= 0; j--) begin
+      highest_level[j] = levels[j] & ~found;
+      found = found | levels[j];
+    end
+  endfunction
+
+  // Sites are never adjacent, so the second lies at level 4 or below and the
+  // third at level 2 or below. The masks let synthesis drop mux inputs.
+  always @* begin
+    site[0] = 1'b0;
+    for (int j = 1; j <= 6; j++)
+      site[j] = msb[j] & ~msb[j-1];
+    fixed = msb & ~site;
+
+    stage_level[0] = highest_level(site);
+    stage_level[1] = highest_level(site & ~stage_level[0]) & 7'b0011110;
+    stage_level[2] = highest_level(site & ~stage_level[0] & ~stage_level[1]) & 7'b0000110;
+
+    for (int j = 0; j <= 6; j++)
+      fixed_term[j] = {SUM_WIDTH{fixed[j]}} & level_value[j];
+  end
+
+  assign fixed_sum = fixed_term[0] + fixed_term[1] + fixed_term[2] + fixed_term[3]
+                   + fixed_term[4] + fixed_term[5] + fixed_term[6];
+
+endmodule
+
+// One compare-select stage: the option with the smallest |r + option| at one site
+module sar_compare_select #(
+  parameter int SUM_WIDTH = 16,
+  parameter int TOP_LEVEL = 6
+) (
+  input  logic [SUM_WIDTH-1:0]      running,
+  input  logic [6:0]                level,       // one-hot, zero when there is no site
+  input  logic [6:1][SUM_WIDTH-1:0] both_value, primary_value, secondary_value,
+  input  logic [6:1][SUM_WIDTH-1:0] both_primary_sum, both_secondary_sum, primary_secondary_sum,
+  input  logic [6:1]                both_primary_below, both_secondary_below, primary_secondary_below,
+  input  logic [6:1]                both_primary_equal, both_secondary_equal, primary_secondary_equal,
+  output logic [SUM_WIDTH-1:0]      both_running, primary_running, secondary_running,
+  output logic [SUM_WIDTH-1:0]      next_running,
+  output logic                      primary_win,
+  output logic                      secondary_win
+);
+
+  logic [SUM_WIDTH-1:0] both, primary, secondary, bp_sum, bs_sum, ps_sum;
+  logic [SUM_WIDTH-1:0] twice, bp_test, bs_test, ps_test;
+  logic                 bp_below, bs_below, ps_below, bp_equal, bs_equal, ps_equal;
+  logic                 both_win;
+
+  // Site constants
+  always @* begin
+    both = '0; primary = '0; secondary = '0;
+    bp_sum = '0; bs_sum = '0; ps_sum = '0;
+    bp_below = 1'b0; bs_below = 1'b0; ps_below = 1'b0;
+    bp_equal = 1'b0; bs_equal = 1'b0; ps_equal = 1'b0;
+    for (int j = 1; j <= TOP_LEVEL; j++) begin
+      logic                 here;
+      logic [SUM_WIDTH-1:0] here_mask;
+
+      here      = level[j];
+      here_mask = {SUM_WIDTH{here}};
+      both      |= here_mask & both_value[j];
+      primary   |= here_mask & primary_value[j];
+      secondary |= here_mask & secondary_value[j];
+      bp_sum    |= here_mask & both_primary_sum[j];
+      bs_sum    |= here_mask & both_secondary_sum[j];
+      ps_sum    |= here_mask & primary_secondary_sum[j];
+      bp_below  |= here & both_primary_below[j];
+      bs_below  |= here & both_secondary_below[j];
+      ps_below  |= here & primary_secondary_below[j];
+      bp_equal  |= here & both_primary_equal[j];
+      bs_equal  |= here & both_secondary_equal[j];
+      ps_equal  |= here & primary_secondary_equal[j];
+    end
+  end
+
+  // Comparisons, ties to both then primary
+  assign twice   = {running[SUM_WIDTH-2:0], 1'b0};
+  assign bp_test = twice + bp_sum;
+  assign bs_test = twice + bs_sum;
+  assign ps_test = twice + ps_sum;
+
+  assign both_win = (bp_equal | (bp_test == '0) | (bp_below ^ bp_test[SUM_WIDTH-1]))
+                  & (bs_equal | (bs_test == '0) | (bs_below ^ bs_test[SUM_WIDTH-1]));
+  assign primary_win   = ~both_win & (ps_equal | (ps_test == '0) | (ps_below ^ ps_test[SUM_WIDTH-1]));
+  assign secondary_win = ~both_win & ~primary_win;
+
+  assign both_running      = running + both;
+  assign primary_running   = running + primary;
+  assign secondary_running = running + secondary;
+  assign next_running = ({SUM_WIDTH{both_win}} & both_running)
+                      | ({SUM_WIDTH{primary_win}} & primary_running)
+                      | ({SUM_WIDTH{secondary_win}} & secondary_running);
+
+endmodule

@@ -1,0 +1,101 @@
+import resource
+import sys
+
+from skybisar import bench, codes, spice
+
+FIRST_FRAME_CYCLE = 2  # the third rising edge after rst_n rises begins the first cycle 0
+MAXIMUM_STEP = 0.5e-9
+PROBES = {
+    "top_p": "v(xsar.top_p)",
+    "top_n": "v(xsar.top_n)",
+    "lsb_p": "v(xsar.lsb_p)",
+    "lsb_n": "v(xsar.lsb_n)",
+    "gate_p": "v(xsar.xpre.gate_p)",
+    "gate_n": "v(xsar.xpre.gate_n)",
+}
+
+
+def frame_start(frame):
+    return bench.rise(FIRST_FRAME_CYCLE + frame * bench.CYCLES)
+
+
+def input_sources(inputs):
+    """Each input is applied one cycle into its frame's track phase, through the bench's source impedance."""
+    positive = [(0, f"{codes.COMMON_MODE_V + inputs[0] / 2:.6f}")]
+    negative = [(0, f"{codes.COMMON_MODE_V - inputs[0] / 2:.6f}")]
+    for frame, vdiff in enumerate(inputs[1:], 1):
+        at = frame_start(frame) + bench.CLOCK_PERIOD / 4
+        positive.append((at, f"{codes.COMMON_MODE_V + vdiff / 2:.6f}"))
+        negative.append((at, f"{codes.COMMON_MODE_V - vdiff / 2:.6f}"))
+    return "\n".join([
+        "vinp_source vinp_s 0 " + bench.pwl(positive),
+        f"rinp vinp_s vinp {bench.INPUT_SOURCE_OHM}",
+        "vinn_source vinn_s 0 " + bench.pwl(negative),
+        f"rinn vinn_s vinn {bench.INPUT_SOURCE_OHM}",
+    ])
+
+
+def deck(inputs, word_list, logic_image, stop, table):
+    pins = {"vss": "0", "test_mode": "0"}
+    pins.update(bench.trim_pins(word_list))
+    for group in ("test_a", "test_b", "test_search"):
+        pins.update({f"{group}{k}": "0" for k in range(18)})
+    vectors = ["v(valid)"] + [f"v(code{k})" for k in range(10)] + ["i(vdd)"] + list(PROBES.values())
+    return "\n".join([
+        bench.header("skybisar conversion bench", logic_image),
+        "* DC INPUTS",
+        input_sources(inputs),
+        "",
+        bench.instance(pins),
+        "",
+        ".control",
+        "save " + " ".join(vectors),
+        f"tran 0.2n {stop:.4e} 0 {MAXIMUM_STEP:.1e}",
+        f"wrdata {table} " + " ".join(vectors),
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def main():
+    folder = spice.run_folder()
+    vdd = spice.corner_value("vdd")
+    inputs = codes.bench_inputs()
+    word_list = bench.read_trim_words()
+    frames = [(frame_start(frame + 1), vdiff) for frame, vdiff in enumerate(inputs)]
+    stop = frame_start(len(inputs)) + 2 * bench.CLOCK_PERIOD
+    table = folder / "conversion.table"
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = spice.run(deck(inputs, word_list, spice.logic_image(), stop, table.name), folder, "conversion",
+                    timeout_s=3 * 3600)
+    spice.require_logic(log)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    time, columns = spice.read_table(table, 12 + len(PROBES))
+    valid, bits, current, probes = columns[:, 0], columns[:, 1:11], columns[:, 11], columns[:, 12:]
+
+    instants, values = codes.valid_codes(time, valid, bits, vdd, bench.CLOCK_PERIOD)
+    results = codes.match_codes(instants, values, frames)
+    for vdiff, code, expected in results:
+        print(f"input {vdiff * 1e3:+9.3f} mV  code {code:4d}  ideal {expected:4d}  error {code - expected:+d}")
+    errors = [code - expected for _, code, expected in results]
+    power = codes.average_power_mw(time, current, vdd, frame_start(1), frame_start(len(inputs)))
+
+    print(f"max_code_error_lsb = {max(abs(e) for e in errors)}")
+    print(f"offset_lsb = {sum(errors) / len(errors):.3f}")
+    print(f"power_mw = {power:.4f}")
+    for index, name in enumerate(PROBES):
+        print(f"{name}_min_v = {probes[:, index].min():.4f}")
+        print(f"{name}_max_v = {probes[:, index].max():.4f}")
+    print(f"cpu_s_per_us = {cpu / (stop * 1e6):.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, codes.MeasurementError) as error:
+        print(f"conversion bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

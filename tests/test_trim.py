@@ -1,0 +1,102 @@
+import pytest
+
+from skybisar import trim
+
+
+def ideal_search(target, difference):
+    """The code a perfect search returns for a target in LSB."""
+    code = 0
+    remaining = target
+    steps = [(difference.step, 8.0)] + list(trim.LSB_STEPS.items())
+    for name, step in steps:
+        if step <= remaining + 1e-12:
+            code |= 1 << trim.INDEX[name]
+            remaining -= step
+    return code
+
+
+def test_twelve_differences_from_p3_up():
+    plan = trim.differences()
+    assert [d.component for d in plan] == ["P4", "S0", "P5", "S1", "P6", "S2", "P7", "S3", "P8", "S4",
+                                           "P9", "S5"]
+    assert plan[4].against == ("P5", "S1")
+    assert all(d.step not in (d.component,) + d.against for d in plan)
+
+
+def test_masks_swap_with_polarity():
+    difference = trim.differences()[2]
+    a_plus, b_plus, search = trim.test_masks(difference, 1)
+    a_minus, b_minus, search_minus = trim.test_masks(difference, -1)
+    assert a_plus == (1 << 7) | (1 << 17)
+    assert b_plus == (1 << 5) | (1 << 6)
+    assert a_minus == (1 << 5) | (1 << 6) | (1 << 17)
+    assert b_minus == 1 << 7
+    assert search == search_minus == (1 << 4) | 0b1111
+    with pytest.raises(trim.TrimError):
+        trim.test_masks(difference, 0)
+
+
+@pytest.mark.parametrize("planted", [0.3, -0.3, 1.1, -2.6])
+def test_planted_difference_is_recovered(planted):
+    difference = trim.differences()[0]
+    offset = 1.7
+    plus = ideal_search(planted + 8 - offset, difference)
+    minus = ideal_search(-planted + 8 - offset, difference)
+    assert trim.measured_difference(plus, minus, difference) == pytest.approx(planted, abs=0.25)
+
+
+def test_search_value_rejects_stray_and_out_of_range_codes():
+    difference = trim.differences()[5]
+    with pytest.raises(trim.TrimError):
+        trim.search_value(1 << 9, difference)
+    with pytest.raises(trim.TrimError):
+        trim.search_value(1024, difference)
+    assert trim.search_value((1 << 4) | 0b1001, difference) == 12.5
+
+
+def test_integration_counts_and_values():
+    measured = {d.component: 0.0 for d in trim.differences()}
+    measured["P4"] = 0.5
+    estimate, summed = trim.integrate(measured)
+    assert estimate["P4"] == 0.5
+    assert estimate["P5"] == 0.5  # P4 + S0 + 0
+    assert estimate["P6"] == 1.0 and estimate["P9"] == 8.0  # doubles at each level
+    assert summed["P4"] == 1 and summed["P5"] == 3 and summed["P9"] == 63
+    with pytest.raises(trim.TrimError):
+        del measured["S3"]
+        trim.integrate(measured)
+
+
+def test_zero_sum_removes_a_p3_error():
+    # P3 is 0.4 LSB small, everything else exact: every difference against P3 reads +0.4.
+    truth = {name: 0.0 for name in trim.TRIMMED}
+    truth["P3"] = -0.4
+    bias_free = {n: truth[n] - sum(truth.values()) * trim.UNITS[n] / trim.MEASURED_UNITS for n in trim.TRIMMED}
+    capacitance = {n: trim.UNITS[n] * 8 + truth[n] for n in trim.TRIMMED}
+    measured = trim.reference_differences(capacitance, 1.0)
+    errors = trim.remove_bias(trim.integrate(measured)[0])
+    assert sum(errors.values()) == pytest.approx(0, abs=1e-12)
+    for name in trim.TRIMMED:
+        assert errors[name] == pytest.approx(bias_free[name], abs=1e-12)
+
+
+def test_words_round_and_overflow():
+    errors = {name: 0.0 for name in trim.TRIMMED}
+    errors["P4"] = -0.53
+    errors["S5"] = 1.0
+    word_list = trim.words(errors)
+    assert word_list[1] == -8 and word_list[-1] == 16
+    bits = trim.trim_bits(word_list)
+    assert len(bits) == 130
+    assert bits[10:20] == [0, 0, 0, 1, 1, 1, 1, 1, 1, 1]  # -8 in ten bits, bit 0 first
+    errors["P9"] = 40.0
+    with pytest.raises(trim.TrimError):
+        trim.words(errors)
+
+
+def test_lsb_capacitance_with_matched_bridge():
+    unit = 9.26e-15
+    load = 2e-15
+    bridge = (8 * unit + load) / 7
+    assert trim.lsb_capacitance([unit] * 8, bridge, load) == pytest.approx(unit / 8)
+    assert trim.lsb_capacitance([unit] * 8, bridge, 2 * load) < unit / 8

@@ -1,0 +1,33 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix that stands in the sources now.
+
+## Bottom-plate driver
+
+**Stacked output devices too slow.** At ss_cold a 32-unit plate had not settled to 1e-4 of its step within 50 ns. The vref PMOS has 1.2 V of gate drive against a 0.91 V threshold plus body effect, and two in series halved the current. We now use one output device per rail, gated by a NAND and a NOR, at 0.3 um of PMOS per unit, which settles in 16.7 ns.
+
+**Negative break-before-make at ff_hot.** With 32 units and sel falling, the vss NMOS turned on 11 ps before the vref PMOS was off, because the wide PMOS gate rose slowly while the small NMOS gate rose fast. The NAND pull-ups now scale with the component and the weak series devices are 0.6 um long, so the smallest gap is +80 ps.
+
+## Sampling switch
+
+**Input pin pulled to -0.18 V at the start of tracking.** All 128 plates jump up to 1.2 V to the input at once and push about 1.4 pC through the 100 ohm source in under 1 ns. The switch inverters now turn the pass devices on over a few ns with long, weak devices, and the dip is -0.037 V.
+
+**Input pin at -0.114 V after sampling at ff_hot.** The 0.3 ns turn-off edges on 576 um of pass gate coupled into the pin. The strong inverter devices were cut to a third, for edges of about 1 ns, and the pin now stays above +0.027 V.
+
+## Preamplifier
+
+**Plain diode loads gave too little gain or no headroom.** With the short pair's output conductance and the overdrive that a gain of 5 needs, the gain was 2.5, or the outputs sat at 1.4 to 1.7 V at the hot corners and starved the tail. Each load is now a diode NMOS with a cross-coupled NMOS at 0.78 of its width, and the pair length is 0.18 um. The outputs sit at 0.72 to 0.76 V at every corner.
+
+**Preamplifier gates below -0.1 V at ss_cold.** A large step passes to the gate at about 0.97 of its size, not at the small-signal ratio of 0.81, because the conducting device's gate capacitance is bootstrapped. The gate reached -0.084 V. The replica tap that sets vbias was raised to 0.49 V at ss_cold, and the minimum is now -0.045 V.
+
+**Tail mirror ratio of 7.5 instead of 10.** At 0.5 um length the tail's low Vsd shortened its current. The mirror is now 1 um long and gives about 9.
+
+## Latch
+
+**NAND set-reset latch held the previous decision.** With the StrongARM outputs at the top of the NAND stacks their load followed the stored state and held the old decision against 0.5 mV. Moving them to the bottom still failed at 0.46 mV at ff_hot, where the NAND PMOS coupled back. The outputs now pass through two inverters into a NOR latch.
+
+## Benches
+
+**Charge error on the floating preamplifier gates.** At reltol 1e-4, with trapezoidal or Gear integration, 10 to 40 uV appeared on the gates after full-scale trials. The comparator decision deck uses Gear at reltol 1e-6, which leaves about 1 uV.
+
+**Latch noise window never reached at -40 C.** The balanced latch nodes never fall one PMOS threshold there, so no latch noise was integrated. The window now ends 20 mV above the nodes' lowest point.
