@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/skybisar.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/sar_logic_cosim.sv rtl/sar_logic.sv
-TRIM_RUN := build/signoff/skybisar.sim.trim/spec/trim/tt
+TRIM_RUN := build/trim/spec/trim/tt
 
 .PHONY: all rtl unit logic signoff test trim clean
 
@@ -30,7 +30,7 @@ test: unit logic signoff
 
 # TYPICAL TRIM WORDS, NOMINAL DEVICES
 trim: rtl
-	$(SIGNOFF) sim $(CONFIG) trim --corner tt
+	$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 0 --out build/trim
 	cp $(TRIM_RUN)/trim_words.txt trim/typical.txt
 
 clean:

@@ -44,6 +44,7 @@ def site_decisions(code, words):
         below = level_components(j - 1)
         options = [[primary, secondary], [primary] + below, [secondary] + below]
         errors = [running + sum(eps[c] for c in option) for option in options]
+        # min keeps the first of equal errors, so ties go to both, then primary
         best = min(range(3), key=lambda i: abs(errors[i]))
         decisions.append((j, options, errors, best))
         running = errors[best]
@@ -94,15 +95,18 @@ def plates_hex(plates):
 
 # VECTORS FOR THE LOGIC BENCH
 FINDING_9_WORDS = {15: 1, 16: -2, 13: 1, 14: 1, 4: 1, 11: -2}
+OPTIONS = ("both", "primary", "secondary")
 TIE_KINDS = {(pair, kind) for pair in ("both-primary", "both-secondary", "primary-secondary")
              for kind in ("same error", "first above", "first below")}
+CARRY_KINDS = {(site, chosen, other, picked, instead)
+               for site in ("first", "second") for chosen in OPTIONS for other in OPTIONS
+               for picked in OPTIONS for instead in OPTIONS if chosen != other and picked != instead}
 
 
 def tie_kinds(words):
     """Kinds of tie that the order of preference settles, over all trial codes."""
-    names = ("both", "primary", "secondary")
     kinds = set()
-    for code in range(1024):
+    for code in range(0, 1024, 8):  # the selection reads code[9:3] only
         for _, _, errors, _ in site_decisions(code, words)[1]:
             least = min(abs(e) for e in errors)
             first = [abs(e) for e in errors].index(least)
@@ -110,41 +114,82 @@ def tie_kinds(words):
                 if a == first and abs(errors[b]) == least:
                     kind = "same error" if errors[a] == errors[b] else (
                         "first above" if errors[a] > 0 else "first below")
-                    kinds.add((f"{names[a]}-{names[b]}", kind))
+                    kinds.add((f"{OPTIONS[a]}-{OPTIONS[b]}", kind))
     return kinds
 
 
-def trim_sets(seed, count):
-    """Finding 9, a narrow set with every kind of tie, both extremes, then seeded random sets."""
+def carry_kinds(code, words):
+    """Ways in which another choice at one site would have changed the choice at the next site."""
+    kinds = set()
+    decisions = site_decisions(code, words)[1]
+    for site, (earlier, later) in zip(("first", "second"), zip(decisions, decisions[1:])):
+        _, _, earlier_errors, chosen = earlier
+        _, _, later_errors, picked = later
+        for other in range(3):
+            if other == chosen:
+                continue
+            shift = earlier_errors[other] - earlier_errors[chosen]
+            instead = min(range(3), key=lambda i: abs(later_errors[i] + shift))
+            if instead != picked:
+                kinds.add((site, OPTIONS[chosen], OPTIONS[other], OPTIONS[picked], OPTIONS[instead]))
+    return kinds
+
+
+def bench_sets(seed, count):
+    """Trim sets and their input codes.
+
+    Finding 9, a narrow set with every kind of tie and both extremes run over
+    all codes. Seeded sets follow, each with the codes that show a kind of
+    carry from one site to the next not seen before, until all have been
+    seen. Random sets over all codes come last.
+    """
     rng = random.Random(seed)
     components = range(FIRST_TRIMMED, LAST_TRIMMED + 1)
-    sets = [component_words(FINDING_9_WORDS)]
+    every_code = list(range(1024))
+    sets = [(component_words(FINDING_9_WORDS), every_code)]
 
     for n in range(10000):
         span = 2 + n % 3
         words = {c: rng.randint(-span, span) for c in components}
         if tie_kinds(words) == TIE_KINDS:
-            sets.append(words)
+            sets.append((words, every_code))
             break
     else:
         raise RuntimeError("no narrow set shows every kind of tie")
 
-    sets.append({c: 511 for c in components})
-    sets.append({c: -512 for c in components})
+    sets.append(({c: 511 for c in components}, every_code))
+    sets.append(({c: -512 for c in components}, every_code))
+
+    seen = set()
+    for n in range(1000):
+        span = (3, 8, 24)[n % 3]
+        words = {c: rng.randint(-span, span) for c in components}
+        codes = []
+        for code in every_code:
+            kinds = carry_kinds(code, words)
+            if kinds - seen:
+                seen |= kinds
+                codes.append(code)
+        if codes:
+            sets.append((words, codes))
+        if seen == CARRY_KINDS:
+            break
+    else:
+        raise RuntimeError("seeded sets do not show every kind of carry")
 
     spans = [(-3, 3), (-24, 24), (-512, 511)]
     for n in range(count):
         low, high = spans[n % len(spans)]
-        sets.append({c: rng.randint(low, high) for c in components})
+        sets.append(({c: rng.randint(low, high) for c in components}, every_code))
     return sets
 
 
 def write_vectors(path, seed, count):
-    """Lines 'trim' and 13 words, each followed by 1024 lines 'conv', the code, ten trial and the final plates."""
+    """Lines 'trim' and 13 words, each followed by lines 'conv', the code, ten trial and the final plates."""
     with open(path, "w") as out:
-        for eps in trim_sets(seed, count):
+        for eps, codes in bench_sets(seed, count):
             out.write("trim " + " ".join(str(eps[c]) for c in range(FIRST_TRIMMED, LAST_TRIMMED + 1)) + "\n")
-            for code in range(1024):
+            for code in codes:
                 trials = trial_codes(code)
                 plates = [assembly(t, eps) for t in trials] + [assembly(code, eps)]
                 for t, p in zip(trials + [code], plates):

@@ -7,11 +7,14 @@ CYCLES = 16
 TEST_CYCLES = 10
 EDGE = 0.2e-9
 FIRST_RISE = 62.5e-9  # clock rising edges at FIRST_RISE + k * CLOCK_PERIOD
-RESET_LOW = (2e-9, 40e-9)
-TRIM_LOAD = (80e-9, 330e-9)
+# Reset is held for 3 us so that vcm, which sees the top plates through 200 kOhm, recovers from
+# their power-up charge (time constant about 0.9 us) before the first sample.
+RESET_LOW = (2e-9, 3.01e-6)
+TRIM_LOAD = (2.9e-6, 3.4e-6)
 INPUT_SOURCE_OHM = 100
 REFERENCE_SOURCE_OHM = 50
 CLOCK_SOURCE_OHM = 50
+TIE_RISE = 1e-9
 TRIM_FILE = spice.ROOT / "trim" / "typical.txt"
 
 PORTS = (["vdd", "vss", "vref", "vinp", "vinn", "clk", "rst_n"]
@@ -67,6 +70,14 @@ def rise(cycle):
     return FIRST_RISE + cycle * CLOCK_PERIOD
 
 
+def edges_before_release():
+    """Rising edges that come before rst_n rises; the logic counts its edges from there."""
+    count = 0
+    while rise(count) < RESET_LOW[1]:
+        count += 1
+    return count
+
+
 def header(title, logic_image):
     header_file, netlist_file = spice.signoff_files()
     return "\n".join([
@@ -85,6 +96,8 @@ def header(title, logic_image):
         f"rclk clk_s clk {CLOCK_SOURCE_OHM}",
         "vrst rst_n 0 " + pwl([(0, "{vdd}"), (RESET_LOW[0], 0), (RESET_LOW[1], "{vdd}")]),
         "vload trim_load 0 " + pwl([(0, 0), (TRIM_LOAD[0], "{vdd}"), (TRIM_LOAD[1], 0)]),
+        "* d_cosim passes input changes only, so static high pins rise after time 0",
+        "vtie tie_high 0 " + pwl([(0, 0), (TIE_RISE, "{vdd}")]),
         "",
     ])
 
@@ -103,4 +116,4 @@ def instance(pins):
 
 
 def trim_pins(word_list):
-    return {f"trim{k}": ("vdd" if bit else "0") for k, bit in enumerate(trim.trim_bits(word_list))}
+    return {f"trim{k}": ("tie_high" if bit else "0") for k, bit in enumerate(trim.trim_bits(word_list))}

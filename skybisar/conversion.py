@@ -3,7 +3,7 @@ import sys
 
 from skybisar import bench, codes, spice
 
-FIRST_FRAME_CYCLE = 2  # the third rising edge after rst_n rises begins the first cycle 0
+FIRST_FRAME_CYCLE = bench.edges_before_release() + 2  # third rising edge after rst_n rises
 MAXIMUM_STEP = 0.5e-9
 PROBES = {
     "top_p": "v(xsar.top_p)",
@@ -86,9 +86,11 @@ def main():
     print(f"max_code_error_lsb = {max(abs(e) for e in errors)}")
     print(f"offset_lsb = {sum(errors) / len(errors):.3f}")
     print(f"power_mw = {power:.4f}")
+    # Extremes from the first cycle 0 on: before it the logic's outputs are still unknown.
+    running = time >= frame_start(0)
     for index, name in enumerate(PROBES):
-        print(f"{name}_min_v = {probes[:, index].min():.4f}")
-        print(f"{name}_max_v = {probes[:, index].max():.4f}")
+        print(f"{name}_min_v = {probes[running, index].min():.4f}")
+        print(f"{name}_max_v = {probes[running, index].max():.4f}")
     print(f"cpu_s_per_us = {cpu / (stop * 1e6):.1f}")
     return 0
 

@@ -6,7 +6,9 @@ import numpy as np
 
 from skybisar import bench, codes, spice, trim
 
-FIRST_TEST_CYCLE = 3  # the edge after the one that first samples test_mode high begins the first t0
+# The logic leaves reset on the third edge after rst_n rises; that edge samples test_mode and the
+# next one begins the first t0.
+FIRST_TEST_CYCLE = bench.edges_before_release() + 3
 MAXIMUM_STEP = 0.5e-9
 BRIDGE = "xp_bridge"
 SWITCH_JUNCTION_F = 0.3e-15  # reset NMOS on lsb_p, from an AC run of the top switch at tt
@@ -49,7 +51,7 @@ def unit_instances():
 
 
 def deck(plan, logic_image, stop, table, instances):
-    pins = {"vss": "0", "test_mode": "vdd", "vinp": "vcm_in", "vinn": "vcm_in"}
+    pins = {"vss": "0", "test_mode": "tie_high", "vinp": "vcm_in", "vinn": "vcm_in"}
     pins.update(bench.trim_pins([0] * len(trim.TRIMMED)))
     vectors = ["v(code0)"] + [f"v(code{k})" for k in range(1, 10)]
     prints = [f"print @c.xsar.xarray.{name}.c1[capacitance]" for name in instances]
@@ -139,11 +141,13 @@ def main():
     print("note: one repeat per polarity on transistors; production averages 16 with noise as dither")
     print(f"note: LSB node load {load * 1e15:.2f} fF ({wire * 1e15:.2f} fF wiring from the netlist and "
           f"{SWITCH_JUNCTION_F * 1e15:.2f} fF estimated reset-switch junction)")
-    print(f"{'component':9s} {'measured':>9s} {'netlist':>9s} {'integrated':>10s} {'netlist':>9s} {'word':>5s}")
+    print(f"{'component':9s} {'search +':>8s} {'search -':>8s} {'measured':>9s} {'netlist':>9s} "
+          f"{'integrated':>10s} {'netlist':>9s} {'word':>5s}")
     for difference in trim.differences():
         name = difference.component
-        print(f"{name:9s} {measured[name]:+9.3f} {reference[name]:+9.3f} {estimate[name]:+10.3f} "
-              f"{truth[name]:+9.3f} {word_list[trim.TRIMMED.index(name)]:+5d}")
+        plus, minus = (trim.search_value(results[name][p], difference) for p in (1, -1))
+        print(f"{name:9s} {plus:8.1f} {minus:8.1f} {measured[name]:+9.3f} {reference[name]:+9.3f} "
+              f"{estimate[name]:+10.3f} {truth[name]:+9.3f} {word_list[trim.TRIMMED.index(name)]:+5d}")
     difference_error = max(abs(measured[n] - reference[n]) for n in reference)
     integrated_error = max(abs(estimate[n] - truth[n]) / summed[n] for n in reference)
     print(f"max_difference_error_lsb = {difference_error:.4f}")

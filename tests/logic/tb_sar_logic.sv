@@ -96,8 +96,6 @@ module tb_sar_logic;
         ref_code_known = 1;
       end
     end else if (started) begin
-      bit last_decision;
-
       // Decision on the trial of the cycle that just ended
       if (ref_test && ref_cycle >= 3 && ref_cycle <= 8 && ref_trial != 0) begin
         if (test_keep(ref_b | {8'd0, ref_kept | ref_trial})) ref_kept |= ref_trial;

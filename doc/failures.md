@@ -31,3 +31,17 @@ Each entry is a failure met while designing, with its cause and the fix that sta
 **Charge error on the floating preamplifier gates.** At reltol 1e-4, with trapezoidal or Gear integration, 10 to 40 uV appeared on the gates after full-scale trials. The comparator decision deck uses Gear at reltol 1e-6, which leaves about 1 uV.
 
 **Latch noise window never reached at -40 C.** The balanced latch nodes never fall one PMOS threshold there, so no latch noise was integrated. The window now ends 20 mV above the nodes' lowest point.
+
+## Logic in d_cosim
+
+**ngspice hung at time 0 with the logic in d_cosim.** The ivlng shim keeps each Verilog port in one 32-bit word and loops forever on a wider one. The wrapper now carries the 189 inputs and 51 outputs in 32-bit slices, in the same node order.
+
+**Test mode never started in the trim bench.** A pin tied to a constant high node never reached the logic, because d_cosim passes input changes only and Icarus starts every input at 0. The benches now drive every static high pin (test_mode, trim words) from a source that rises 1 ns after time 0.
+
+**Double clock edges.** An adc_bridge with a gap between its thresholds passes X on a clock edge, and 0 to X to 1 counts as two rising edges. The bridges into the logic have both thresholds at half of vdd.
+
+**Selection path too slow.** The plain fixed-level sum followed by three compare-select stages took 57.9 ns at ss_n40C_1v60 against the 40 ns allowed. The fixed sum and the first site are now worked out one cycle ahead for both pending decisions, and the third site is decided for all three outcomes of the second.
+
+## Top level
+
+**vcm sagged to 0.27 V at power-up.** At time 0 the top plates start near ground, and closing the top switches shares their charge with the 2 pF vcm decoupling. The 200 kOhm divider then recovers with a time constant of about 0.9 us, so the first conversions ran with the top plates' common mode near 0.35 V and swung them to -0.38 V at ss_cold. The benches now hold reset for 3 us after power-up, The same 3 us of reset after power-up is required of the system (see the README).
