@@ -1,5 +1,5 @@
 .subckt bottom_plate_driver sel enable plate vref vdd vss units=1
-.param wout_p={max(0.42, 0.3*units)} wout_n={max(0.42, 0.05*units)}
+.param wout_p={max(0.42, 0.3*units)} wout_n={max(0.42, 0.015*units)}
 .param wgate_p={max(1, 0.1*units)}
 
 * ENABLE INVERTER
@@ -21,5 +21,5 @@ xgate_n_up_enable stack_n enable_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 
 
 * OUTPUT DEVICES
 xout_p plate gate_p vref vdd sky130_fd_pr__pfet_01v8 w={wout_p} l=0.15 as={wout_p*0.29} ad={wout_p*0.29} ps={2*(wout_p+0.29)} pd={2*(wout_p+0.29)} $ 0.3 um a unit: 32 units to 1e-4 in 17 ns at ss_cold, 0.3 V overdrive
-xout_n plate gate_n vss vss sky130_fd_pr__nfet_01v8 w={wout_n} l=0.15 as={wout_n*0.29} ad={wout_n*0.29} ps={2*(wout_n+0.29)} pd={2*(wout_n+0.29)} $ 0.05 um a unit: full vdd overdrive, 32 units in 7 ns
+xout_n plate gate_n vss vss sky130_fd_pr__nfet_01v8 w={wout_n} l=0.15 as={wout_n*0.29} ad={wout_n*0.29} ps={2*(wout_n+0.29)} pd={2*(wout_n+0.29)} $ 0.015 um a unit: as slow as the vref PMOS at ss_cold, so a trial that moves plates both ways never dips a top plate below vss
 .ends

@@ -23,8 +23,8 @@ First review
      - LSB section does not sample and holds its code-0 state while tracking; sampling unit U on the
        MSB node keeps 128 sampled units; P LSB node reset to vlsb by an NMOS, N LSB node to vref by a
        PMOS; test-mode LSB moves go one way only
-     - conversion bench prints both LSB nodes' extremes and the code error, run at tt (CI) and at
-       ff_hot
+     - conversion bench at all three corners prints both LSB nodes' extremes; rows lsb_floor_p and
+       lsb_ceiling_n
      - yes
    * - Bridge error cannot be trimmed: 7 delta stays at every eighth code, about 0.08 LSB per fF on
        the LSB node
@@ -49,7 +49,7 @@ First review
      - high
      - n-well of the PMOS follows the input while tracking; each TG sized with its component for
        R C <= 0.4 ns
-     - sample_switch_rc deck at ss_cold, 0 to 1.2 V in 25 mV steps
+     - sample_switch_rc deck, 0 to 1.2 V in 25 mV steps (0.334 ns worst at ss_cold)
      - yes
    * - Trim run and CI over their time budgets
      - medium
@@ -66,7 +66,7 @@ First review
      - medium
      - one flop registers the SR output and drives both the code bit and the candidate mux
      - gate-level simulation with SDF sweeping the decision edge across the clock edge
-     - no (RTL holds the fix)
+     - no; the RTL holds the fix and the Icarus bench checks the code against the applied assembly
    * - Greedy rule ignored fixed words (M = 65 picked +1/16 where 0 exists)
      - low
      - running sum starts at the fixed components' words, sites decided from the top
@@ -93,18 +93,21 @@ Second review
    * - A fixed 0.35 V gate bias leaves the PMOS pair in triode at ff_hot (|Vthp| 0.31 V, drains
        near 0.8 V), so its gain collapses
      - high
-     - see the comparator notes in the datasheet for the bias that replaced the fixed tap
-     - comparator_noise deck prints gain and tail Vsd at every corner and temperature
+     - vbias comes from a PMOS replica of the pair in vcm_divider (0.49 V at ss_cold, 0.74 V at
+       tt, 1.03 V at ff_hot), and each diode load has a cross-coupled NMOS beside it
+     - row preamp_gain (at least 4) on the comparator_noise deck at every corner and temperature
      - yes
    * - Preamplifier gates go below vss at the first trial near full scale and leak through the
        reset switch at ff_hot
      - medium
-     - gate reset level and coupling chosen so the gates stay above -0.1 V
-     - conversion bench prints the gates' extremes; comparator_decision deck at each corner
+     - the replica raises the reset level where the threshold allows, and the drivers' vss NMOS is
+       as slow as their vref PMOS at ss_cold, so no trial dips a top plate
+     - rows gate_floor_p, gate_floor_n, top_floor_p and top_floor_n on the conversion bench at every
+       corner
      - yes
    * - U sent to vss on both arrays shifts every code by 4 LSB
      - high
      - after sampling U goes to vss on the P array and to vref on the N array, as the complement
        rule gives
-     - conversion_typical (offset printed beside the error)
+     - row code_offset (mean code error under 1 LSB) on the conversion bench at every corner
      - yes

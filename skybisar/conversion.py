@@ -84,7 +84,9 @@ def main():
     power = codes.average_power_mw(time, current, vdd, frame_start(1), frame_start(len(inputs)))
 
     print(f"max_code_error_lsb = {max(abs(e) for e in errors)}")
-    print(f"offset_lsb = {sum(errors) / len(errors):.3f}")
+    offset = sum(errors) / len(errors)
+    print(f"offset_lsb = {offset:.3f}")
+    print(f"offset_magnitude_lsb = {abs(offset):.3f}")
     print(f"power_mw = {power:.4f}")
     # Extremes from the first cycle 0 on: before it the logic's outputs are still unknown.
     running = time >= frame_start(0)

@@ -32,11 +32,37 @@ Its capacitor DAC carries a secondary set of components that overlaps the primar
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the transistor-level schematic (first-cut sizes, estimated wire loads, no layout yet) or is an estimate where it says so. The runs were `signoff sim signoff/skybisar.toml conversion --corner tt,ss_cold,ff_hot -j 3`, `signoff sim signoff/skybisar.toml trim -j 4` (two mismatch samples at tt and at ss_cold), `signoff sim signoff/skybisar.toml comparator_noise -j 6` and `signoff sim signoff/skybisar.toml logic`, on the revision that carries this README. CI's `signoff run` recomputes all of them on every landing.
+
+| Row | Limit | Figure | From | Run |
+|---|---|---|---|---|
+| conversion_typical | ±2 LSB | 0 LSB on all 8 inputs | schematic, tt | conversion |
+| conversion_corners | ±2 LSB | 0 LSB at tt, ss_cold and ff_hot | schematic | conversion |
+| power | 0.7 mW | 0.137 mW at tt (0.074 at ss_cold, 0.259 at ff_hot) | schematic | conversion |
+| trim_difference | 0.75 LSB | 0.298 LSB, worst of 4 samples | schematic, tt and ss_cold | trim |
+| trim_integration | 0.75 LSB per difference | 0.013 LSB, worst of 4 samples | schematic, tt and ss_cold | trim |
+| comparator_noise | 0.6 mV rms | 0.300 mV rms at ff_hot, 125 C (estimate from .noise) | schematic | comparator_noise |
+| comparator_noise_stretch | 0.45 mV rms | 0.300 mV rms (estimate) | schematic | comparator_noise |
+| logic_bench | 0 | 0 mismatches over 10,300 conversions and 26 test conversions | RTL in Icarus | logic |
+| logic_reset | 0 | 0 unknown output bits | RTL in Icarus | logic |
+| model_dnl, model_sndr and stretch rows | see limits | not built | model | pending |
+| model_agreement | 1 LSB | not built | model | pending |
+| flow_routing and four slack rows | 0 | not built | OpenROAD | pending |
+
+The project adds rows of its own from the design review: preamplifier gain of at least 4 (4.62 at ff_hot, 125 C), the preamplifier gates, top plates and P LSB node above -0.1 V (lowest -0.069 V, a gate at ss_cold), the N LSB node below 1.72 V (highest 1.268 V) and a code offset under 1 LSB (0 LSB at every corner).
+
+Other measured figures, each from the named run:
+- CPU time of the whole circuit: 17.3 s per simulated microsecond at tt and 16.7 at ss_cold (`cpu_s_per_us` of the conversion bench, one ngspice thread, 0.5 ns maximum step). A conversion run of 11.3 us takes about 3.3 minutes and a trim run of 18.1 us about 7 minutes, so both benches keep `minutes = 30`.
+- Sampling switch: worst R·C 0.334 ns at 0.875 V input at ss_cold (`signoff sim signoff/skybisar.toml sample_switch_rc --corner ss_cold`).
+- Bottom-plate driver: 32 units settle to 1e-4 of a step in 17.3 ns at ss_cold, break-before-make gap at least 0.08 ns (`signoff sim signoff/skybisar.toml driver_settling --corner tt,ss_cold,ff_hot`).
+- Preamplifier tail Vsd 0.187 V and gain 5.45 at ss_cold; 0.297 V and 4.94 at ss, 1.62 V, 125 C (comparator_noise at the ss_cold corner, 125 C).
+- LSB nodes at ±95 % input: P node 0.186 to 1.216 V at ss_cold and 0.206 to 1.255 V at ff_hot; N node 0.228 to 1.268 V (conversion).
 
 ## Use
 
 `make` converts the eight DC inputs of the conversion bench at typical and prints the codes. `make test` is what CI runs: the unit tests of the measurement code, the logic's Icarus benches, then `signoff run` on each configuration in `signoff/`. `make trim` runs the production trim at typical with nominal devices and writes `trim/typical.txt`, which the conversion bench reads.
+
+The benches hold rst_n low for 3 us after power-up. The vcm tap sees the top plates through 200 kOhm and recovers from their power-up charge with a time constant of about 0.9 us, so a system must hold reset as long before the first conversion.
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45 (d_cosim with Icarus), Icarus Verilog 13 and the SKY130 kit under `PDK_ROOT`. `signoff run` ends with its verdict on the last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is listed in `signoff/pending` with its reason.
 

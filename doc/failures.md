@@ -45,3 +45,5 @@ Each entry is a failure met while designing, with its cause and the fix that sta
 ## Top level
 
 **vcm sagged to 0.27 V at power-up.** At time 0 the top plates start near ground, and closing the top switches shares their charge with the 2 pF vcm decoupling. The 200 kOhm divider then recovers with a time constant of about 0.9 us, so the first conversions ran with the top plates' common mode near 0.35 V and swung them to -0.38 V at ss_cold. The benches now hold reset for 3 us after power-up, The same 3 us of reset after power-up is required of the system (see the README).
+
+**Top plate and preamplifier gate below -0.1 V at ss_cold.** In a trial that moves plates both ways, the vss NMOS of each falling plate finished in 7 ns while the vref PMOS of each rising plate took 17 ns. For a moment the top plate saw only the falling plates: at -95 % input the N top plate dipped to -0.14 V and the preamplifier gate behind it to -0.19 V. The vss NMOS is now 0.015 um a unit, as slow as the PMOS at ss_cold (17.3 ns for 32 units, still inside the 25 ns settling budget), and the dip is gone.
