@@ -15,6 +15,7 @@ INPUT_SOURCE_OHM = 100
 REFERENCE_SOURCE_OHM = 50
 CLOCK_SOURCE_OHM = 50
 TIE_RISE = 1e-9
+MAXIMUM_STEP = 0.5e-9
 TRIM_FILE = spice.ROOT / "trim" / "typical.txt"
 
 PORTS = (["vdd", "vss", "vref", "vinp", "vinn", "clk", "rst_n"]
@@ -98,6 +99,20 @@ def header(title, logic_image):
         "vload trim_load 0 " + pwl([(0, 0), (TRIM_LOAD[0], "{vdd}"), (TRIM_LOAD[1], 0)]),
         "* d_cosim passes input changes only, so static high pins rise after time 0",
         "vtie tie_high 0 " + pwl([(0, 0), (TIE_RISE, "{vdd}")]),
+        "",
+    ])
+
+
+def transient(vectors, stop, table, after=()):
+    """Control block: save only the probed vectors, run the transient, write them as a table."""
+    return "\n".join([
+        ".control",
+        "save " + " ".join(vectors),
+        f"tran 0.2n {stop:.4e} 0 {MAXIMUM_STEP:.1e}",
+        f"wrdata {table} " + " ".join(vectors),
+        *after,
+        ".endc",
+        ".end",
         "",
     ])
 

@@ -4,7 +4,6 @@ import sys
 from skybisar import bench, codes, spice
 
 FIRST_FRAME_CYCLE = bench.edges_before_release() + 2  # third rising edge after rst_n rises
-MAXIMUM_STEP = 0.5e-9
 PROBES = {
     "top_p": "v(xsar.top_p)",
     "top_n": "v(xsar.top_n)",
@@ -48,13 +47,7 @@ def deck(inputs, word_list, logic_image, stop, table):
         "",
         bench.instance(pins),
         "",
-        ".control",
-        "save " + " ".join(vectors),
-        f"tran 0.2n {stop:.4e} 0 {MAXIMUM_STEP:.1e}",
-        f"wrdata {table} " + " ".join(vectors),
-        ".endc",
-        ".end",
-        "",
+        bench.transient(vectors, stop, table),
     ])
 
 

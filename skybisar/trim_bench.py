@@ -9,7 +9,6 @@ from skybisar import bench, codes, spice, trim
 # The logic leaves reset on the third edge after rst_n rises; that edge samples test_mode and the
 # next one begins the first t0.
 FIRST_TEST_CYCLE = bench.edges_before_release() + 3
-MAXIMUM_STEP = 0.5e-9
 BRIDGE = "xp_bridge"
 SWITCH_JUNCTION_F = 0.3e-15  # reset NMOS on lsb_p, from an AC run of the top switch at tt
 CAPACITANCE = re.compile(r"^@c\.xsar\.xarray\.(\S+)\.c1\[capacitance\]\s*=\s*([-+0-9.eE]+)")
@@ -53,7 +52,7 @@ def unit_instances():
 def deck(plan, logic_image, stop, table, instances):
     pins = {"vss": "0", "test_mode": "tie_high", "vinp": "vcm_in", "vinn": "vcm_in"}
     pins.update(bench.trim_pins([0] * len(trim.TRIMMED)))
-    vectors = ["v(code0)"] + [f"v(code{k})" for k in range(1, 10)]
+    vectors = [f"v(code{k})" for k in range(10)]
     prints = [f"print @c.xsar.xarray.{name}.c1[capacitance]" for name in instances]
     prints.append("let lsb_wire = @c.xsar.cwire_lsb_p[capacitance]")
     prints.append('echo "lsb_wire_f = $&lsb_wire"')
@@ -68,14 +67,7 @@ def deck(plan, logic_image, stop, table, instances):
         "",
         bench.instance(pins),
         "",
-        ".control",
-        "save " + " ".join(vectors),
-        f"tran 0.2n {stop:.4e} 0 {MAXIMUM_STEP:.1e}",
-        f"wrdata {table} " + " ".join(vectors),
-        *prints,
-        ".endc",
-        ".end",
-        "",
+        bench.transient(vectors, stop, table, prints),
     ])
 
 
