@@ -109,5 +109,6 @@ Second review
      - high
      - after sampling U goes to vss on the P array and to vref on the N array, as the complement
        rule gives
-     - row code_offset (mean code error under 1 LSB) on the conversion bench at every corner
+     - row code_offset (mean code error under 1 LSB) on the conversion bench at every corner;
+       planted fault logic_u_on_vss, which the logic bench catches
      - yes

@@ -58,6 +58,17 @@ Other measured figures, each from the named run:
 - Preamplifier tail Vsd 0.187 V and gain 5.45 at ss_cold; 0.297 V and 4.94 at ss, 1.62 V, 125 C (comparator_noise at the ss_cold corner, 125 C).
 - LSB nodes at ±95 % input: P node 0.186 to 1.216 V at ss_cold and 0.206 to 1.255 V at ff_hot; N node 0.228 to 1.268 V (conversion).
 
+## Planted faults
+
+`signoff run` applies each patch under `tests/faults/` to a copy of the project and expects the named row to fail there.
+
+| Fault | Slip | Row that must fail |
+|---|---|---|
+| `logic_u_on_vss` | U left at vss on the N array after sampling, which shifts every code by 4 LSB | logic_bench |
+| `comparator_polarity` | preamplifier fed from the top plates in array order, which inverts every decision | conversion_typical |
+
+A circuit fault that moves a model figure and a layout fault wait for the model and the drawn array, and are listed in `signoff/pending`.
+
 ## Use
 
 `make` converts the eight DC inputs of the conversion bench at typical and prints the codes. `make test` is what CI runs: the unit tests of the measurement code, the logic's Icarus benches, then `signoff run` on each configuration in `signoff/`. `make trim` runs the production trim at typical with nominal devices and writes `trim/typical.txt`, which the conversion bench reads.
