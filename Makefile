@@ -9,7 +9,8 @@ TRIM_RUN := build/trim/spec/trim/tt
 
 # EIGHT CONVERSIONS AT TYPICAL
 all: rtl
-	$(SIGNOFF) sim $(CONFIG) conversion --corner tt
+	$(SIGNOFF) sim $(CONFIG) conversion --corner tt --out build/typical
+	@grep '^input' build/typical/spec/conversion/tt/command.log
 
 build/rtl/sar_logic.vvp: $(RTL)
 	mkdir -p build/rtl

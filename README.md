@@ -53,6 +53,7 @@ The project adds rows of its own from the design review: preamplifier gain of at
 
 Other measured figures, each from the named run:
 - CPU time of the whole circuit: 17.3 s per simulated microsecond at tt and 16.7 at ss_cold (`cpu_s_per_us` of the conversion bench, one ngspice thread, 0.5 ns maximum step). A conversion run of 11.3 us takes about 3.3 minutes and a trim run of 18.1 us about 7 minutes, so both benches keep `minutes = 30`.
+- Whole CI: `.ci/run` in a fresh clone with an empty HOME took 13.2 minutes on 8 cores (49 CPU minutes) and ended SIGNOFF OPEN, the two planted faults included.
 - Sampling switch: worst R·C 0.334 ns at 0.875 V input at ss_cold (`signoff sim signoff/skybisar.toml sample_switch_rc --corner ss_cold`).
 - Bottom-plate driver: 32 units settle to 1e-4 of a step in 17.3 ns at ss_cold, break-before-make gap at least 0.08 ns (`signoff sim signoff/skybisar.toml driver_settling --corner tt,ss_cold,ff_hot`).
 - Preamplifier tail Vsd 0.187 V and gain 5.45 at ss_cold; 0.297 V and 4.94 at ss, 1.62 V, 125 C (comparator_noise at the ss_cold corner, 125 C).
@@ -71,7 +72,7 @@ A circuit fault that moves a model figure and a layout fault wait for the model 
 
 ## Use
 
-`make` converts the eight DC inputs of the conversion bench at typical and prints the codes. `make test` is what CI runs: the unit tests of the measurement code, the logic's Icarus benches, then `signoff run` on each configuration in `signoff/`. `make trim` runs the production trim at typical with nominal devices and writes `trim/typical.txt`, which the conversion bench reads.
+`make` converts the eight DC inputs of the conversion bench at typical and prints each code beside its ideal value. `make test` is what CI runs: the unit tests of the measurement code, the logic's Icarus benches, then `signoff run` on each configuration in `signoff/`. `make trim` runs the production trim at typical with nominal devices and writes `trim/typical.txt`, which the conversion bench reads.
 
 The benches hold rst_n low for 3 us after power-up. The vcm tap sees the top plates through 200 kOhm and recovers from their power-up charge with a time constant of about 0.9 us, so a system must hold reset as long before the first conversion.
 
