@@ -51,6 +51,12 @@ def sample_at(time, wave, instants):
     return np.interp(instants, time, wave)
 
 
+def code_at(time, bits, instant, vdd, what):
+    """The code that bit columns (bit 0 first) hold at one instant."""
+    levels = logic_level([np.interp(instant, time, bits[:, k]) for k in range(BITS)], vdd, what)
+    return int(sum(level << k for k, level in enumerate(levels)))
+
+
 def valid_codes(time, valid, bits, vdd, period):
     """Codes read half a clock period after each rising edge of valid.
 
@@ -64,9 +70,7 @@ def valid_codes(time, valid, bits, vdd, period):
     instants = instants[instants <= time[-1]]
     codes = []
     for instant in instants:
-        levels = logic_level([np.interp(instant, time, bits[:, k]) for k in range(BITS)], vdd,
-                             f"code at {instant * 1e9:.1f} ns")
-        codes.append(int(sum(level << k for k, level in enumerate(levels))))
+        codes.append(code_at(time, bits, instant, vdd, f"code at {instant * 1e9:.1f} ns"))
     return instants, codes
 
 

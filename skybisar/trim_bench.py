@@ -2,8 +2,6 @@ import os
 import re
 import sys
 
-import numpy as np
-
 from skybisar import bench, codes, spice, trim
 
 # The logic leaves reset on the third edge after rst_n rises; that edge samples test_mode and the
@@ -101,9 +99,7 @@ def main():
     results = {}
     for number, (difference, polarity) in enumerate(plan):
         instant = bench.rise(FIRST_TEST_CYCLE + number * bench.TEST_CYCLES + 9) + bench.CLOCK_PERIOD / 2
-        levels = codes.logic_level([np.interp(instant, time, bits[:, k]) for k in range(10)], vdd,
-                                   f"test code {number}")
-        code = sum(level << k for k, level in enumerate(levels))
+        code = codes.code_at(time, bits, instant, vdd, f"test code {number}")
         results.setdefault(difference.component, {})[polarity] = code
     measured = {d.component: trim.measured_difference(results[d.component][1], results[d.component][-1], d)
                 for d in trim.differences()}
