@@ -103,11 +103,12 @@ xpre top_n top_p pre_p pre_n vbias sample_top vdd vss preamp
 xlatch pre_p pre_n comp_clk comp comp_b vdd vss strongarm_latch
 
 * WIRE LOADS
-* Estimates for the routing between blocks, to be replaced by extraction.
-cwire_top_p top_p vss 20f
-cwire_top_n top_n vss 20f
-cwire_lsb_p lsb_p vss 1f
-cwire_lsb_n lsb_n vss 1f
+* Estimates for the routes between blocks. The array's own wiring comes with its extraction, so
+* these hold only the runs from the array edge to the preamplifier and top_switch.
+cwire_top_p top_p vss 10f
+cwire_top_n top_n vss 10f
+cwire_lsb_p lsb_p vss 0.5f
+cwire_lsb_n lsb_n vss 0.5f
 cwire_pre_p pre_p vss 3f
 cwire_pre_n pre_n vss 3f
 cwire_comp comp vss 2f
