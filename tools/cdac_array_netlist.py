@@ -19,12 +19,17 @@ for side, array_name in (("p", "P"), ("n", "N")):
     out.append("")
     out.append(f"* {array_name} ARRAY, BRIDGE")
     if side == "p":
-        out.append("* Cb = (8 Cu + Cp)/7 with Cp = 1.3 fF: 0.3 fF of reset switch junction and 1.0 fF of wiring.")
-        out.append("* w + l = 4 Cb/Cu keeps Cb/Cu within 0.1 % over the edge bias of every cap corner.")
+        out.append("* Sized from the drawn array's extraction: Cb = (8 Cu + Cp)/7 less the LSB node's coupling to")
+        out.append("* the MSB node, which acts as bridge. Cu 9.76 fF is the unit with its own 0.51 fF of fringe.")
+        out.append("* Cp 3.05 fF is 2.14 fF from the LSB node to substrate and vss, 0.12 fF to the MSB bottom")
+        out.append("* plates, 0.3 fF of reset switch junction and 0.5 fF of route to top_switch. The coupling")
+        out.append("* to the MSB node is 1.07 fF, so the drawn MIM is 10.52 fF.")
+        out.append("* w + l = 4 Cb/Cu keeps Cb/Cu within 0.1 % over the edge bias of every cap corner, and keeps")
+        out.append("* the bridge's fringe in the unit's ratio.")
         out.append("* The bottom plate (c1) faces the MSB node, where its parasitic only scales the gain.")
-        out.append(f"x{side}_bridge {lsb} {top} sky130_fd_pr__cap_mim_m3_1 w=3.19 l=1.46 $ 1.163 units: 10.75 fF at tt")
+        out.append(f"x{side}_bridge {lsb} {top} sky130_fd_pr__cap_mim_m3_1 w=3.07 l=1.485 $ 1.138 units: 10.53 fF at tt")
     else:
-        out.append(f"x{side}_bridge {lsb} {top} sky130_fd_pr__cap_mim_m3_1 w=3.19 l=1.46 $ as the P bridge")
+        out.append(f"x{side}_bridge {lsb} {top} sky130_fd_pr__cap_mim_m3_1 w=3.07 l=1.485 $ as the P bridge")
     out.append("")
     out.append(f"* {array_name} ARRAY, MSB SECTION")
     for index, (name, units) in enumerate(components):
@@ -34,9 +39,9 @@ for side, array_name in (("p", "P"), ("n", "N")):
             out.append(f"x{side}_{name}_{k} {top} {side}{index} sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit")
 out.append("")
 out.append("* DUMMIES")
-out.append("* One ring around each 8 by 17 unit core: 54 a side.")
+out.append("* One ring around each 8 by 17 unit core, less the place that the bridge takes: 53 a side.")
 for side in ("p", "n"):
-    for k in range(54):
+    for k in range(53):
         out.append(f"x{side}_dummy_{k} vss vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit")
 out.append(".ends")
 open(Path(__file__).resolve().parent.parent / "cells" / "cdac_array.spice", "w").write("\n".join(out) + "\n")
