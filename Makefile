@@ -8,7 +8,7 @@ GDS := build/gds/cdac_array.gds
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl gds layout-plot unit logic signoff test trim clean
+.PHONY: all rtl gds layout-plot unit logic signoff test trim crossings offset planted clean
 
 # EIGHT CONVERSIONS AT TYPICAL
 all: rtl gds
@@ -48,6 +48,23 @@ test: unit logic signoff
 trim: rtl gds
 	$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 0 --out build/trim
 	cp $(TRIM_RUN)/trim_words.txt trim/typical.txt
+
+# CROSSINGS OF THE CORNERS, OUTSIDE CI
+# --only spec, because the crossings configuration holds no locked limits of its own.
+crossings: rtl
+	$(SIGNOFF) run benches/crossings.toml --only spec -j 2 --out build/crossings
+	@cat build/crossings/spec/table.md
+
+# COMPARATOR OFFSET OVER 64 SAMPLES AT TYPICAL
+offset:
+	$(SIGNOFF) sim $(CONFIG) comparator_offset --corner tt --samples 64 -j 2 --out build/offset
+	$(PYTHON) tools/offset_statistics.py build/offset/spec/comparator_offset --corner tt
+
+# PLANTED ARRAY: TRIM, THEN CONVERSIONS WITH AND WITHOUT ITS WORDS
+planted: rtl
+	$(SIGNOFF) sim benches/planted.toml planted_trim --corner tt --samples 0 --out build/planted/trim
+	cp build/planted/trim/spec/planted_trim/tt/trim_words.txt build/planted/trim_words.txt
+	$(SIGNOFF) sim benches/planted.toml planted_conversion --corner tt,ss_cold --samples 0 -j 2 --out build/planted/conversion
 
 clean:
 	rm -rf build

@@ -10,10 +10,6 @@ vinput input 0 0.6
 vtrack track 0 0
 vtop top_bias 0 0.6
 
-* THRESHOLDS OF THIS CORNER
-* The supply names the corner here: 1.62 V ss_cold, 1.8 V tt, 1.98 V ff_hot.
-.csparam vtn={vdd < 1.7 ? 0.68 : vdd < 1.9 ? 0.58 : 0.46}
-.csparam vtp={vdd < 1.7 ? 0.91 : vdd < 1.9 ? 0.67 : 0.31}
 .csparam reference={vref}
 
 * 32-UNIT PLATE
@@ -62,6 +58,14 @@ xcap_small_0 top_small plate_small sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 cload_small top_small 0 1.2p
 rbias_small top_small top_bias 10g
 
+* THRESHOLDS OF THIS CORNER
+* Each is the gate-source voltage of a W/L 7/0.15 diode at 3 uA, with source and body tied:
+* 0.58 V for the NMOS and 0.67 V for the PMOS at tt.
+ithreshold_n vdd threshold_n 3u
+xthreshold_n threshold_n threshold_n 0 0 sky130_fd_pr__nfet_01v8 w=7 l=0.15 as=2.03 ad=2.03 ps=14.58 pd=14.58
+xthreshold_p threshold_p threshold_p vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 as=2.03 ad=2.03 ps=14.58 pd=14.58
+ithreshold_p threshold_p 0 3u
+
 * SETTLING ERRORS
 berror_large_high error_large_high 0 v=abs(v(plate_large) - v(ref_large))
 berror_large_low error_large_low 0 v=abs(v(plate_large))
@@ -71,7 +75,7 @@ berror_small_low error_small_low 0 v=abs(v(plate_small))
 * Tight tolerances: the settling limit is 0.12 mV.
 .options reltol=1e-5 vntol=1e-8
 .control
-save plate_large plate_small error_large_high error_large_low error_small_high error_small_low
+save vdd threshold_n threshold_p plate_large plate_small error_large_high error_large_low error_small_high error_small_low
 save xdrive_large.gate_p xdrive_large.gate_n xdrive_small.gate_p xdrive_small.gate_n
 save @m.xdrive_large.xout_n.msky130_fd_pr__nfet_01v8[id] @m.xdrive_small.xout_n.msky130_fd_pr__nfet_01v8[id]
 save @m.xdrive_large.xout_p.msky130_fd_pr__pfet_01v8[id] @m.xdrive_small.xout_p.msky130_fd_pr__pfet_01v8[id]
@@ -100,6 +104,8 @@ end
 
 * BREAK BEFORE MAKE
 * Gap from the off-going gate crossing its threshold to the on-going gate crossing its own.
+let vtn = v(threshold_n)[0]
+let vtp = v(vdd)[0] - v(threshold_p)[0]
 let pmos_on_level = reference - vtp
 meas tran n_off_up_large when v(xdrive_large.gate_n)=vtn fall=1 from=5n
 meas tran p_on_up_large when v(xdrive_large.gate_p)=pmos_on_level fall=1 from=5n
@@ -138,6 +144,9 @@ let shoot_through_units1_ua = vecmax(through_small)*1e6
 print settle_up_units32_ns settle_down_units32_ns settle_up_units1_ns settle_down_units1_ns
 print bbm_up_units32_ns bbm_down_units32_ns bbm_up_units1_ns bbm_down_units1_ns
 print shoot_through_units32_ua shoot_through_units1_ua
+let threshold_n_v = vtn
+let threshold_p_v = vtp
+print threshold_n_v threshold_p_v
 print settle_ns bbm_gap_ns
 .endc
 .end

@@ -71,16 +71,19 @@ def rise(cycle):
     return FIRST_RISE + cycle * CLOCK_PERIOD
 
 
-def edges_before_release():
+def edges_before_release(reset_low=RESET_LOW):
     """Rising edges that come before rst_n rises; the logic counts its edges from there."""
     count = 0
-    while rise(count) < RESET_LOW[1]:
+    while rise(count) < reset_low[1]:
         count += 1
     return count
 
 
-def header(title, logic_image):
+def header(title, logic_image, netlist=None, reset_low=RESET_LOW, trim_load=TRIM_LOAD):
+    """Supplies, clock, reset and trim strobe; netlist replaces the cells that signoff gives."""
     header_file, netlist_file = spice.signoff_files()
+    if netlist is not None:
+        netlist_file = netlist
     return "\n".join([
         title,
         f".include {header_file}",
@@ -95,19 +98,19 @@ def header(title, logic_image):
         f"vclk clk_s 0 PULSE(0 {{vdd}} {FIRST_RISE - EDGE / 2:.4e} {EDGE} {EDGE} "
         f"{CLOCK_PERIOD / 2 - EDGE:.4e} {CLOCK_PERIOD})",
         f"rclk clk_s clk {CLOCK_SOURCE_OHM}",
-        "vrst rst_n 0 " + pwl([(0, "{vdd}"), (RESET_LOW[0], 0), (RESET_LOW[1], "{vdd}")]),
-        "vload trim_load 0 " + pwl([(0, 0), (TRIM_LOAD[0], "{vdd}"), (TRIM_LOAD[1], 0)]),
+        "vrst rst_n 0 " + pwl([(0, "{vdd}"), (reset_low[0], 0), (reset_low[1], "{vdd}")]),
+        "vload trim_load 0 " + pwl([(0, 0), (trim_load[0], "{vdd}"), (trim_load[1], 0)]),
         "* d_cosim passes input changes only, so static high pins rise after time 0",
         "vtie tie_high 0 " + pwl([(0, 0), (TIE_RISE, "{vdd}")]),
         "",
     ])
 
 
-def transient(vectors, stop, table, after=()):
-    """Control block: save only the probed vectors, run the transient, write them as a table."""
+def transient(vectors, stop, table, after=(), saved=()):
+    """Control block: save only the probed vectors (and saved, for measures), run the transient, write a table."""
     return "\n".join([
         ".control",
-        "save " + " ".join(vectors),
+        "save " + " ".join(list(vectors) + list(saved)),
         f"tran 0.2n {stop:.4e} 0 {MAXIMUM_STEP:.1e}",
         f"wrdata {table} " + " ".join(vectors),
         *after,

@@ -34,21 +34,40 @@ def input_sources(inputs):
     ])
 
 
-def deck(inputs, word_list, logic_image, stop, table):
+def deck(inputs, word_list, logic_image, stop, table, netlist=None, after=()):
     pins = {"vss": "0", "test_mode": "0"}
     pins.update(bench.trim_pins(word_list))
     for group in ("test_a", "test_b", "test_search"):
         pins.update({f"{group}{k}": "0" for k in range(18)})
     vectors = ["v(valid)"] + [f"v(code{k})" for k in range(10)] + ["i(vdd)"] + list(PROBES.values())
     return "\n".join([
-        bench.header("skybisar conversion bench", logic_image),
+        bench.header("skybisar conversion bench", logic_image, netlist=netlist),
         "* DC INPUTS",
         input_sources(inputs),
         "",
         bench.instance(pins),
         "",
-        bench.transient(vectors, stop, table),
+        bench.transient(vectors, stop, table, after),
     ])
+
+
+def convert(inputs, word_list, folder, name="conversion", netlist=None, after=()):
+    """Run the conversions; return the codes, the log, the probe table, the CPU seconds and the stop time."""
+    vdd = spice.corner_value("vdd")
+    frames = [(frame_start(frame + 1), vdiff) for frame, vdiff in enumerate(inputs)]
+    stop = frame_start(len(inputs)) + 2 * bench.CLOCK_PERIOD
+    table = folder / f"{name}.table"
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = spice.run(deck(inputs, word_list, spice.logic_image(), stop, table.name, netlist, after), folder, name,
+                    timeout_s=3 * 3600)
+    spice.require_logic(log)
+    after_run = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after_run.ru_utime + after_run.ru_stime - before.ru_utime - before.ru_stime
+    time, columns = spice.read_table(table, 12 + len(PROBES))
+    valid, bits = columns[:, 0], columns[:, 1:11]
+    instants, values = codes.valid_codes(time, valid, bits, vdd, bench.CLOCK_PERIOD)
+    return codes.match_codes(instants, values, frames), log, (time, columns), cpu, stop
 
 
 def main():
@@ -56,21 +75,9 @@ def main():
     vdd = spice.corner_value("vdd")
     inputs = codes.bench_inputs()
     word_list = bench.read_trim_words()
-    frames = [(frame_start(frame + 1), vdiff) for frame, vdiff in enumerate(inputs)]
-    stop = frame_start(len(inputs)) + 2 * bench.CLOCK_PERIOD
-    table = folder / "conversion.table"
+    results, _, (time, columns), cpu, stop = convert(inputs, word_list, folder)
+    current, probes = columns[:, 11], columns[:, 12:]
 
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = spice.run(deck(inputs, word_list, spice.logic_image(), stop, table.name), folder, "conversion",
-                    timeout_s=3 * 3600)
-    spice.require_logic(log)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    time, columns = spice.read_table(table, 12 + len(PROBES))
-    valid, bits, current, probes = columns[:, 0], columns[:, 1:11], columns[:, 11], columns[:, 12:]
-
-    instants, values = codes.valid_codes(time, valid, bits, vdd, bench.CLOCK_PERIOD)
-    results = codes.match_codes(instants, values, frames)
     for vdiff, code, expected in results:
         print(f"input {vdiff * 1e3:+9.3f} mV  code {code:4d}  ideal {expected:4d}  error {code - expected:+d}")
     errors = [code - expected for _, code, expected in results]

@@ -129,9 +129,23 @@ def reference_differences(capacitance, lsb_capacitance):
     return result
 
 
-def lsb_capacitance(units, bridge, lsb_node_load):
-    """Top-referred weight of one LSB, from the LSB section's units, the bridge and the node's own load."""
-    section = sum(units)
-    if len(units) != 8:
-        raise TrimError(f"LSB section has {len(units)} units, expected 8")
-    return bridge * section / (section + bridge + lsb_node_load) / 8
+def differential_reference(p_array, n_array, p_lsb, n_lsb):
+    """A differential test conversion sees the mean of a component's P and N values."""
+    mean = {name: 0.5 * (p_array[name] + n_array[name]) for name in TRIMMED}
+    return reference_differences(mean, 0.5 * (p_lsb + n_lsb))
+
+
+def lsb_capacitance(section, bridge, lsb_node_load):
+    """Top-referred weight of one LSB, from the LSB section (T, P0, P1, P2), the bridge and the node's own load."""
+    if sorted(section) != sorted(("T", "P0", "P1", "P2")):
+        raise TrimError(f"LSB section holds {sorted(section)}, expected T, P0, P1 and P2")
+    total = sum(section.values())
+    return bridge * total / (total + bridge + lsb_node_load) / 8
+
+
+def worst(errors):
+    """Name and value of the largest error by magnitude; the first of equal ones wins."""
+    if not errors:
+        raise TrimError("no errors to judge")
+    name = max(errors, key=lambda key: abs(errors[key]))
+    return name, errors[name]

@@ -1,146 +1,277 @@
+import argparse
 import os
 import re
+import resource
 import sys
+from dataclasses import dataclass
+from pathlib import Path
 
-from skybisar import bench, codes, spice, trim
+from skybisar import array_netlist, bench, codes, spice, trim
 
+# The run starts from the settled state of the bias taps (see settled_state), so a short reset
+# does what the conversion bench's 3 us power-up does.
+RESET_LOW = (2e-9, 0.51e-6)
+TRIM_LOAD = (0.4e-6, 0.45e-6)
 # The logic leaves reset on the third edge after rst_n rises; that edge samples test_mode and the
 # next one begins the first t0.
-FIRST_TEST_CYCLE = bench.edges_before_release() + 3
-BRIDGE = "xp_bridge"
-SWITCH_JUNCTION_F = 0.3e-15  # reset NMOS on lsb_p, from an AC run of the top switch at tt
+FIRST_TEST_CYCLE = bench.edges_before_release(RESET_LOW) + 3
+SWITCH_JUNCTION_F = 0.3e-15  # reset device on each LSB node, from an AC run of the top switch at tt
+PARKED_V = 0.6  # both inputs during trim
+SETTLE_LIMIT_V = 10e-3  # first test conversion against the last; test conversions alone move vcm a few mV
 CAPACITANCE = re.compile(r"^@c\.xsar\.xarray\.(\S+)\.c1\[capacitance\]\s*=\s*([-+0-9.eE]+)")
+SETTLED = ["vcm", "vlsb", "vbias", "top_p", "top_n", "lsb_p", "lsb_n"]
+
+
+@dataclass
+class Reference:
+    differences: dict
+    sides: dict
+    loads: dict
+    lsb: dict
 
 
 def test_start(number):
     return bench.rise(FIRST_TEST_CYCLE + number * bench.TEST_CYCLES)
 
 
-def schedule():
-    """The 24 test conversions: each difference in both polarities."""
-    return [(difference, polarity) for difference in trim.differences() for polarity in (1, -1)]
+def result_instant(number):
+    return bench.rise(FIRST_TEST_CYCLE + number * bench.TEST_CYCLES + 9) + bench.CLOCK_PERIOD / 2
 
 
-def mask_sources(plan):
+def schedule(plan=None):
+    """Test conversions: each difference in both polarities."""
+    plan = trim.differences() if plan is None else plan
+    return [(difference, polarity) for difference in plan for polarity in (1, -1)]
+
+
+def mask_sources(tests):
     """Masks change half a cycle before each t0, where the logic registers them."""
     lines = []
     for group, position in (("test_a", 0), ("test_b", 1), ("test_search", 2)):
         for bit in range(18):
             points = [(0, 0)]
-            for number, (difference, polarity) in enumerate(plan):
+            for number, (difference, polarity) in enumerate(tests):
                 level = (trim.test_masks(difference, polarity)[position] >> bit) & 1
                 points.append((test_start(number) - bench.CLOCK_PERIOD / 2, "{vdd}" if level else 0))
             lines.append(f"v{group}{bit} {group}{bit} 0 " + bench.pwl(points))
     return "\n".join(lines)
 
 
-def unit_instances():
-    """Names of the array's unit capacitors, grouped by the bottom-plate node each one hangs on."""
-    text = (spice.ROOT / "cells" / "cdac_array.spice").read_text()
-    groups = {}
-    for line in text.splitlines():
-        fields = line.split()
-        if len(fields) >= 4 and fields[0].lower().startswith("x") and "cap_mim_m3_1" in line:
-            groups.setdefault(fields[2], []).append(fields[0].lower())
-    if not groups:
-        raise spice.SimulationError("no cap_mim_m3_1 units found in cells/cdac_array.spice")
-    return groups
+def settled_state(levels):
+    """Initial conditions at the levels that a long reset reaches.
 
-
-def deck(plan, logic_image, stop, table, instances):
-    pins = {"vss": "0", "test_mode": "tie_high", "vinp": "vcm_in", "vinn": "vcm_in"}
-    pins.update(bench.trim_pins([0] * len(trim.TRIMMED)))
-    vectors = [f"v(code{k})" for k in range(10)]
-    prints = [f"print @c.xsar.xarray.{name}.c1[capacitance]" for name in instances]
-    prints.append("let lsb_wire = @c.xsar.cwire_lsb_p[capacitance]")
-    prints.append('echo "lsb_wire_f = $&lsb_wire"')
+    vcm, vlsb and vbias are set by resistors, so the operating point finds them. The plates, the
+    preamplifier gates and the LSB nodes hang on capacitors and start where reset puts them: MSB
+    plates on the parked inputs, P LSB plates at vss, N LSB plates at vref.
+    """
+    msb = range(4, 18)
     return "\n".join([
-        bench.header("skybisar production trim bench", logic_image),
-        ".options reltol=1e-4",
-        "* INPUTS PARKED AT COMMON MODE",
-        "vcm_source vcm_s 0 0.6",
-        f"rcm vcm_s vcm_in {bench.INPUT_SOURCE_OHM / 2}",
-        "* TEST MASKS",
-        mask_sources(plan),
-        "",
-        bench.instance(pins),
-        "",
-        bench.transient(vectors, stop, table, prints),
+        f".ic v(xsar.top_p)={levels['vcm']:.6f} v(xsar.top_n)={levels['vcm']:.6f}",
+        f".ic v(xsar.lsb_p)={levels['vlsb']:.6f} v(xsar.lsb_n)={levels['vref']:.6f}",
+        f".ic v(xsar.xpre.gate_p)={levels['vbias']:.6f} v(xsar.xpre.gate_n)={levels['vbias']:.6f}",
+        ".ic " + " ".join(f"v(xsar.p{k})=0" for k in range(4)),
+        ".ic " + " ".join(f"v(xsar.n{k})={levels['vref']:.6f}" for k in range(4)),
+        ".ic " + " ".join(f"v(xsar.{side}{k})={PARKED_V}" for side in "pn" for k in msb),
     ])
 
 
-def capacitances(log, groups):
+def bias_deck(logic_image, netlist=None, title="skybisar production trim bench", after=()):
+    """Operating point alone, for the levels of the bias taps."""
+    lines = [bench.header(title, logic_image, netlist=netlist, reset_low=RESET_LOW, trim_load=TRIM_LOAD),
+             f"vcm_source vcm_s 0 {PARKED_V}",
+             f"rcm vcm_s vcm_in {bench.INPUT_SOURCE_OHM / 2}",
+             bench.instance(pins()),
+             ".control",
+             "op"]
+    for node in ("vcm", "vlsb", "vbias", "vref"):
+        lines.append(f"let {node}_dc = v(xsar.{node})" if node != "vref" else "let vref_dc = v(vref)")
+        lines.append(f'echo "{node}_dc = $&{node}_dc"')
+    return "\n".join(lines + list(after) + [".endc", ".end", ""])
+
+
+def bias_levels(folder, netlist=None, title="skybisar production trim bench"):
+    log = spice.run(bias_deck(spice.logic_image(), netlist, title), folder, "bias", timeout_s=600)
+    names = ["vcm", "vlsb", "vbias", "vref"]
+    return dict(zip(names, spice.require(spice.figures(log), [f"{n}_dc" for n in names], "bias deck")))
+
+
+def pins():
+    result = {"vss": "0", "test_mode": "tie_high", "vinp": "vcm_in", "vinn": "vcm_in"}
+    result.update(bench.trim_pins([0] * len(trim.TRIMMED)))
+    return result
+
+
+def deck(tests, logic_image, stop, table, mims, levels, netlist=None, title="skybisar production trim bench"):
+    vectors = [f"v(code{k})" for k in range(10)]
+    before_sample = 2.25 * bench.CLOCK_PERIOD  # a test conversion samples at 2.5 cycles
+    after = [f"print @c.xsar.xarray.{name}.c1[capacitance]" for name in mims]
+    for side in array_netlist.SIDES:
+        after.append(f"let lsb_wire_{side} = @c.xsar.cwire_lsb_{side}[capacitance]")
+        after.append(f'echo "lsb_wire_{side}_f = $&lsb_wire_{side}"')
+    return "\n".join([
+        bench.header(title, logic_image, netlist=netlist, reset_low=RESET_LOW, trim_load=TRIM_LOAD),
+        ".options reltol=1e-4",
+        settled_state(levels),
+        "* INPUTS PARKED AT COMMON MODE",
+        f"vcm_source vcm_s 0 {PARKED_V}",
+        f"rcm vcm_s vcm_in {bench.INPUT_SOURCE_OHM / 2}",
+        "* TEST MASKS",
+        mask_sources(tests),
+        "",
+        bench.instance(pins()),
+        "",
+        "* BIAS LEVELS BEFORE THE FIRST AND THE LAST SAMPLE",
+        *[f".meas tran {node}_{which}_v find v(xsar.{node}) at={test_start(number) + before_sample:.4e}"
+          for node in SETTLED for which, number in (("first", 0), ("last", len(tests) - 1))],
+        "",
+        bench.transient(vectors, stop, table, after, [f"v(xsar.{node})" for node in SETTLED]),
+    ])
+
+
+def swapped_netlist(folder, array_copy):
+    """The cells that signoff gives, with a bench copy in place of cdac_array."""
+    netlist = spice.signoff_files()[1]
+    array_copy = Path(array_copy)
+    if not array_copy.is_absolute():
+        array_copy = spice.ROOT / array_copy
+    if not array_copy.is_file():
+        raise spice.SimulationError(f"missing array copy {array_copy}")
+    path = folder / f"cells_{array_copy.stem}.spice"
+    path.write_text(array_netlist.replace_array(netlist.read_text(), array_copy.read_text()))
+    return path
+
+
+def capacitances(log, names):
     values = {}
     for line in log.splitlines():
         match = CAPACITANCE.match(line.strip())
         if match:
             values[match.group(1).lower()] = float(match.group(2))
-    missing = [name for plate, names in groups.items() if plate != "vss" for name in names if name not in values]
+    missing = [name for name in names if name not in values]
     if missing:
         raise spice.SimulationError(f"no capacitance printed for {len(missing)} units, first {missing[0]}")
     return values
 
 
-def main():
-    folder = spice.run_folder()
+def run(tests, folder, name, netlist=None, title="skybisar production trim bench"):
+    """Run the test conversions; return their codes by component and polarity, the log and the array."""
     vdd = spice.corner_value("vdd")
-    plan = schedule()
-    stop = test_start(len(plan)) + bench.CLOCK_PERIOD
-    table = folder / "trim.table"
-    groups = unit_instances()
-    names = [name for plate, members in groups.items() if plate != "vss" for name in members]
-
-    log = spice.run(deck(plan, spice.logic_image(), stop, table.name, names), folder, "trim",
-                    timeout_s=3 * 3600)
+    netlist_path = netlist if netlist is not None else spice.signoff_files()[1]
+    array = array_netlist.read_array(netlist_path.read_text())
+    stop = test_start(len(tests)) + bench.CLOCK_PERIOD
+    table = folder / f"{name}.table"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    levels = bias_levels(folder, netlist, title)
+    log = spice.run(deck(tests, spice.logic_image(), stop, table.name, array_netlist.mim_names(array), levels,
+                         netlist, title), folder, name, timeout_s=3 * 3600)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     spice.require_logic(log)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    drift = check_settled(log)
+    worst_node = max(drift, key=lambda node: abs(drift[node]))
+    print(f"note: {name} starts settled; {worst_node} moves most, {drift[worst_node] * 1e3:+.3f} mV "
+          "from the first test conversion to the last")
     time, bits = spice.read_table(table, 10)
+    results = {}
+    for number, (difference, polarity) in enumerate(tests):
+        code = codes.code_at(time, bits, result_instant(number), vdd, f"test code {number}")
+        results.setdefault(difference.component, {})[polarity] = code
+    return results, log, array, cpu
+
+
+def check_settled(log):
+    """The short reset must leave the bias taps and top plates where the later test conversions find them."""
+    values = spice.figures(log)
+    drift = {}
+    for node in SETTLED:
+        first, last = spice.require(values, [f"{node}_first_v", f"{node}_last_v"], "trim deck")
+        drift[node] = first - last
+    worst_node = max(drift, key=lambda node: abs(drift[node]))
+    if abs(drift[worst_node]) > SETTLE_LIMIT_V:
+        raise spice.SimulationError(f"{worst_node} moves {drift[worst_node] * 1e3:+.2f} mV from the first test "
+                                    "conversion to the last: the start is not settled")
+    return drift
+
+
+def reference(log, array):
+    """Reference differences from the capacitances printed in the same run, both arrays."""
+    value = capacitances(log, array_netlist.mim_names(array))
+    wires = spice.require(spice.figures(log), [f"lsb_wire_{side}_f" for side in array_netlist.SIDES], "trim deck")
+    sides, loads, lsb = {}, {}, {}
+    for side, wire in zip(array_netlist.SIDES, wires):
+        sides[side] = array_netlist.side_values(array, value, side)
+        loads[side] = sides[side].load + wire + SWITCH_JUNCTION_F
+        section = {name: sides[side].components[name] for name in array_netlist.SECTION}
+        lsb[side] = trim.lsb_capacitance(section, sides[side].bridge, loads[side])
+    differences = trim.differential_reference(sides["p"].components, sides["n"].components, lsb["p"], lsb["n"])
+    return Reference(differences, sides, loads, lsb)
+
+
+def print_arrays(netlist_reference):
+    sides = netlist_reference.sides
+    print(f"{'group':9s} {'P (fF)':>9s} {'N (fF)':>9s}")
+    for name in trim.NAMES:
+        print(f"{name:9s} {sides['p'].components[name] * 1e15:9.3f} {sides['n'].components[name] * 1e15:9.3f}")
+    print(f"{'bridge':9s} {sides['p'].bridge * 1e15:9.3f} {sides['n'].bridge * 1e15:9.3f}")
+    print(f"{'LSB load':9s} {netlist_reference.loads['p'] * 1e15:9.3f} {netlist_reference.loads['n'] * 1e15:9.3f}")
+    print(f"{'1 LSB':9s} {netlist_reference.lsb['p'] * 1e15:9.4f} {netlist_reference.lsb['n'] * 1e15:9.4f}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Production trim on transistors.")
+    parser.add_argument("--array", type=Path, help="a bench copy of cdac_array to trim in place of the design's")
+    args = parser.parse_args()
+    folder = spice.run_folder()
+    tests = schedule()
+    netlist = None
+    if args.array:
+        netlist = swapped_netlist(folder, args.array)
+    results, log, array, cpu = run(tests, folder, "trim", netlist)
 
     # MEASURED DIFFERENCES
-    results = {}
-    for number, (difference, polarity) in enumerate(plan):
-        instant = bench.rise(FIRST_TEST_CYCLE + number * bench.TEST_CYCLES + 9) + bench.CLOCK_PERIOD / 2
-        code = codes.code_at(time, bits, instant, vdd, f"test code {number}")
-        results.setdefault(difference.component, {})[polarity] = code
     measured = {d.component: trim.measured_difference(results[d.component][1], results[d.component][-1], d)
                 for d in trim.differences()}
 
     # NETLIST VALUES, SAME RUN
-    value = capacitances(log, groups)
-    component = {}
-    for plate, members in groups.items():
-        if plate.startswith("p") and plate[1:].isdigit():
-            component[trim.NAMES[int(plate[1:])]] = sum(value[m] for m in members)
-    lsb_units = [value[m] for k in range(4) for m in groups[f"p{k}"]]
-    wire = spice.require(spice.figures(log), ["lsb_wire_f"], "trim deck")[0]
-    load = wire + SWITCH_JUNCTION_F
-    lsb = trim.lsb_capacitance(lsb_units, value[BRIDGE], load)
-    reference = trim.reference_differences(component, lsb)
+    netlist_reference = reference(log, array)
+    reference_values = netlist_reference.differences
 
     # INTEGRATION AND WORDS
     estimate, summed = trim.integrate(measured)
-    truth, _ = trim.integrate(reference)
+    truth, _ = trim.integrate(reference_values)
     errors = trim.remove_bias(estimate)
     word_list = trim.words(errors)
     seed = os.environ.get("SIGNOFF_SEED")
     devices = f"mismatch seed {seed}" if seed else "nominal devices"
-    bench.write_trim_words(folder / "trim_words.txt", word_list,
-                           f"make trim (python3 -m skybisar.trim_bench at {os.environ.get('SIGNOFF_CORNER')}, {devices})")
+    origin = f"at {os.environ.get('SIGNOFF_CORNER')}, {devices}"
+    if args.array:
+        origin = f"python3 -m skybisar.trim_bench --array {args.array} ({origin})"
+    else:
+        origin = f"make trim (python3 -m skybisar.trim_bench {origin})"
+    bench.write_trim_words(folder / "trim_words.txt", word_list, origin)
+    if args.array:
+        print(f"note: {args.array} replaces cdac_array")
 
     print("note: one repeat per polarity on transistors; production averages 16 with noise as dither")
-    print(f"note: LSB node load {load * 1e15:.2f} fF ({wire * 1e15:.2f} fF wiring from the netlist and "
-          f"{SWITCH_JUNCTION_F * 1e15:.2f} fF estimated reset-switch junction)")
+    print(f"note: LSB node loads hold the array's own coupling, the top level's route estimate and "
+          f"{SWITCH_JUNCTION_F * 1e15:.2f} fF of estimated reset-switch junction")
+    print_arrays(netlist_reference)
     print(f"{'component':9s} {'search +':>8s} {'search -':>8s} {'measured':>9s} {'netlist':>9s} "
           f"{'integrated':>10s} {'netlist':>9s} {'word':>5s}")
     for difference in trim.differences():
         name = difference.component
         plus, minus = (trim.search_value(results[name][p], difference) for p in (1, -1))
-        print(f"{name:9s} {plus:8.1f} {minus:8.1f} {measured[name]:+9.3f} {reference[name]:+9.3f} "
+        print(f"{name:9s} {plus:8.1f} {minus:8.1f} {measured[name]:+9.3f} {reference_values[name]:+9.3f} "
               f"{estimate[name]:+10.3f} {truth[name]:+9.3f} {word_list[trim.TRIMMED.index(name)]:+5d}")
-    difference_error = max(abs(measured[n] - reference[n]) for n in reference)
-    integrated_error = max(abs(estimate[n] - truth[n]) / summed[n] for n in reference)
-    print(f"max_difference_error_lsb = {difference_error:.4f}")
-    print(f"max_integrated_error_per_difference_lsb = {integrated_error:.4f}")
-    print(f"largest_netlist_difference_lsb = {max(abs(v) for v in reference.values()):.4f}")
+    difference_error = trim.worst({n: measured[n] - reference_values[n] for n in reference_values})
+    integrated_error = trim.worst({n: (estimate[n] - truth[n]) / summed[n] for n in reference_values})
+    largest = trim.worst(reference_values)
+    print(f"worst difference {difference_error[0]}, worst integrated {integrated_error[0]}, "
+          f"largest netlist difference {largest[0]}")
+    print(f"max_difference_error_lsb = {abs(difference_error[1]):.4f}")
+    print(f"max_integrated_error_per_difference_lsb = {abs(integrated_error[1]):.4f}")
+    print(f"largest_netlist_difference_lsb = {abs(largest[1]):.4f}")
+    print(f"cpu_s = {cpu:.1f}")
     return 0
 
 

@@ -98,5 +98,20 @@ def test_lsb_capacitance_with_matched_bridge():
     unit = 9.26e-15
     load = 2e-15
     bridge = (8 * unit + load) / 7
-    assert trim.lsb_capacitance([unit] * 8, bridge, load) == pytest.approx(unit / 8)
-    assert trim.lsb_capacitance([unit] * 8, bridge, 2 * load) < unit / 8
+    section = {"T": unit, "P0": unit, "P1": 2 * unit, "P2": 4 * unit}
+    assert trim.lsb_capacitance(section, bridge, load) == pytest.approx(unit / 8)
+    assert trim.lsb_capacitance(section, bridge, 2 * load) < unit / 8
+    del section["T"]
+    with pytest.raises(trim.TrimError):
+        trim.lsb_capacitance(section, bridge, load)
+
+
+@pytest.mark.parametrize("first, second", [(0.0, 0.5), (0.5, 0.0)])
+def test_differential_reference_is_the_mean_of_both_arrays(first, second):
+    capacitance = {name: trim.UNITS[name] * 8.0 for name in trim.TRIMMED}
+    p_array = dict(capacitance, P7=capacitance["P7"] + first * 4)
+    n_array = dict(capacitance, P7=capacitance["P7"] + second * 4)
+    reference = trim.differential_reference(p_array, n_array, 1.0, 1.0)
+    assert reference["P7"] == pytest.approx(1.0)
+    assert reference["P8"] == pytest.approx(-1.0)
+    assert trim.differential_reference(p_array, n_array, 1.0, 3.0)["P7"] == pytest.approx(0.5)

@@ -1,0 +1,163 @@
+# Corners, crossings and comparator statistics
+
+The sign-off corners move process, supply, temperature and passives together: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 125 C, res and cap low). The specification's ranges allow other pairings that none of the three reaches, so we run each block's shortest bench once at those crossings, outside CI. The crossings have a configuration of their own, `benches/crossings.toml`, which CI never reads, and `make crossings` runs it:
+
+    signoff run benches/crossings.toml --only spec -j 2 --out build/crossings
+
+Its rows hold each block to its first-cut target. Every figure on this page is from the transistor schematic (first-cut sizes, no layout). Figures come from nominal devices unless they say "samples".
+
+## Crossings
+
+| Corner | Process | Supply (V) | Temp (C) | Res and cap | What it stresses |
+|---|---|---|---|---|---|
+| ss_cold_passives_low | ss | 1.62 | -40 | low | slow transistors against small units and low resistors |
+| ff_hot_low_supply | ff | 1.62 | 125 | low | preamplifier gain and tail headroom, vbias from the replica |
+| ff_cold_high_supply | ff | 1.98 | -40 | low | fastest edges, break-before-make, gate kick |
+| sf_cold_low_supply | sf | 1.62 | -40 | high | slow PMOS: switch dead band, vref PMOS of the drivers |
+| sf_hot_low_supply | sf | 1.62 | 125 | high | as above, hot |
+| sf_cold_high_supply | sf | 1.98 | -40 | low | break-before-make with unequal devices |
+| sf_hot_high_supply | sf | 1.98 | 125 | low | as above, hot |
+| fs_cold_low_supply | fs | 1.62 | -40 | high | slow NMOS: switch dead band, latch input pair |
+| fs_hot_low_supply | fs | 1.62 | 125 | high | as above, hot |
+| fs_cold_high_supply | fs | 1.98 | -40 | low | break-before-make with unequal devices |
+| fs_hot_high_supply | fs | 1.98 | 125 | low | as above, hot |
+
+The split corners (sf, fs) bear on the switches, the drivers and the latch. We ran them at both supply ends instead of guessing which end is worse for each block. The low supply goes with high passives and the high supply with low passives, as in ss_cold and ff_hot.
+
+## Benches and targets
+
+| Bench | Block | Figure | Target |
+|---|---|---|---|
+| sample_switch_rc | sample_switch | worst R·C of a 1-unit and a 32-unit switch, 0 to 1.2 V in 25 mV steps | 0.4 ns |
+| driver_settling | bottom_plate_driver | slowest of 32-unit and 1-unit plates to 1e-4 of the step (0.05 LSB) | 25 ns |
+| driver_settling | bottom_plate_driver | smallest break-before-make gap | above 0 |
+| comparator_decision | preamp, strongarm_latch, vcm_divider | wrong decisions of 0.1 mV trials after full-scale steps | 0 |
+| comparator_decision | preamp, strongarm_latch | slowest 0.1 mV decision | 20 ns |
+| comparator_noise | preamp, strongarm_latch | preamplifier gain from the top plates | at least 4 |
+| comparator_noise | preamp, strongarm_latch | input noise estimate | 0.6 mV rms |
+| preamp_hysteresis | preamp | rising minus falling trip point | 0.1 mV |
+| conversion | whole circuit, top_switch | largest code error over 8 DC inputs; node floors and ceiling as in the sign-off rows | 2 LSB |
+
+The conversion is the one bench that holds top_switch, so it runs at the three crossings of the main corners (ss_cold_passives_low, ff_hot_low_supply, ff_cold_high_supply). comparator_noise runs there too.
+
+## Results
+
+Figures from `make crossings` (the command above), nominal devices.
+
+| Corner | R·C (ns) at level (V) | settle (ns) | BBM gap (ns) | wrong | decision (ns) | gain | noise (mV) | hysteresis (mV) |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold_passives_low | 0.223 at 0.875 | 15.5 | 0.112 | 0 | 2.31 | 5.60 | 0.179 | 0.0156 |
+| ff_hot_low_supply | 0.005 at 0.925 | 14.4 | 0.078 | 0 | 0.82 | 4.09 | 0.329 | 0.0123 |
+| ff_cold_high_supply | 0.005 at 1.150 | 7.8 | 0.075 | 0 | 0.59 | 5.21 | 0.199 | 0.0076 |
+| sf_cold_low_supply | 0.238 at 0.925 | 19.4 | 0.101 | 0 | 1.90 |  |  | 0.0192 |
+| sf_hot_low_supply | 0.011 at 0.925 | 17.5 | 0.102 | 0 | 1.07 |  |  | 0.0181 |
+| sf_cold_high_supply | 0.009 at 1.150 | 22.5 | 0.095 | 0 | 0.76 |  |  | 0.0097 |
+| sf_hot_high_supply | 0.004 at 1.200 | 12.7 | 0.103 | 0 | 0.64 |  |  | 0.0110 |
+| fs_cold_low_supply | 0.099 at 0.825 | 16.1 | 0.083 | 0 | 2.25 |  |  | 0.0158 |
+| fs_hot_low_supply | 0.010 at 0.875 | 23.5 | 0.088 | 0 | 1.21 |  |  | 0.0160 |
+| fs_cold_high_supply | 0.006 at 1.075 | 10.5 | 0.078 | 0 | 0.88 |  |  | 0.0086 |
+| fs_hot_high_supply | 0.003 at 1.200 | 16.2 | 0.088 | 0 | 0.71 |  |  | 0.0101 |
+
+The conversion ran at the three crossings of the main corners with the typical trim words. Every one of the 8 codes was exact at each of them.
+
+| Corner | code error (LSB) | power (mW) | lowest gate (V) | lowest top plate (V) | lowest P LSB node (V) | highest N LSB node (V) |
+|---|---|---|---|---|---|---|
+| ss_cold_passives_low | 0 | 0.091 | -0.055 | 0.042 | 0.172 | 1.265 |
+| ff_hot_low_supply | 0 | 0.141 | 0.274 | 0.033 | 0.194 | 1.268 |
+| ff_cold_high_supply | 0 | 0.187 | 0.236 | 0.006 | 0.187 | 1.265 |
+
+The lowest top plate (N side at ff, -40 C and 1.98 V) sits 6 mV above vss, still well inside the -0.1 V floor. The lowest preamplifier gate (-0.055 V at ss_cold_passives_low) is close to the -0.045 V that the sign-off row sees at ss_cold.
+
+Every block meets its target at every crossing, so no cell was changed. Two margins are thin:
+- The preamplifier gain at ff, 125 C and 1.62 V is 4.09 against its floor of 4, the least of all corners (4.62 at ff_hot). The low supply shortens the tail's drop. The project row preamp_gain_low_supply holds the gain at 1.62 V at every corner and both temperature ends.
+- The drivers settle in 23.5 ns at fs, 125 C and 1.62 V against 25 ns. The slow vss NMOS, sized to be as slow as the vref PMOS at ss_cold, is slower still there.
+
+## Driver thresholds
+
+The break-before-make gap compares each output device's gate with that device's threshold. driver_settling used to take the thresholds from a table keyed on the supply, which names the wrong corner at every crossing. It now measures them in the same run as the gate-source voltage of a W/L 7/0.15 diode of each type at 3 uA, with source and body tied. At tt this reads 0.576 V (NMOS) and 0.674 V (PMOS).
+
+| Corner | NMOS (V) | PMOS (V) | BBM gap before (ns) | BBM gap after (ns) | settle (ns), unchanged |
+|---|---|---|---|---|---|
+| tt | 0.576 | 0.674 | 0.0906 | 0.0909 | 13.33 |
+| ss_cold | 0.668 | 0.890 | 0.1159 | 0.1118 | 17.31 |
+| ff_hot | 0.466 | 0.372 | 0.0801 | 0.0838 | 11.69 |
+
+Both columns come from `signoff sim signoff/skybisar.toml driver_settling --corner tt,ss_cold,ff_hot`, run on the deck before and after the change. The old table held 0.31 V for the PMOS at ff_hot, which the 3 uA diode reads as 0.372 V. That is the only threshold that moved by more than 20 mV.
+
+## Preamplifier hysteresis
+
+The loads of the preamplifier are NMOS diodes with cross-coupled NMOS at 3/4 of the diode width. The positive feedback raises the gain, and would latch the stage if the cross-coupled pair ever outweighed the diodes. `benches/preamp_hysteresis.sp` shows that it does not. The gates are reset to vbias with the top plates at vcm and then float, as in a conversion. The top plates are then driven apart around vcm, through 100 ohm onto 1.2 pF, from 0 to -20 mV, up to +20 mV and back to -20 mV at 5 mV/us. The gates follow through the coupling capacitors, so no source touches them. The bench prints the input (top_p minus top_n) at which the preamplifier output crosses zero on the rising and on the falling sweep, their difference (hysteresis_mv), and the gain between output levels of -10 and +10 mV on the rising sweep. The latch is attached in precharge as the load.
+
+The output lags a ramp by its time constant, which reads as a small positive hysteresis. At tt that floor is 0.0129 mV at 5 mV/us and 0.0030 mV on a copy of the deck with a sweep four times slower, so it scales with the sweep rate as a lag should.
+
+| Run | Hysteresis (mV) | Gain | Trip point (mV) |
+|---|---|---|---|
+| tt, -40 C, samples 1 and 2 | 0.0125, 0.0120 | 5.61, 5.53 | +1.70, -2.32 |
+| tt, 125 C, samples 1 and 2 | 0.0133, 0.0132 | 4.95, 4.92 | +1.53, -2.10 |
+| ss_cold, -40 C, samples 1 and 2 | 0.0191, 0.0182 | 5.38, 5.27 | +1.56, -2.13 |
+| ss_cold, 125 C, samples 1 and 2 | 0.0185, 0.0181 | 4.90, 4.86 | +1.44, -1.96 |
+| ff_hot, -40 C, samples 1 and 2 | 0.0077, 0.0075 | 5.18, 5.13 | +1.80, -2.45 |
+| ff_hot, 125 C, samples 1 and 2 | 0.0089, 0.0090 | 4.60, 4.58 | +1.62, -2.21 |
+| tt, 27 C, 64 samples | 0.0121 to 0.0140 | 4.93 to 5.67 | sigma 2.96 |
+| 11 crossings, nominal | 0.0076 to 0.0192 | | |
+
+The first twelve rows come from `signoff sim signoff/skybisar.toml preamp_hysteresis`, the 64 samples from `signoff sim signoff/skybisar.toml preamp_hysteresis --corner tt --samples 64 --at temp=27 -j 2`, and the crossings from `make crossings`. The trip point is that of the preamplifier alone (output zero), at the top plates.
+
+The project row preamp_hysteresis allows 0.1 mV at every corner, at -40 C and 125 C, on 2 samples. That is five times the largest floor above and 1/23 of an LSB. The 0.1 mV trials of comparator_decision come after full-scale steps of the opposite sign, so a hysteresis near 0.1 mV would show there as well.
+
+The planted fault `tests/faults/preamp_load_widths.patch` exchanges the widths of the diode and cross-coupled devices, so the cross-coupled pair is 4/3 of the diode. With the fault applied, signoff's fault check on the preamp_hysteresis row read 23.3 mV at ss_cold, 125 C, sample 1, and 11 of its 12 values were above 0.1 mV. The one below was ff_hot at -40 C (0.087 mV), where the faulty stage still has a loop gain just under one and a gain of about 70.
+
+## Comparator offset
+
+`benches/comparator_offset.sp` finds the input at which the preamplifier and latch change their decision, on the mismatch sample of the run. It drives them as the converter does in a first trial. The top plates sit at vcm while the gates are reset to vbias, sample_top falls, the plates move apart by the trial level through 1.5 kohm onto 1.2 pF each (settling like the drivers), and the latch fires half a cycle later. One deck runs a binary search of transient runs in its control section. A run keeps its mismatch across them, and fourteen halvings of ±20 mV leave 2.4 uV. The deck first checks that the decision at -20 mV is low and at +20 mV is high, and prints nothing otherwise, so a trip point outside the range fails the run. offset_mv is top_p minus top_n at the trip point (q is high above it), and offset_magnitude_mv is its magnitude. In the converter the preamplifier's inputs are crossed, so there the same sample shows the opposite sign.
+
+The parameter planted_mv moves the P plate that much further in every trial, after the reset, so the bench must read an offset of -planted_mv. With nominal devices at tt it read +2.9993 mV at planted_mv = -3 and -5.0012 mV at planted_mv = 5. The project row comparator_offset_known_answer holds the reading at planted_mv = 5 between -5.2 and -4.8 mV.
+
+The project row comparator_offset holds the magnitude to 10 mV at tt, ss_cold and ff_hot on 2 samples. The limit comes from the trim search, which resolves 0 to 15.5 LSB about a pedestal of 8 LSB, so offset plus the measured difference must stay within about 7.5 LSB either way. After the known-answer trim case's 2 LSB and one 0.5 LSB search step, 5 LSB is left at the input, which is 10.5 mV at the top plates. An LSB at the input is 2.34 mV, and the top plates hold 1.19 of about 1.32 pF, so an LSB is 2.11 mV at the top plates.
+
+| Run | offset_mv (samples 1 and 2) |
+|---|---|
+| tt | +1.168, -2.662 |
+| ss_cold | +1.088, -2.482 |
+| ff_hot | +1.134, -2.928 |
+
+These come from `signoff sim signoff/skybisar.toml comparator_offset`, which also runs the known-answer row.
+
+### Statistics at tt
+
+`make offset` runs 64 samples at tt and reads their run folders with `tools/offset_statistics.py`, which prints the mean and sigma and fails on a missing or garbled run or on two equal samples:
+
+    signoff sim signoff/skybisar.toml comparator_offset --corner tt --samples 64 -j 2 --out build/offset
+    python3 tools/offset_statistics.py build/offset/spec/comparator_offset --corner tt
+
+| Figure | Value |
+|---|---|
+| samples | 64, all different, from -9.11 to +8.05 mV |
+| mean | -1.03 mV (standard error 0.43 mV; nominal devices give -0.001 mV) |
+| sigma | 3.47 mV at the top plates |
+| 4 sigma | 13.9 mV, 6.59 LSB at the input |
+
+The hysteresis bench has the same cells in the same order, so its sample N draws the same devices. Over the same 64 samples the preamplifier's own trip point has a sigma of 2.96 mV and a correlation of 0.87 with the comparator's offset, and their difference has a sigma of 1.70 mV. The preamplifier is the larger part, and the latch, referred through the preamplifier gain, the smaller.
+
+### Does the trim search cover 4 sigma?
+
+- For the natural differences, which stay under 0.25 LSB, 7.25 LSB of range is left. 4 sigma (6.59 LSB) fits, and so does 4 sigma plus the sample mean (7.06 LSB), with only about 0.2 LSB to spare.
+- For the known-answer trim case, which plants about 2 LSB, 5.5 LSB is left. That is 3.3 sigma, so 4 sigma does not fit.
+
+The range therefore covers 4 sigma for production differences, narrowly, but not with the 2 LSB known-answer difference. Covering that case at 4 sigma needs a sigma under 2.9 mV at the top plates (the preamplifier loads and pair are the place to gain it) or a wider search. The design notes' claim that the search covers 4 sigma of offset holds only in the first sense.
+
+## CPU time
+
+CPU seconds are user plus system time of one `signoff sim` call for one corner, one ngspice thread, on this machine while other work shared it.
+
+| Bench | CPU s per run | Runs in the project rows |
+|---|---|---|
+| sample_switch_rc | 1.6 to 2.5 | |
+| driver_settling | 3.1 to 3.8 | |
+| comparator_decision | 5.9 to 11.1 | |
+| comparator_noise | 2.3 to 2.7 | 6 more for preamp_gain_low_supply, 10 s in all |
+| preamp_hysteresis | about 1.5 | 12, 17.6 s in all |
+| comparator_offset (16 transient runs) | 12 to 15 | 7 with the known-answer row, 83.5 s in all |
+| conversion | 42.5 to 52.5 s per simulated us, about 10 minutes | |
+
+The rows added to CI cost about 2 CPU minutes, and the planted fault reruns the hysteresis row for about 20 s more. `make crossings` took 18.8 minutes and 29.5 CPU minutes at `-j 2`, 27 of them in the three conversions. `make offset` took 6.6 minutes and 12.9 CPU minutes.
