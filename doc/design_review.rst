@@ -112,3 +112,81 @@ Second review
      - row code_offset (mean code error under 1 LSB) on the conversion bench at every corner;
        planted fault logic_u_on_vss, which the logic bench catches
      - yes
+
+Third review: the first circuit as built
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 24 8
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - The trim rows cannot fail: natural mismatch keeps every difference under the 0.25 LSB that
+       one transistor repeat resolves, so a bench that measured nothing would meet 0.75 LSB
+     - high
+     - a bench copy of the array with 2 LSB planted on P7, measured at tt against its netlist value
+     - row trim_known_answer; planted fault trim_sign (polarities swapped in the difference
+       arithmetic), which must fail it
+     - yes
+   * - The trim reference summed the P array only, while a differential test conversion sees the
+       mean of the P and N components
+     - medium
+     - reference differences from the mean of the P and N groups of the simulated netlist, LSB
+       weight from both LSB nodes
+     - tests/test_array_netlist.py and tests/test_trim.py with unequal P and N values; trim bench
+       prints both arrays' groups
+     - yes
+   * - Capacitance on the LSB node is not one number: to top_p it acts as bridge (0.6 LSB per fF),
+       to the LSB bottom plates it changes their weights, to ground it is Cp (0.08 LSB per fF)
+     - medium
+     - extracted LSB-node capacitance split by its far net; bridge drawn at (8 Cu + Cp)/7 less the
+       coupling to top_p; array bench loads lsb_p with the reset junction and the 0.5 fF route
+     - array_dnl at every corner on the extraction (cdac_array configuration); trim bench reference
+       from the extraction
+     - yes
+   * - Weights measured inside a sample run carry that sample's mismatch, which would add one array
+       draw to all 200 model instances
+     - low
+     - the model takes systematic weights from the extraction at the corner's capacitance per area
+       and sigma alone from a deck of kit units
+     - model_dnl_untrimmed steady between samples
+     - no (model not built)
+   * - CI over its aim (32 minutes, 132 CPU minutes, 58 s per simulated us on one machine) and a
+       later machine with 2 cores
+     - medium
+     - longest benches declared first; trim starts from a settled state while the conversion bench
+       keeps the 3 us power-up
+     - README records the wall and CPU time of a clean-clone CI
+     - yes
+   * - The noise split mixed reference planes (top plates against input)
+     - low
+     - the ktc_noise bench prints the input-to-top and top-to-gate ratios measured in the circuit
+       and refers both kT/C terms to the input
+     - row ktc_input_noise; the model's split when the model is built
+     - partly
+   * - The power row counts the analog blocks' vdd only; the logic runs in Icarus and draws nothing
+     - low
+     - the README says so beside the figure
+     - the flow bench's logic power
+     - no (flow not built)
+   * - The cross-coupled preamplifier loads might latch over corners, temperature and mismatch
+     - medium
+     - hysteresis measured with the gates floating behind C_c, up and down sweeps
+     - row preamp_hysteresis at every corner, both temperature ends, 2 samples; planted fault
+       preamp_load_widths
+     - yes
+   * - One planted component shows the trim but not the selection
+     - medium
+     - a pattern of six planted errors that the selection rule predicts to lower the worst DNL from
+       2.77 to 1.16 LSB, trimmed on transistors, converted with and without its words
+     - make planted (doc/corners.md)
+     - yes
+   * - The logic is larger and hungrier than the circuit it runs (0.30 mW against 0.15 mW)
+     - medium
+     - trim-derived sums held without clocking them every cycle
+     - flow bench's logic power
+     - no (flow not built)

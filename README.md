@@ -32,15 +32,16 @@ Its capacitor DAC carries a secondary set of components that overlaps the primar
 
 ## Results
 
-Every figure below is from the transistor-level schematic (first-cut sizes, estimated wire loads, no layout yet) or is an estimate where it says so. The runs were `signoff sim signoff/skybisar.toml conversion --corner tt,ss_cold,ff_hot -j 3`, `signoff sim signoff/skybisar.toml trim -j 4` (two mismatch samples at tt and at ss_cold), `signoff sim signoff/skybisar.toml comparator_noise -j 6` and `signoff sim signoff/skybisar.toml logic`, on the revision that carries this README. CI's `signoff run` recomputes all of them on every landing.
+The array is drawn and the conversion and trim rows simulate its extraction. Every other block is still the transistor-level schematic with first-cut sizes and estimated wire loads for the routes between blocks. A figure says which it comes from, and each names the run that made it. CI's `signoff run` recomputes all of them on every landing.
 
 | Row | Limit | Figure | From | Run |
 |---|---|---|---|---|
-| conversion_typical | ±2 LSB | 0 LSB on all 8 inputs | schematic, tt | conversion |
-| conversion_corners | ±2 LSB | 0 LSB at tt, ss_cold and ff_hot | schematic | conversion |
-| power | 0.7 mW | 0.137 mW at tt (0.074 at ss_cold, 0.259 at ff_hot) | schematic | conversion |
-| trim_difference | 0.75 LSB | 0.298 LSB, worst of 4 samples | schematic, tt and ss_cold | trim |
-| trim_integration | 0.75 LSB per difference | 0.013 LSB, worst of 4 samples | schematic, tt and ss_cold | trim |
+| conversion_typical | ±2 LSB | CONV_TT | extracted array, tt | conversion |
+| conversion_corners | ±2 LSB | CONV_CORNERS | extracted array | conversion |
+| power | 0.7 mW | POWER (analog blocks' vdd only; the logic runs in Icarus and draws nothing here) | extracted array, tt | conversion |
+| trim_difference | 0.75 LSB | TRIM_DIFF | extracted array, tt and ss_cold | trim |
+| trim_integration | 0.75 LSB per difference | TRIM_INT | extracted array, tt and ss_cold | trim |
+| array_dnl | 0.5 LSB | 0.077 at tt, 0.053 at ss_cold, 0.103 at ff_hot | extracted array, nominal devices | array (cdac_array configuration) |
 | comparator_noise | 0.6 mV rms | 0.300 mV rms at ff_hot, 125 C (estimate from .noise) | schematic | comparator_noise |
 | comparator_noise_stretch | 0.45 mV rms | 0.300 mV rms (estimate) | schematic | comparator_noise |
 | logic_bench | 0 | 0 mismatches over 10,300 conversions and 26 test conversions | RTL in Icarus | logic |
@@ -49,15 +50,36 @@ Every figure below is from the transistor-level schematic (first-cut sizes, esti
 | model_agreement | 1 LSB | not built | model | pending |
 | flow_routing and four slack rows | 0 | not built | OpenROAD | pending |
 
-The project adds rows of its own from the design review: preamplifier gain of at least 4 (4.62 at ff_hot, 125 C), the preamplifier gates, top plates and P LSB node above -0.1 V (lowest -0.069 V, a gate at ss_cold), the N LSB node below 1.72 V (highest 1.268 V) and a code offset under 1 LSB (0 LSB at every corner).
+The array's configuration, `signoff/cdac_array.toml`, also holds DRC (Magic and KLayout, no error), LVS (380 devices and 41 ports match) and its planted layout fault.
+
+The project adds rows of its own from the design review and the block benches:
+
+| Row | Limit | Figure | From |
+|---|---|---|---|
+| preamp_gain, preamp_gain_low_supply | at least 4 | 4.62 at ff_hot, 125 C; 4.09 at ff, 125 C, 1.62 V | schematic, comparator_noise |
+| gate, top and LSB node floors | above -0.1 V | lowest a preamplifier gate at ss_cold | extracted array, conversion |
+| lsb_ceiling_n | below 1.72 V | about 1.27 V | extracted array, conversion |
+| code_offset | 1 LSB | 0 LSB at every corner | extracted array, conversion |
+| trim_known_answer | 0.75 LSB | KNOWN | schematic bench copy with 2 LSB planted on P7, tt |
+| preamp_hysteresis | 0.1 mV | 0.0075 to 0.019 mV | schematic, 2 samples, every corner at -40 and 125 C |
+| comparator_offset | 10 mV | 1.09 to 2.93 mV (samples 1 and 2) | schematic |
+| comparator_offset_known_answer | -5.2 to -4.8 mV | -5.001 mV for 5 mV planted | schematic, tt |
+| ktc_input_noise | 0.25 mV rms | 0.228 mV at ff_hot, 125 C (estimate from node capacitances) | schematic, ktc_noise |
+| switch_sndr | at least 63 dB | 68.7 dB at ss_cold, 27 C; HD3 -89.5 dBc | schematic, switch_distortion |
 
 Other measured figures, each from the named run:
-- CPU time of the whole circuit: 17.3 s per simulated microsecond at tt and 16.7 at ss_cold (`cpu_s_per_us` of the conversion bench, one ngspice thread, 0.5 ns maximum step). A conversion run of 11.3 us takes about 3.3 minutes and a trim run of 18.1 us about 7 minutes, so both benches keep `minutes = 30`.
-- Whole CI: `.ci/run` in a fresh clone with an empty HOME took 13.2 minutes on 8 cores (49 CPU minutes) and ended SIGNOFF OPEN, the two planted faults included.
+- Crossings of the corners (ss with low passives, ff at 1.62 V, ff at -40 C and 1.98 V, sf and fs at both ends): every block meets its target and the converter codes are exact (`make crossings`, schematic array, doc/corners.md).
+- Comparator offset over 64 samples at tt: mean -1.03 mV, sigma 3.47 mV at the top plates, largest 9.11 mV (`make offset`).
+- Planted array: six errors of 0.25 to 1.75 LSB trimmed on transistors at tt, each difference within 0.221 LSB of its netlist value (`make planted`, doc/corners.md).
+- CPU time of the whole circuit on the extracted array: about 57 s per simulated us at tt (one run on a loaded machine) (`cpu_s_per_us` of the conversion bench, one ngspice thread, 0.5 ns maximum step).
+- Whole CI: `.ci/run` in a fresh clone with an empty HOME took 42.1 minutes on 8 cores and 183 CPU minutes (user plus system), with the planted-array runs on two other cores, and ended SIGNOFF OPEN with all five planted faults caught. That is over the 180 CPU-minute aim, so the trim and conversion benches must be cut next.
 - Sampling switch: worst R·C 0.334 ns at 0.875 V input at ss_cold (`signoff sim signoff/skybisar.toml sample_switch_rc --corner ss_cold`).
 - Bottom-plate driver: 32 units settle to 1e-4 of a step in 17.3 ns at ss_cold, break-before-make gap at least 0.08 ns (`signoff sim signoff/skybisar.toml driver_settling --corner tt,ss_cold,ff_hot`).
-- Preamplifier tail Vsd 0.187 V and gain 5.45 at ss_cold; 0.297 V and 4.94 at ss, 1.62 V, 125 C (comparator_noise at the ss_cold corner, 125 C).
-- LSB nodes at ±95 % input: P node 0.186 to 1.216 V at ss_cold and 0.206 to 1.255 V at ff_hot; N node 0.228 to 1.268 V (conversion).
+
+## Open items
+
+- The trim search covers the comparator offset only narrowly. Offset plus the difference under test must stay within 7.25 LSB of the pedestal, and the mean plus 4 sigma of the offset is 7.06 LSB at the input. A part with a 2 LSB difference would need 3.3 sigma. The preamplifier pair and loads will be widened, or the search gets one more step.
+- The model, its agreement with the transistors, the OpenROAD flow of the logic with the logic's power, and a planted circuit fault that moves a model figure are not built. They are listed in `signoff/pending`.
 
 ## Planted faults
 
@@ -67,27 +89,29 @@ Other measured figures, each from the named run:
 |---|---|---|
 | `logic_u_on_vss` | U left at vss on the N array after sampling, which shifts every code by 4 LSB | logic_bench |
 | `comparator_polarity` | preamplifier fed from the top plates in array order, which inverts every decision | conversion_typical |
-
-A circuit fault that moves a model figure and a layout fault wait for the model and the drawn array, and are listed in `signoff/pending`.
+| `trim_sign` | the two polarities swapped in the difference arithmetic of the trim | trim_known_answer |
+| `preamp_load_widths` | diode and cross-coupled load widths exchanged, so the loads latch | preamp_hysteresis |
+| `layout_p8_tie` | the P8 straps of both array halves tied by a jumper under the top-plate bus, which LVS does not see | array_dnl |
 
 ## Use
 
-`make` converts the eight DC inputs of the conversion bench at typical and prints each code beside its ideal value. `make test` is what CI runs: the unit tests of the measurement code, the logic's Icarus benches, then `signoff run` on each configuration in `signoff/`. `make trim` runs the production trim at typical with nominal devices and writes `trim/typical.txt`, which the conversion bench reads.
+`make` draws the array and converts the eight DC inputs of the conversion bench at typical, printing each code beside its ideal value. `make test` is what CI runs: the unit tests of the measurement code, the logic's Icarus benches, then `signoff run` on each configuration in `signoff/`. `make trim` runs the production trim on the extracted array at typical with nominal devices and writes `trim/typical.txt`, which the conversion bench reads. `make crossings`, `make offset` and `make planted` run the longer records outside CI, and `make layout-plot` redraws `doc/cdac_array_layout.png`.
 
 The benches hold rst_n low for 3 us after power-up. The vcm tap sees the top plates through 200 kOhm and recovers from their power-up charge with a time constant of about 0.9 us, so a system must hold reset as long before the first conversion.
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45 (d_cosim with Icarus), Icarus Verilog 13 and the SKY130 kit under `PDK_ROOT`. `signoff run` ends with its verdict on the last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is listed in `signoff/pending` with its reason.
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45 (d_cosim with Icarus), Icarus Verilog 13, Magic, Netgen, KLayout and the SKY130 kit under `PDK_ROOT`. `signoff run` ends with its verdict on the last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is listed in `signoff/pending` with its reason.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one block a file, hand-written SPICE; `cdac_array.spice` comes from `tools/cdac_array_netlist.py` |
+| `layout/` | the Magic Tcl script of the drawn array and its plot script |
 | `rtl/` | the logic and its d_cosim wrapper |
-| `benches/` | plain ngspice decks |
+| `benches/` | plain ngspice decks, and the configurations of the crossings and the planted array, which CI does not run |
 | `skybisar/` | the Python of the command benches: conversion, trim procedure, measurement |
 | `model/` | the Python reference of the assembly selection |
 | `tests/` | unit tests of the measurement code (`tests/*.py`) and the logic's Icarus benches (`tests/logic/`) |
 | `trim/` | trim words generated by `make trim` |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | design review table and design failures |
+| `doc/` | design review table, design failures, corners and crossings |

@@ -4,7 +4,7 @@ The sign-off corners move process, supply, temperature and passives together: tt
 
     signoff run benches/crossings.toml --only spec -j 2 --out build/crossings
 
-Its rows hold each block to its first-cut target. Every figure on this page is from the transistor schematic (first-cut sizes, no layout). Figures come from nominal devices unless they say "samples".
+Its rows hold each block to its first-cut target. Every figure in the crossing and comparator sections is from the transistor schematic (first-cut sizes, schematic array). The array and trim sections say where the extraction was used. Figures come from nominal devices unless they say "samples".
 
 ## Crossings
 
@@ -38,7 +38,7 @@ The split corners (sf, fs) bear on the switches, the drivers and the latch. We r
 | preamp_hysteresis | preamp | rising minus falling trip point | 0.1 mV |
 | conversion | whole circuit, top_switch | largest code error over 8 DC inputs; node floors and ceiling as in the sign-off rows | 2 LSB |
 
-The conversion is the one bench that holds top_switch, so it runs at the three crossings of the main corners (ss_cold_passives_low, ff_hot_low_supply, ff_cold_high_supply). comparator_noise runs there too.
+The conversion is the one bench that holds top_switch, so it runs at the three crossings of the main corners (ss_cold_passives_low, ff_hot_low_supply, ff_cold_high_supply). comparator_noise runs there too. The crossings were run before the array was drawn, on the schematic array.
 
 ## Results
 
@@ -145,6 +145,40 @@ The hysteresis bench has the same cells in the same order, so its sample N draws
 - For the known-answer trim case, which plants about 2 LSB, 5.5 LSB is left. That is 3.3 sigma, so 4 sigma does not fit.
 
 The range therefore covers 4 sigma for production differences, narrowly, but not with the 2 LSB known-answer difference. Covering that case at 4 sigma needs a sigma under 2.9 mV at the top plates (the preamplifier loads and pair are the place to gain it) or a wider search. The design notes' claim that the search covers 4 sigma of offset holds only in the first sense.
+
+## Drawn array and bridge
+
+The bridge is sized from the extracted array (`signoff extract signoff/cdac_array.toml cdac_array`). The unit is 9.245 fF of MIM plus 0.51 fF of its own fringe, so Cu = 9.76 fF at tt. The LSB node couples 1.07 fF to top_p, 4.11 fF to the LSB bottom plates (0.51 fF a unit) and 0.12 fF to MSB bottom plates, and has 2.14 fF to substrate and vss. Cp is then 2.14 + 0.12 + 0.3 (reset junction) + 0.5 (route to top_switch) = 3.05 fF. The drawn bridge MIM is (8 Cu + Cp)/7 - 1.07 fF = 10.52 fF, drawn at w = 3.07 um and l = 1.485 um (10.53 fF at tt, w + l = 4 Cb/Cu).
+
+| Corner | 7 delta, differential (P, N) (LSB) | array.dnl_lsb |
+|---|---|---|
+| tt | +0.014 (+0.010, +0.018) | 0.077 |
+| ss_cold | +0.001 (-0.002, +0.005) | 0.053 |
+| ff_hot | +0.027 (+0.023, +0.031) | 0.103 |
+
+Figures from `signoff sim signoff/cdac_array.toml array --corner tt,ss_cold,ff_hot`, extracted array, nominal devices. The worst step is code 511 to 512 at every corner. The planted layout fault layout_p8_tie (a metal3 jumper between the P8 straps that runs under the top-plate bus) adds 4.4 fF from P8 to top_p, and array_dnl becomes 3.48, 2.91 and 4.24 LSB.
+
+## Trim on the extracted array
+
+`make trim` (tt, nominal devices, extracted array) measured every difference within 0.216 LSB of its netlist value, and the largest netlist difference is 0.099 LSB. The extraction's systematic weights give nonzero typical words (P7 +3, S3 -1, P8 -1, S4 -1, P9 -2, S5 +2 sixteenths), now in trim/typical.txt. The trim bench starts from a settled state: an operating point of the taps sets vcm, vlsb, vbias and every plate, and reset lasts 0.51 us instead of 3 us. On sample 1 at tt all 24 search codes equal those of the 3 us power-up run, and the bench fails if a tap or top plate moves by more than 10 mV over the run. The saving is small (1115 s to 1065 s) because the test conversions take most of the run. The conversion bench keeps the full 3 us power-up.
+
+The known-answer row trim_known_answer runs a bench copy of the array (tests/cases/cdac_array_known_answer.spice, 3 LSB planted on one P7 unit of the P array and 1 LSB on the N array, 2 LSB differential) at tt. On the schematic array before the bridge was resized it measured P7 at +1.750 against +1.849 LSB from the netlist, P8 at -1.750 against -1.849, and S3 at 0 against 0 (`signoff sim signoff/skybisar.toml trim_known_answer --corner tt`, 281 s of CPU). The planted fault trim_sign swaps the two polarities in the difference arithmetic and fails that row.
+
+## Planted array on transistors
+
+tests/cases/cdac_array_planted.spice plants S2 +0.25, P7 +0.75, S3 -0.5, S4 -0.5, P9 +1.25 and S5 +1.75 LSB on both arrays, about ten times the natural mismatch. From its netlist weights the selection rule predicts a worst DNL of 2.77 LSB with zero words and 1.16 LSB with the words. The full trim on transistors at tt (`make planted`, first step, 700 s of CPU) measured every difference within 0.221 LSB of the netlist:
+
+| Component | Measured (LSB) | Netlist (LSB) | Word (1/16 LSB) |
+|---|---|---|---|
+| S2 | +0.250 | +0.235 | +3 |
+| P7 | +0.250 | +0.471 | +7 |
+| S3 | -0.750 | -0.706 | -9 |
+| P8 | -0.250 | -0.235 | -7 |
+| S4 | -0.750 | -0.706 | -15 |
+| P9 | +1.750 | +1.648 | +7 |
+| S5 | +2.250 | +2.119 | +15 |
+
+The other five differences measured 0, with netlist values of 0 and a P6 word of -1. At ss_cold the 16 straddling conversions matched the rule's prediction from the netlist weights with the words and with zero words (no miss).
 
 ## CPU time
 

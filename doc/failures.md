@@ -47,3 +47,25 @@ Each entry is a failure met while designing, with its cause and the fix that sta
 **vcm sagged to 0.27 V at power-up.** At time 0 the top plates start near ground, and closing the top switches shares their charge with the 2 pF vcm decoupling. The 200 kOhm divider then recovers with a time constant of about 0.9 us, so the first conversions ran with the top plates' common mode near 0.35 V and swung them to -0.38 V at ss_cold. The benches now hold reset for 3 us after power-up, The same 3 us of reset after power-up is required of the system (see the README).
 
 **Top plate and preamplifier gate below -0.1 V at ss_cold.** In a trial that moves plates both ways, the vss NMOS of each falling plate finished in 7 ns while the vref PMOS of each rising plate took 17 ns. For a moment the top plate saw only the falling plates: at -95 % input the N top plate dipped to -0.14 V and the preamplifier gate behind it to -0.19 V. The vss NMOS is now 0.015 um a unit, as slow as the PMOS at ss_cold (17.3 ns for 32 units, still inside the 25 ns settling budget), and the dip is gone.
+
+## Drawn array
+
+**First extraction gave 0.59 LSB of DNL at tt.** The schematic bridge assumed Cp = 1.3 fF and no coupling, but the extraction showed 1.15 fF from lsb_p to top_p, which acts as bridge, so 7 delta was +0.24 LSB. The bridge is now drawn at (8 Cu + Cp)/7 less that coupling (10.53 fF at tt).
+
+**DNL rose to 0.69 LSB with the straps in symmetric order.** The P8 and S4 straps ran 1.5 um from the flanking capm and coupled to top_p by strap length, not by unit count. The strap clearance went to 2.5 um (0.43 LSB), the top-plate bus moved 4 um clear of the highest stubs (0.29 LSB) and the outer MSB columns' metal4 was widened outward by 0.2 um, because they face the LSB column or the ring instead of a top plate (0.11 LSB).
+
+**LSB plan typo.** The first LSB column put P1 and P2 on the wrong units. LVS caught it as areas of 8 and 12 against 4 and 16.
+
+**Layout script stopped before drawing.** A Tcl proc named `snap` hid Magic's own command of that name. It was renamed.
+
+## Benches
+
+**driver_settling guessed the corner from vdd.** Its threshold table named the wrong corner at every crossing. It now measures both thresholds in the same run from a W/L 7/0.15 diode at 3 uA.
+
+**Offset bench read no planted offset.** A shift applied before the gate reset was stored on C_c and cancelled. The shift is now applied with the trial step.
+
+**Switch distortion of -35 dBc.** The first bench read the plates after the sampling switch had opened, so the switch's own charge injection (0.15 V on 32 units) showed as distortion. With bottom-plate sampling the charge is frozen when the top switch opens half a cycle earlier, so the bench now reads the plates there.
+
+**kT/C from .noise over 100 GHz read 0.13 mV on the top plates.** The integral counted the fast noise of the bottom plates behind the sampling switches, which bottom-plate sampling never stores. The bench now takes kT/C of the top and gate nodes from their capacitances, measured in the circuit by their ratios.
+
+**Shortened trim reset left vcm 48 mV low.** Charge from the preamplifier gates and the plates moved vcm as reset took hold. The settled start now sets the gates and every plate with .ic from an operating point of the taps.
