@@ -36,11 +36,11 @@ The array is drawn and the conversion and trim rows simulate its extraction. Eve
 
 | Row | Limit | Figure | From | Run |
 |---|---|---|---|---|
-| conversion_typical | ±2 LSB | CONV_TT | extracted array, tt | conversion |
-| conversion_corners | ±2 LSB | CONV_CORNERS | extracted array | conversion |
-| power | 0.7 mW | POWER (analog blocks' vdd only; the logic runs in Icarus and draws nothing here) | extracted array, tt | conversion |
-| trim_difference | 0.75 LSB | TRIM_DIFF | extracted array, tt and ss_cold | trim |
-| trim_integration | 0.75 LSB per difference | TRIM_INT | extracted array, tt and ss_cold | trim |
+| conversion_typical | ±2 LSB | 0 LSB on all 8 inputs | extracted array, tt | conversion |
+| conversion_corners | ±2 LSB | 0 LSB at tt, ss_cold and ff_hot | extracted array | conversion |
+| power | 0.7 mW | 0.137 mW at tt (analog blocks' vdd only; the logic runs in Icarus and draws nothing here) | extracted array, tt | conversion |
+| trim_difference | 0.75 LSB | 0.217 LSB, worst of 4 samples | extracted array, tt and ss_cold | trim |
+| trim_integration | 0.75 LSB per difference | 0.020 LSB, worst of 4 samples | extracted array, tt and ss_cold | trim |
 | array_dnl | 0.5 LSB | 0.077 at tt, 0.053 at ss_cold, 0.103 at ff_hot | extracted array, nominal devices | array (cdac_array configuration) |
 | comparator_noise | 0.6 mV rms | 0.300 mV rms at ff_hot, 125 C (estimate from .noise) | schematic | comparator_noise |
 | comparator_noise_stretch | 0.45 mV rms | 0.300 mV rms (estimate) | schematic | comparator_noise |
@@ -60,7 +60,7 @@ The project adds rows of its own from the design review and the block benches:
 | gate, top and LSB node floors | above -0.1 V | lowest a preamplifier gate at ss_cold | extracted array, conversion |
 | lsb_ceiling_n | below 1.72 V | about 1.27 V | extracted array, conversion |
 | code_offset | 1 LSB | 0 LSB at every corner | extracted array, conversion |
-| trim_known_answer | 0.75 LSB | KNOWN | schematic bench copy with 2 LSB planted on P7, tt |
+| trim_known_answer | 0.75 LSB | 0.134 LSB | schematic bench copy with 2 LSB planted on P7, tt |
 | preamp_hysteresis | 0.1 mV | 0.0075 to 0.019 mV | schematic, 2 samples, every corner at -40 and 125 C |
 | comparator_offset | 10 mV | 1.09 to 2.93 mV (samples 1 and 2) | schematic |
 | comparator_offset_known_answer | -5.2 to -4.8 mV | -5.001 mV for 5 mV planted | schematic, tt |
