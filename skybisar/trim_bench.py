@@ -167,9 +167,8 @@ def run(tests, folder, name, netlist=None, title="skybisar production trim bench
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     spice.require_logic(log)
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    drift = check_settled(log)
-    worst_node = max(drift, key=lambda node: abs(drift[node]))
-    print(f"note: {name} starts settled; {worst_node} moves most, {drift[worst_node] * 1e3:+.3f} mV "
+    worst_node, worst_drift = trim.worst(check_settled(log))
+    print(f"note: {name} starts settled; {worst_node} moves most, {worst_drift * 1e3:+.3f} mV "
           "from the first test conversion to the last")
     time, bits = spice.read_table(table, 10)
     results = {}
@@ -186,9 +185,9 @@ def check_settled(log):
     for node in SETTLED:
         first, last = spice.require(values, [f"{node}_first_v", f"{node}_last_v"], "trim deck")
         drift[node] = first - last
-    worst_node = max(drift, key=lambda node: abs(drift[node]))
-    if abs(drift[worst_node]) > SETTLE_LIMIT_V:
-        raise spice.SimulationError(f"{worst_node} moves {drift[worst_node] * 1e3:+.2f} mV from the first test "
+    worst_node, worst_drift = trim.worst(drift)
+    if abs(worst_drift) > SETTLE_LIMIT_V:
+        raise spice.SimulationError(f"{worst_node} moves {worst_drift * 1e3:+.2f} mV from the first test "
                                     "conversion to the last: the start is not settled")
     return drift
 
