@@ -15,7 +15,9 @@ INPUT_SOURCE_OHM = 100
 REFERENCE_SOURCE_OHM = 50
 CLOCK_SOURCE_OHM = 50
 TIE_RISE = 1e-9
-MAXIMUM_STEP = 0.5e-9
+# The step control places its own points on every edge, so the cap only bounds quiet stretches. At tt
+# 2 ns gave the same codes, trim searches and power as 0.5 ns, with 44% less CPU in the conversion run.
+MAXIMUM_STEP = 2e-9
 TRIM_FILE = spice.ROOT / "trim" / "typical.txt"
 
 PORTS = (["vdd", "vss", "vref", "vinp", "vinn", "clk", "rst_n"]

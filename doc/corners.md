@@ -194,4 +194,19 @@ CPU seconds are user plus system time of one `signoff sim` call for one corner, 
 | comparator_offset (16 transient runs) | 12 to 15 | 7 with the known-answer row, 83.5 s in all |
 | conversion | 42.5 to 52.5 s per simulated us, about 10 minutes | |
 
+### Maximum time step
+
+The transient benches of the whole circuit cap the time step at 2 ns. Edges get their points from the step control, so the cap only bounds the quiet stretches between them. We compared caps on the extracted array with nominal devices, one run each, on an unloaded machine (`signoff sim signoff/skybisar.toml conversion --corner C` and `... trim --corner tt --samples 0`, with the cap changed in a scratch copy):
+
+| Run | 0.5 ns | 1 ns | 2 ns | What changed |
+|---|---|---|---|---|
+| conversion, tt | 23.2 s/us | 17.5 s/us | 12.8 s/us | nothing in codes or power; node extremes within 0.3 mV |
+| conversion, ss_cold | 22.6 s/us | | 14.8 s/us | nothing in codes or power; lowest gate -0.0949 V both ways |
+| conversion, ff_hot | 22.0 s/us | | 14.8 s/us | nothing in codes or power; extremes within 1.5 mV |
+| trim, tt | 484 s | 440 s | 374 s | the same 24 search codes |
+
+Loosening reltol in the trim bench from 1e-4 to 1e-3 saved another 22% but moved the largest difference error from 0.216 to 0.265 LSB and the integration error from 0.015 to 0.081 LSB per difference, so the trim bench keeps 1e-4.
+
+The same machine ran the conversion at 23 s/us with a 0.5 ns cap, against 57 s/us in the clean-clone CI of the previous records, so rates between runs here differ by 2.5 times.
+
 The rows added to CI cost about 2 CPU minutes, and the planted fault reruns the hysteresis row for about 20 s more. `make crossings` took 18.8 minutes and 29.5 CPU minutes at `-j 2`, 27 of them in the three conversions. `make offset` took 6.6 minutes and 12.9 CPU minutes.
