@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import selection
+from model import converter, selection
 from skybisar import array_netlist, bench, codes, conversion, spice, trim, trim_bench
 
 ARRAY_COPY = spice.ROOT / "tests" / "cases" / "cdac_array_planted.spice"
@@ -129,8 +129,11 @@ def main():
     print(f"predicted worst DNL: {worst_dnl(transitions(zero, component_weights)):.3f} LSB with zero words, "
           f"{worst_dnl(transitions(word_list, component_weights)):.3f} LSB with the words")
 
+    model_weights = converter.netlist_weights(folder, netlist)
+
     cpu = 0.0
     misses = {}
+    model_differences = {}
     for label, words in (("words", word_list), ("zero", zero)):
         results, run_log, _, run_cpu, _ = conversion.convert(inputs, words, folder, f"conversion_{label}", netlist,
                                                              capacitance_prints(array))
@@ -138,14 +141,21 @@ def main():
         run_weights = weights(trim_bench.reference(run_log, array))
         if not np.allclose(run_weights, component_weights, rtol=0, atol=1e-6):
             raise spice.SimulationError(f"the {label} run's weights differ from the weights deck's")
-        predictions = predicted_codes([vdiff for vdiff, _, _ in results], words, component_weights)
+        applied = [vdiff for vdiff, _, _ in results]
+        predictions = predicted_codes(applied, words, component_weights)
+        modelled = converter.dc_codes(applied, model_weights, words)
         misses[label] = 0
-        for (vdiff, code, _), predicted in zip(results, predictions):
+        model_differences[label] = 0
+        for (vdiff, code, _), predicted, model_code in zip(results, predictions, modelled):
             miss = "" if code == predicted else "  miss"
             misses[label] += code != predicted
-            print(f"{label:5s} input {vdiff * 1e3:+9.3f} mV  code {code:4d}  predicted {predicted:4d}{miss}")
+            model_differences[label] = max(model_differences[label], abs(int(model_code) - code))
+            print(f"{label:5s} input {vdiff * 1e3:+9.3f} mV  code {code:4d}  predicted {predicted:4d}  "
+                  f"model {int(model_code):4d}{miss}")
     print(f"misses_with_words = {misses['words']}")
     print(f"misses_with_zero_words = {misses['zero']}")
+    print(f"model_difference_with_words_lsb = {model_differences['words']}")
+    print(f"model_difference_with_zero_words_lsb = {model_differences['zero']}")
     print(f"conversions = {len(inputs)}")
     print(f"cpu_s = {cpu:.1f}")
     return 0
@@ -154,6 +164,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SimulationError, codes.MeasurementError, trim.TrimError) as error:
+    except (spice.SimulationError, codes.MeasurementError, trim.TrimError, converter.ModelError) as error:
         print(f"planted array bench failed: {error}", file=sys.stderr)
         sys.exit(1)
