@@ -178,7 +178,18 @@ tests/cases/cdac_array_planted.spice plants S2 +0.25, P7 +0.75, S3 -0.5, S4 -0.5
 | P9 | +1.750 | +1.648 | +7 |
 | S5 | +2.250 | +2.119 | +15 |
 
-The other five differences measured 0, with netlist values of 0 and a P6 word of -1. At ss_cold the 16 straddling conversions matched the rule's prediction from the netlist weights with the words and with zero words (no miss).
+The other five differences measured 0, with netlist values of 0 and a P6 word of -1.
+
+The conversions take 16 inputs, 0.3 LSB either side of the four transitions that the words move most, once with the words and once with zero words. Each code is compared with two predictions. The first is the selection rule on the netlist weights with the input referred to the DAC by ideal sampling (`skybisar/planted.py`). The second is the behavioural model's `dc_codes` on the same array copy, nominal devices, which also carries the top node's load outside the array and the charge that U leaves on the N array.
+
+| Corner | Words | Misses against the rule's prediction | Largest difference from the model |
+|---|---|---|---|
+| tt | trimmed | 4 of 16, each one code high | 0 LSB |
+| tt | zero | 0 of 16 | 0 LSB |
+| ss_cold | trimmed | 0 of 16 | 0 LSB |
+| ss_cold | zero | 0 of 16 | 0 LSB |
+
+The four misses at tt sit 0.3 LSB below a transition of the rule's prediction. The model, which carries the terms that the ideal-sampling reference leaves out, gives each of them the transistors' code. The first tt run (0.5 ns step, 782 s of CPU) gave the same codes as the later one with the model column (2 ns step, 527 s at each corner, `signoff sim benches/planted.toml planted_conversion --corner tt,ss_cold --samples 0 -j 2` after the planted trim of `make planted`).
 
 ## CPU time
 
