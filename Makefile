@@ -8,7 +8,7 @@ GDS := build/gds/cdac_array.gds
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl gds layout-plot unit logic signoff test trim crossings offset planted clean
+.PHONY: all rtl gds layout-plot unit logic signoff test trim crossings offset planted datasheet clean
 
 # EIGHT CONVERSIONS AT TYPICAL
 all: rtl gds
@@ -65,6 +65,20 @@ planted: rtl
 	$(SIGNOFF) sim benches/planted.toml planted_trim --corner tt --samples 0 --out build/planted/trim
 	cp build/planted/trim/spec/planted_trim/tt/trim_words.txt build/planted/trim_words.txt
 	$(SIGNOFF) sim benches/planted.toml planted_conversion --corner tt,ss_cold --samples 0 -j 2 --out build/planted/conversion
+
+# DATASHEET PLOTS
+# The model bench leaves model.npz in each run folder. The planted plot reads the folders of `make planted`.
+DATASHEET := build/datasheet
+PLANTED_RUNS := build/planted/conversion/spec/planted_conversion
+
+datasheet: rtl gds
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 2 --at temp=27 -j 2 --out $(DATASHEET)/typical
+	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j 2 --out $(DATASHEET)/corners
+	$(SIGNOFF) sim $(CONFIG) conversion --corner tt,ss_cold,ff_hot -j 2 --out $(DATASHEET)/conversion
+	$(PYTHON) tools/datasheet.py --typical $(DATASHEET)/typical/spec/model/tt_temp_27.0_sample_1 \
+		--corners $(DATASHEET)/corners/spec/model \
+		--conversion $(addprefix $(DATASHEET)/conversion/spec/conversion/,tt ss_cold ff_hot) \
+		--planted $(PLANTED_RUNS)/tt $(PLANTED_RUNS)/ss_cold --out doc
 
 clean:
 	rm -rf build

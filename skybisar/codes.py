@@ -95,16 +95,20 @@ def worst_error(results):
     return max(errors, key=abs)
 
 
-def average_power_mw(time, current, vdd, start, stop):
-    """Mean power delivered between start and stop; ngspice gives a source's current into its + node."""
+def mean_delivered_current(time, current, start, stop):
+    """Mean current that a source delivers between start and stop; ngspice gives its current into its + node."""
     time = np.asarray(time, dtype=float)
     current = np.asarray(current, dtype=float)
     if not (time[0] <= start < stop <= time[-1]):
-        raise MeasurementError(f"power window {start}..{stop} s is outside the record")
+        raise MeasurementError(f"current window {start}..{stop} s is outside the record")
     inside = (time >= start) & (time <= stop)
     grid = np.concatenate(([start], time[inside], [stop]))
-    values = np.interp(grid, time, current)
-    delivered = -np.trapezoid(values, grid)
+    delivered = -np.trapezoid(np.interp(grid, time, current), grid)
     if delivered <= 0:
-        raise MeasurementError("the supply absorbs charge over the window: check the current's sign")
-    return delivered / (stop - start) * vdd * 1e3
+        raise MeasurementError("the source absorbs charge over the window: check the current's sign")
+    return delivered / (stop - start)
+
+
+def average_power_mw(time, current, vdd, start, stop):
+    """Mean power delivered between start and stop."""
+    return mean_delivered_current(time, current, start, stop) * vdd * 1e3

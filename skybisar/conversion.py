@@ -39,7 +39,7 @@ def deck(inputs, word_list, logic_image, stop, table, netlist=None, after=()):
     pins.update(bench.trim_pins(word_list))
     for group in ("test_a", "test_b", "test_search"):
         pins.update({f"{group}{k}": "0" for k in range(18)})
-    vectors = ["v(valid)"] + [f"v(code{k})" for k in range(10)] + ["i(vdd)"] + list(PROBES.values())
+    vectors = ["v(valid)"] + [f"v(code{k})" for k in range(10)] + ["i(vdd)"] + list(PROBES.values()) + ["i(vref_source)"]
     return "\n".join([
         bench.header("skybisar conversion bench", logic_image, netlist=netlist),
         "* DC INPUTS",
@@ -64,7 +64,7 @@ def convert(inputs, word_list, folder, name="conversion", netlist=None, after=()
     spice.require_logic(log)
     after_run = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = after_run.ru_utime + after_run.ru_stime - before.ru_utime - before.ru_stime
-    time, columns = spice.read_table(table, 12 + len(PROBES))
+    time, columns = spice.read_table(table, 13 + len(PROBES))
     valid, bits = columns[:, 0], columns[:, 1:11]
     instants, values = codes.valid_codes(time, valid, bits, vdd, bench.CLOCK_PERIOD)
     return codes.match_codes(instants, values, frames), log, (time, columns), cpu, stop
@@ -76,7 +76,7 @@ def main():
     inputs = codes.bench_inputs()
     word_list = bench.read_trim_words()
     results, _, (time, columns), cpu, stop = convert(inputs, word_list, folder)
-    current, probes = columns[:, 11], columns[:, 12:]
+    current, probes, reference = columns[:, 11], columns[:, 12:-1], columns[:, -1]
 
     for vdiff, code, expected in results:
         print(f"input {vdiff * 1e3:+9.3f} mV  code {code:4d}  ideal {expected:4d}  error {code - expected:+d}")
@@ -88,6 +88,8 @@ def main():
     print(f"offset_lsb = {offset:.3f}")
     print(f"offset_magnitude_lsb = {abs(offset):.3f}")
     print(f"power_mw = {power:.4f}")
+    reference_ua = 1e6 * codes.mean_delivered_current(time, reference, frame_start(1), frame_start(len(inputs)))
+    print(f"reference_current_ua = {reference_ua:.3f}")
     # Extremes from the first cycle 0 on: before it the logic's outputs are still unknown.
     running = time >= frame_start(0)
     for index, name in enumerate(PROBES):

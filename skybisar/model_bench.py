@@ -11,6 +11,7 @@ INSTANCES = 200
 REACHED = 190  # of INSTANCES
 AMPLITUDE_DBFS = -0.2
 PHASE = 0.3
+SAVED = "model.npz"
 LEVEL_MARGIN_LSB = 100  # sweep from this far below code 0 to this far above the last code
 
 
@@ -28,6 +29,25 @@ def worst_linearity(dac):
                                        -LEVEL_MARGIN_LSB, converter.CODES + LEVEL_MARGIN_LSB, len(dac))
     dnl, inl = measure.linearity(levels)
     return np.abs(dnl).max(axis=1), np.abs(inl).max(axis=1)
+
+
+def ranked(values, count):
+    """Index of the instance at rank count (1 is the lowest)."""
+    return int(np.argsort(values, kind="stable")[count - 1])
+
+
+def save(path, corner_name, seed, dnl_trimmed, dnl_untrimmed, inl_trimmed, sndr, trimmed, noisy):
+    typical = ranked(dnl_trimmed, INSTANCES // 2)
+    worst = ranked(dnl_trimmed, REACHED)
+    record = ranked(-sndr, REACHED)
+    chosen = trimmed[[typical, worst]]
+    levels = measure.transition_levels(lambda level: converter.convert(level, chosen),
+                                       -LEVEL_MARGIN_LSB, converter.CODES + LEVEL_MARGIN_LSB, len(chosen))
+    np.savez_compressed(
+        path, corner=corner_name, temp=spice.corner_value("temp"), vdd=spice.corner_value("vdd"), seed=seed,
+        dnl_trimmed=dnl_trimmed, dnl_untrimmed=dnl_untrimmed, inl_trimmed=inl_trimmed, sndr=sndr,
+        typical_instance=typical, p95_instance=worst, levels_typical=levels[0], levels_p95=levels[1],
+        record_instance=record, record=noisy[record], record_sndr=sndr[record])
 
 
 def main():
@@ -125,6 +145,9 @@ def main():
     print(f"offset_mv = {1e3 * offset_v:.4f}")
     print(f"unit_sigma_percent = {100 * corner.unit_sigma:.4f}")
     print(f"bridge_error_lsb = {bridge:.4f}")
+
+    # PER-INSTANCE FIGURES FOR THE DATASHEET PLOTS
+    save(folder / SAVED, corner_name, seed, dnl_trimmed, dnl_untrimmed, inl_trimmed, sndr, trimmed, noisy)
     return 0
 
 

@@ -1,0 +1,147 @@
+# skybisar datasheet
+
+skybisar is a 10-bit, 1 MS/s fully differential SAR ADC hard macro on SKY130, meant for on-die rail and thermal telemetry. The input is sampled on the bottom plates of two bridged capacitor DACs, one for each input, and resolved in ten trials by an AC-coupled preamplifier and a StrongARM latch. Each DAC carries a second set of MSB components that overlaps the primary one. Production trim stores the measured error of every MSB-section component as a word, and the logic uses those words to pick, trial by trial, the assembly of components with the least stored mismatch (after "A Bio-inspired Redundant Sensing Architecture", Nguyen, Xu and Yang).
+
+Full scale is ±1.2 V differential at a 0.6 V common mode, so 1 LSB is 2.34 mV. The code is offset binary, floor((vinp − vinn) / LSB) + 512, clipped to 0 and 1023. The macro runs from a 1.62 to 1.98 V supply and a 1.2 V reference over -40 to 125 C.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V, and ground |
+| vref | input | 1.2 V reference (the benches drive it through 50 Ω) |
+| vinp, vinn | input | analog inputs, 0.6 V common mode, ±1.2 V differential full scale (the benches drive each through 100 Ω) |
+| clk | input | 16 MHz clock |
+| rst_n | input | asynchronous reset, active low |
+| code[9:0] | output | conversion result, offset binary. In test mode it carries the kept search bits. |
+| valid | output | high for one cycle when code holds a completed normal conversion |
+| trim[129:0] | input | 13 trim words, signed Q6.4 (1/16 LSB), word k on bits 10k to 10k+9 |
+| trim_load | input | load strobe for the trim words |
+| test_mode | input | selects test conversions, used by production trim |
+| test_a[17:0], test_b[17:0], test_search[17:0] | input | trim masks by component index |
+
+In the SPICE netlist (cells/sar_adc.spice) every bus is flattened to one pin a bit, bit 0 first (code0 to code9, trim0 to trim129).
+
+## Conversion
+
+A conversion takes 16 cycles of the 16 MHz clock (62.5 ns each), so the rate is 1 MS/s.
+
+| Cycle | Action |
+|---|---|
+| 0 to 4 | Track. The MSB plates follow the inputs, the top plates sit at vcm and the preamplifier gates at vbias. valid is high in cycle 0 when code holds the previous normal conversion. |
+| 4, falling edge | The top plates and the gates are released. This is the sampling instant. |
+| 5 | The bottom switches open and the drivers apply the first trial. |
+| 5 to 14 | Trials for bits 9 to 0. The latch fires at each falling edge and its decision is registered at the next rising edge. |
+| 15 | Last decision registered and code assembled. |
+
+The code of an input sampled in cycle 4 appears with valid in cycle 0 of the next conversion. Codes from reset and from test mode are never flagged valid.
+
+After power-up, rst_n must be held low for 3 µs. The vcm tap sees the top plates through about 200 kΩ and recovers from their power-up charge with a time constant of about 0.9 µs. The third rising edge after rst_n rises begins the first cycle 0.
+
+## Trim
+
+Trim measures each MSB-section component against its predecessors and turns the 12 differences into 13 words. The components are numbered as follows, and the same index selects a bit of each mask.
+
+| Index | 0 | 1 to 3 | 4 | 5, 7, 9, 11, 13, 15 | 6, 8, 10, 12, 14, 16 | 17 |
+|---|---|---|---|---|---|---|
+| Component | T | P0 to P2 | P3 | P4 to P9 | S0 to S5 | U |
+| Weight (LSB) | 0.5, search only | 1, 2, 4 | 8 | 8 to 256 | 8 to 256 | none, samples only |
+
+P4 and S0 are measured against P3, and each of P(j+3) and S(j−1) for j = 2 to 6 against the pair P(j+2), S(j−2). Every difference is measured in both polarities so that the comparator offset cancels.
+
+We run it as follows:
+
+1. Park both inputs at 0.6 V.
+2. Raise test_mode. The first rising edge that samples it high requests test mode and the next one begins the first test conversion (t0). A test conversion takes 10 cycles (t0 to t9).
+3. For each difference and polarity, apply the three masks that `skybisar.trim.test_masks(difference, polarity)` returns: test_a holds the plates high while sampling, test_b the plates high after sampling, and test_search the components that the search uses. The logic registers the masks at t0, so they must be steady half a cycle before it and through the conversion.
+4. Read code[9:0] after the search, from half a cycle after the rising edge of t9. Its set bits are the kept search components, at their own indices.
+5. Turn the codes into words with `skybisar.trim`. Production averages 16 repeats of each polarity, with the comparator noise as dither.
+6. Put the words on trim[129:0], pulse trim_load and lower test_mode. The rising edge after the one that samples test_mode low begins cycle 0.
+
+```python
+from skybisar import trim
+
+measured = {}
+for difference in trim.differences():
+    plus = [test_conversion(*trim.test_masks(difference, 1)) for _ in range(16)]
+    minus = [test_conversion(*trim.test_masks(difference, -1)) for _ in range(16)]
+    measured[difference.component] = sum(
+        trim.measured_difference(a, b, difference) for a, b in zip(plus, minus)) / 16
+
+estimate, _ = trim.integrate(measured)
+words = trim.words(trim.remove_bias(estimate))  # P3, P4, S0, P5, S1, ..., P9, S5
+pins = trim.trim_bits(words)  # trim[0] first
+```
+
+Here `test_conversion(test_a, test_b, test_search)` stands for the tester's own routine that applies the masks, runs one test conversion and returns code. The words are two's complement in sixteenths of an LSB, in component index order 4 to 16. The logic computes its selection sums from the trim pins directly, so the pins must stay steady while conversions run and may change only around a trim_load pulse. The words read as zero from reset until the third rising edge after trim_load rises.
+
+The search resolves 0 to 15.5 LSB about a pedestal of 8 LSB. The comparator offset plus the difference under test must therefore stay within about 7.25 LSB of the pedestal, which covers 4 sigma of the offset for natural differences with about 0.2 LSB to spare (doc/corners.md). Words found at typical with nominal devices are kept in trim/typical.txt (`make trim`).
+
+## Characteristics
+
+Each figure names where it comes from. "Model" is the behavioural model of doc/model.md, with its block decks simulated on the transistor schematic and the array's weights from the extraction. "Schematic" is a transistor-level run of the schematic cells. "Extraction" uses the drawn array's extracted netlist, with every other block still a schematic.
+
+| Parameter | Min | Typ | Max | Unit | From | Run |
+|---|---|---|---|---|---|---|
+| Resolution | | 10 | | bit | design | |
+| Conversion rate | | 1 | | MS/s | design | 16 cycles of 16 MHz |
+| Code error, 8 DC inputs over ±95 % of full scale | 0 | 0 | 0 | LSB | extraction, nominal devices | C |
+| DNL, p95 of 200 instances, after trim | 0.226 | 0.255 | 0.282 | LSB | model | M |
+| DNL, p95 of 200 instances, before trim | 0.250 | 0.264 | 0.315 | LSB | model | M |
+| INL, p95 of 200 instances, after trim | 0.159 | 0.170 | 0.204 | LSB | model | M |
+| SNDR at -0.2 dBFS, 489 kHz, p5 of 200 instances, after trim | 60.18 | 60.77 | 61.00 | dB | model | M |
+| Array DNL, extracted array alone, nominal devices | 0.053 | 0.077 | 0.103 | LSB | extraction | A |
+| Comparator noise at the input (estimate) | 0.186 | 0.248 | 0.343 | mV rms | schematic, .noise | M |
+| kT/C noise at the input | 0.148 | 0.185 | 0.232 | mV rms | extraction, node capacitances | M |
+| Comparator offset at the top plates, 64 samples at tt | -9.11 | σ 3.47 | +8.05 | mV | schematic | O |
+| Offset at the input, samples 1 and 2 of every run | -3.33 | | +1.53 | mV | schematic | M |
+| Power of the analog blocks from vdd | 0.074 | 0.137 | 0.259 | mW | extraction, nominal devices | C |
+| Power of the logic | see the flow note | | | mW | flow | |
+| Reference current | not measured | | | µA | | |
+| Sampled input capacitance, each input | 1.142 | 1.363 | 1.619 | pF | extraction | M |
+| Area of the drawn array, both sides | | 16245 | | µm² | extraction | L |
+
+The runs are:
+
+- M: `signoff sim signoff/skybisar.toml model --corner tt --samples 2 --at temp=27 -j 2 --out build/datasheet/typical`, and the same with `--corner tt,ss_cold,ff_hot` and no `--samples` or `--at` into build/datasheet/corners, which runs the locked rows' own set (each corner at -40 and 125 C, mismatch samples 1 and 2). Typ is tt at 27 C on sample 1. Min and Max are over all 14 runs.
+- C: `signoff sim signoff/skybisar.toml conversion --corner C` for C = tt, ss_cold and ff_hot, with the extracted array, nominal devices, the typical trim words and a 2 ns maximum step. Min is ss_cold and Max is ff_hot.
+- A: `signoff sim signoff/cdac_array.toml array --corner tt,ss_cold,ff_hot` (doc/corners.md).
+- O: `make offset` (doc/corners.md). Typ is the standard deviation, and the mean is -1.03 mV.
+- L: `cdac_array.area_um2` of `signoff run signoff/cdac_array.toml`, 16244.7 µm².
+
+Notes on the figures:
+
+- The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 125 C, resistors and capacitors low). The model runs also take ss_cold to 125 C and ff_hot to -40 C, as the locked rows do.
+- The model's SNDR is computed after trim only. It applies the comparator noise, kT/C, the sampling switch's distortion and the comparator offset to a 4096-sample record.
+- Comparator noise is the comparator_noise deck's estimate at the top plates (0.169 to 0.302 mV rms, 0.221 mV at tt), divided by the input-to-top ratio of the ktc_noise deck.
+- The analog power is the mean power drawn from vdd over the eight conversions. It leaves out the charge that the drivers take from vref and the logic, which runs in Icarus and draws nothing in the simulation.
+- The input capacitance is what vinp drives through its switches in the extracted array: the MIM of P3 to U (1.183 pF at tt, 0.962 pF at ff_hot, 1.439 pF at ss_cold) plus 0.180 pF of their couplings to nets that vinp does not drive. It is read by tools/datasheet.py from the extracted netlist and the MIM corner parameters of the model runs. The switches' own capacitance and the wiring to the macro edge are not included.
+- The reference current was not measured. The conversion bench records the current of vdd only, so no run holds the current of vref.
+
+## Plots
+
+The plots are drawn by `make datasheet` (tools/datasheet.py) from the runs named under each.
+
+![DNL and INL](datasheet_linearity.png)
+
+DNL and INL after trim of the typical instance (the median worst DNL) and of the p95 instance, tt at 27 C, sample 1 (model, run M).
+
+![Worst DNL and SNDR over 200 instances](datasheet_distribution.png)
+
+Worst DNL of each of the 200 instances before and after trim at tt, 27 C, and SNDR after trim there and at the corner with the lowest p5 SNDR (model, run M). Natural mismatch is small (0.21 to 0.23 % per unit), so trim gains little. In 24 to 90 of 200 instances of a run the worst DNL grows after trim (worse_after_trim, run M), for the reason given in doc/model.md.
+
+![SNDR spectrum](datasheet_spectrum.png)
+
+Spectrum of the p5 instance at ff_hot, 125 C, sample 1, the lowest SNDR of the runs (model, run M). The run's noise split at the input is 0.678 mV rms of quantization, 0.343 of comparator noise, 0.232 of kT/C, 0.135 of residual mismatch and 0.050 of switch distortion, so no harmonic stands out of the floor.
+
+![Transistor-level conversions](datasheet_conversion.png)
+
+The eight DC conversions of the conversion bench at the three corners, code minus ideal, against the ±2 LSB limit (extraction, run C). Every code is exact.
+
+![Planted array](datasheet_planted.png)
+
+Conversions on transistors of the planted array (tests/cases/cdac_array_planted.spice, six errors of 0.25 to 1.75 LSB on both arrays), with the words that its own trim found and with zero words. The inputs sit 0.3 LSB either side of the four transitions that the words move most. From the netlist weights the selection rule predicts a worst DNL of 2.88 LSB with zero words and 1.25 LSB with the words at tt (2.75 and 1.19 LSB at ss_cold). The model's codes match all 64 transistor codes. The rule's own prediction in skybisar/planted.py misses four at tt with the words, each by one code. The run is `signoff sim benches/planted.toml planted_conversion --corner tt,ss_cold --samples 0`, the second step of `make planted`, on the schematic cells with the planted copy in place of cdac_array and nominal devices.
+
+![Drawn array](cdac_array_layout.png)
+
+The drawn array, both sides with their dummy rings (`make layout-plot`).
