@@ -154,7 +154,8 @@ Third review: the first circuit as built
      - the model takes systematic weights from the extraction at the corner's capacitance per area
        and sigma alone from a deck of kit units
      - model_dnl_untrimmed steady between samples
-     - no (model not built)
+     - yes: 0.286 and 0.315 LSB on samples 1 and 2 at ff_hot, 125 C, about the spread of a p95 over 200
+       instances (model bench)
    * - CI over its aim (32 minutes, 132 CPU minutes, 58 s per simulated us on one machine) and a
        later machine with 2 cores
      - medium
@@ -166,8 +167,8 @@ Third review: the first circuit as built
      - low
      - the ktc_noise bench prints the input-to-top and top-to-gate ratios measured in the circuit
        and refers both kT/C terms to the input
-     - row ktc_input_noise; the model's split when the model is built
-     - partly
+     - row ktc_input_noise; the model bench's noise split at the input
+     - yes
    * - The power row counts the analog blocks' vdd only; the logic runs in Icarus and draws nothing
      - low
      - the README says so beside the figure
@@ -183,7 +184,8 @@ Third review: the first circuit as built
      - medium
      - a pattern of six planted errors that the selection rule predicts to lower the worst DNL from
        2.77 to 1.16 LSB, trimmed on transistors, converted with and without its words
-     - make planted (doc/corners.md)
+     - make planted (doc/corners.md), where the model matches all 64 transistor codes; the model
+       bench's worse_after_trim (59 to 90 of 200 instances with mismatch, 157 with nominal devices)
      - yes
    * - The logic is larger and hungrier than the circuit it runs (0.30 mW against 0.15 mW)
      - medium

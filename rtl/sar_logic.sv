@@ -19,8 +19,9 @@ module sar_logic (
   output logic         comp_clk
 );
 
-  localparam int STORED_WIDTH = 12; // sum of three words
-  localparam int SUM_WIDTH = 16;    // twice the running sum plus two option sums
+  localparam int STORED_WIDTH = 12;  // sum of three words
+  localparam int RUNNING_WIDTH = 14; // sum of all 13 words
+  localparam int SUM_WIDTH = 16;     // twice the running sum plus two option sums
 
   function automatic logic [STORED_WIDTH-1:0] widen_word(input logic [9:0] value);
     return {{(STORED_WIDTH - 10){value[9]}}, value};
@@ -28,6 +29,10 @@ module sar_logic (
 
   function automatic logic [SUM_WIDTH-1:0] widen(input logic [STORED_WIDTH-1:0] value);
     return {{(SUM_WIDTH - STORED_WIDTH){value[STORED_WIDTH-1]}}, value};
+  endfunction
+
+  function automatic logic [SUM_WIDTH-1:0] widen_running(input logic [RUNNING_WIDTH-1:0] value);
+    return {{(SUM_WIDTH - RUNNING_WIDTH){value[RUNNING_WIDTH-1]}}, value};
   endfunction
 
   function automatic logic [9:0] highest_set(input logic [9:0] bits);
@@ -52,44 +57,38 @@ module sar_logic (
   assign reset_n = reset_sync[1];
 
   // TRIM SUMS
-  // The words are captured three rising edges after trim_load rises, so trim
-  // must be steady from trim_load rising until then. A load during a
-  // conversion mixes old and new words in that conversion.
-  logic [2:0]                    load_sync;
-  logic                          load_strobe;
-  logic [12:0][9:0]              word;              // P3, P4, S0, P5, S1, ..., P9, S5
-  logic [6:0][STORED_WIDTH-1:0]  level_next, level_sum;
-  logic [6:1][STORED_WIDTH-1:0]  primary_next, primary_sum;
-  logic [6:1][STORED_WIDTH-1:0]  secondary_next, secondary_sum;
+  // The sums are combinational from the trim pins, so trim must stay steady
+  // while conversions run and may change only around a trim_load pulse. The
+  // words read as zero from reset until the third rising edge after trim_load
+  // rises, the edge that used to capture them. The SDC takes the trim pins out
+  // of timing because they never move during a conversion that counts.
+  logic [1:0]                   load_sync;
+  logic                         trimmed;
+  logic [12:0][9:0]             word;              // P3, P4, S0, P5, S1, ..., P9, S5
+  logic [6:0][STORED_WIDTH-1:0] level_sum;
+  logic [6:1][STORED_WIDTH-1:0] primary_sum, secondary_sum;
 
-  assign word = trim;
-  assign load_strobe = load_sync[1] & ~load_sync[2];
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      load_sync <= '0;
+      trimmed   <= 1'b0;
+    end else begin
+      load_sync <= {load_sync[0], trim_load};
+      trimmed   <= trimmed | load_sync[1];
+    end
+
+  assign word = trimmed ? trim : '0;
 
   // Combinational blocks use always @* because Icarus 13 prints a warning for
   // every constant select inside always_comb.
   always @* begin
-    level_next[0] = widen_word(word[0]);
+    level_sum[0] = widen_word(word[0]);
     for (int j = 1; j <= 6; j++) begin
-      level_next[j]     = widen_word(word[2*j-1]) + widen_word(word[2*j]);
-      primary_next[j]   = widen_word(word[2*j-1]) + level_next[j-1];
-      secondary_next[j] = widen_word(word[2*j]) + level_next[j-1];
+      level_sum[j]     = widen_word(word[2*j-1]) + widen_word(word[2*j]);
+      primary_sum[j]   = widen_word(word[2*j-1]) + level_sum[j-1];
+      secondary_sum[j] = widen_word(word[2*j]) + level_sum[j-1];
     end
   end
-
-  always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n) begin
-      load_sync     <= '0;
-      level_sum     <= '0;
-      primary_sum   <= '0;
-      secondary_sum <= '0;
-    end else begin
-      load_sync <= {load_sync[1:0], trim_load};
-      if (load_strobe) begin
-        level_sum     <= level_next;
-        primary_sum   <= primary_next;
-        secondary_sum <= secondary_next;
-      end
-    end
 
   // OPTION CONSTANTS
   // |r + a| <= |r + b| exactly when (a - b) * (2r + a + b) <= 0. The sign and
@@ -153,15 +152,48 @@ module sar_logic (
       cycle        <= next_cycle;
     end
 
+  // CLOCK GATES
+  // Registers that hold through most of a normal conversion take a gated
+  // clock. Each enable covers every cycle in which the register could change,
+  // so the gating leaves every output as it was.
+  logic ahead_clk, assembly_clk, test_clk, code_clk;
+
+  sar_clock_gate ahead_gate (
+    .clk(clk), .enable(!test_active && cycle >= 4'd3 && cycle <= 4'd13), .gated_clk(ahead_clk)
+  );
+
+  sar_clock_gate assembly_gate (
+    .clk(clk), .enable(test_request || test_active || cycle >= 4'd4), .gated_clk(assembly_clk)
+  );
+
+  sar_clock_gate test_gate (
+    .clk(clk), .enable(test_request || test_active), .gated_clk(test_clk)
+  );
+
+  sar_clock_gate code_gate (
+    .clk(clk), .enable(test_request || test_active || cycle == 4'd15), .gated_clk(code_clk)
+  );
+
   // TRIAL BITS
+  // test_active only changes with a restart, so the normal trial order is a
+  // decode of the cycle count, and the test trial is the highest bit still
+  // to search.
   logic [9:0]  trial_bit;      // bit under trial in this cycle
   logic [9:0]  decided_bit;    // bit whose decision sits in the decision flop
   logic [9:0]  result;         // decided bits other than decided_bit
-  logic [9:0]  remaining;      // searched bits not yet tried
+  logic [9:0]  remaining;      // searched bits not yet decided, trial_bit included
   logic [11:0] lead;           // one-hot at bit 14 - cycle in normal cycles 3 to 14
   logic [9:0]  known, next_trial;
   logic [17:0] test_b_held;
   logic        decision;
+
+  assign lead = (!test_active && cycle >= 4'd3 && cycle <= 4'd14) ? 12'h800 >> (cycle - 4'd3) : 12'd0;
+
+  always @*
+    if (test_active)
+      trial_bit = (cycle >= 4'd3 && cycle <= 4'd8) ? highest_set(remaining) : '0;
+    else
+      trial_bit = lead[9:0];
 
   assign known = result | (decision ? decided_bit : 10'd0);
 
@@ -179,44 +211,47 @@ module sar_logic (
     if (!reset_n)        decision <= 1'b0;
     else if (|trial_bit) decision <= comp;
 
-  always_ff @(posedge clk or negedge reset_n)
+  always_ff @(posedge assembly_clk or negedge reset_n)
     if (!reset_n) begin
-      trial_bit   <= '0;
       decided_bit <= '0;
       result      <= '0;
-      remaining   <= '0;
-      test_b_held <= '0;
-      lead        <= '0;
     end else if (restart) begin
-      trial_bit   <= '0;
       decided_bit <= '0;
       result      <= '0;
-      remaining   <= test_request ? test_search[9:0] : 10'd0;
-      lead        <= '0;
-      if (test_request) test_b_held <= test_b;
     end else begin
-      trial_bit   <= next_trial;
       decided_bit <= trial_bit;
       result      <= known;
-      remaining   <= remaining & ~trial_bit;
-      lead        <= (!test_active && cycle == 4'd2) ? 12'h800 : lead >> 1;
+    end
+
+  always_ff @(posedge test_clk or negedge reset_n)
+    if (!reset_n) begin
+      remaining   <= '0;
+      test_b_held <= '0;
+    end else if (restart) begin
+      remaining <= test_request ? test_search[9:0] : 10'd0;
+      if (test_request) test_b_held <= test_b;
+    end else begin
+      remaining <= remaining & ~trial_bit;
     end
 
   // LOOKAHEAD
   // Only the decision flop is new at a rising edge, so the fixed sum and the
   // first site of the next cycle's candidates are worked out one cycle early
   // for both values of the decision still pending. The trial path then starts
-  // at a mux on the decision and holds two compare-select stages.
-  logic [1:0][1:0][SUM_WIDTH-1:0] ahead_running;
-  logic [1:0][1:0]                ahead_primary, ahead_secondary;
+  // at a mux on the decision and holds two compare-select stages. A running
+  // sum adds distinct words only, so it is registered in RUNNING_WIDTH bits.
+  logic [1:0][1:0][RUNNING_WIDTH-1:0] ahead_running;
+  logic [1:0][1:0]                    ahead_primary, ahead_secondary;
 
   for (genvar y = 0; y < 2; y++) begin : ahead_decision
     for (genvar x = 0; x < 2; x++) begin : ahead_trial
-      logic [9:0]           code_ahead;
-      logic [6:0]           site, fixed;
-      logic [2:0][6:0]      stage_level;
-      logic [SUM_WIDTH-1:0] fixed_sum, next_running;
-      logic                 primary_win, secondary_win;
+      logic [9:0]                code_ahead;
+      logic [6:0]                site, fixed;
+      logic [2:0][6:0]           stage_level;
+      logic [SUM_WIDTH-1:0]      fixed_sum, next_running;
+      logic [2:0][SUM_WIDTH-1:0] option, pair;
+      logic [2:0]                below, equal;
+      logic                      primary_win, secondary_win;
 
       assign code_ahead = known | (y ? lead[9:0] : 10'd0) | (x ? lead[10:1] : 10'd0) | lead[11:2];
 
@@ -225,26 +260,30 @@ module sar_logic (
         .site(site), .fixed(fixed), .stage_level(stage_level), .fixed_sum(fixed_sum)
       );
 
-      sar_compare_select #(.SUM_WIDTH(SUM_WIDTH), .TOP_LEVEL(6)) first_site (
-        .running(fixed_sum), .level(stage_level[0]),
-        .both_value(both_value), .primary_value(primary_value), .secondary_value(secondary_value),
+      sar_site_constants #(.SUM_WIDTH(SUM_WIDTH), .TOP_LEVEL(6)) first_constants (
+        .level(stage_level[0]), .both_value(both_value), .primary_value(primary_value), .secondary_value(secondary_value),
         .both_primary_sum(both_primary_sum), .both_secondary_sum(both_secondary_sum),
         .primary_secondary_sum(primary_secondary_sum),
         .both_primary_below(both_primary_below), .both_secondary_below(both_secondary_below),
         .primary_secondary_below(primary_secondary_below),
         .both_primary_equal(both_primary_equal), .both_secondary_equal(both_secondary_equal),
         .primary_secondary_equal(primary_secondary_equal),
-        .both_running(), .primary_running(), .secondary_running(),
-        .next_running(next_running), .primary_win(primary_win), .secondary_win(secondary_win)
+        .option(option), .pair(pair), .below(below), .equal(equal)
       );
 
-      always_ff @(posedge clk or negedge reset_n)
+      sar_compare_select #(.SUM_WIDTH(SUM_WIDTH)) first_site (
+        .running(fixed_sum), .option(option), .pair(pair), .below(below), .equal(equal),
+        .option_running(), .next_running(next_running),
+        .primary_win(primary_win), .secondary_win(secondary_win)
+      );
+
+      always_ff @(posedge ahead_clk or negedge reset_n)
         if (!reset_n) begin
           ahead_running[y][x]   <= '0;
           ahead_primary[y][x]   <= 1'b0;
           ahead_secondary[y][x] <= 1'b0;
         end else begin
-          ahead_running[y][x]   <= next_running;
+          ahead_running[y][x]   <= next_running[RUNNING_WIDTH-1:0];
           ahead_primary[y][x]   <= primary_win;
           ahead_secondary[y][x] <= secondary_win;
         end
@@ -259,51 +298,63 @@ module sar_logic (
   assign candidate_code[0] = known | lead[10:1];
 
   for (genvar x = 0; x < 2; x++) begin : candidate
-    logic [6:0]           site, fixed, borrowed, primary_pick, secondary_pick;
-    logic [2:0][6:0]      stage_level;
-    logic [SUM_WIDTH-1:0] fixed_sum, first_running;
+    logic [6:0]                site, fixed, borrowed, primary_pick, secondary_pick;
+    logic [2:0][6:0]           stage_level;
+    logic [SUM_WIDTH-1:0]      first_running;
     logic [2:0][SUM_WIDTH-1:0] second_running;     // after both, primary, secondary
-    logic                 first_primary, first_secondary, second_primary, second_secondary;
-    logic [2:0]           third_primaries, third_secondaries;
-    logic                 third_primary, third_secondary;
+    logic [2:0][SUM_WIDTH-1:0] second_option, second_pair, third_option, third_pair;
+    logic [2:0]                second_below, second_equal, third_below, third_equal;
+    logic                      first_primary, first_secondary, second_primary, second_secondary;
+    logic [2:0]                third_primaries, third_secondaries;
+    logic                      third_primary, third_secondary;
 
     sar_site_decode #(.SUM_WIDTH(SUM_WIDTH)) decode (
       .msb(candidate_code[x][9:3]), .level_value(level_value),
-      .site(site), .fixed(fixed), .stage_level(stage_level), .fixed_sum(fixed_sum)
+      .site(site), .fixed(fixed), .stage_level(stage_level), .fixed_sum()
     );
 
-    assign first_running   = decision ? ahead_running[1][x] : ahead_running[0][x];
+    assign first_running   = widen_running(decision ? ahead_running[1][x] : ahead_running[0][x]);
     assign first_primary   = decision ? ahead_primary[1][x] : ahead_primary[0][x];
     assign first_secondary = decision ? ahead_secondary[1][x] : ahead_secondary[0][x];
 
-    sar_compare_select #(.SUM_WIDTH(SUM_WIDTH), .TOP_LEVEL(4)) second_site (
-      .running(first_running), .level(stage_level[1]),
-      .both_value(both_value), .primary_value(primary_value), .secondary_value(secondary_value),
+    sar_site_constants #(.SUM_WIDTH(SUM_WIDTH), .TOP_LEVEL(4)) second_constants (
+      .level(stage_level[1]), .both_value(both_value), .primary_value(primary_value), .secondary_value(secondary_value),
       .both_primary_sum(both_primary_sum), .both_secondary_sum(both_secondary_sum),
       .primary_secondary_sum(primary_secondary_sum),
       .both_primary_below(both_primary_below), .both_secondary_below(both_secondary_below),
       .primary_secondary_below(primary_secondary_below),
       .both_primary_equal(both_primary_equal), .both_secondary_equal(both_secondary_equal),
       .primary_secondary_equal(primary_secondary_equal),
-      .both_running(second_running[0]), .primary_running(second_running[1]),
-      .secondary_running(second_running[2]),
-      .next_running(), .primary_win(second_primary), .secondary_win(second_secondary)
+      .option(second_option), .pair(second_pair), .below(second_below), .equal(second_equal)
+    );
+
+    sar_compare_select #(.SUM_WIDTH(SUM_WIDTH)) second_site (
+      .running(first_running), .option(second_option), .pair(second_pair),
+      .below(second_below), .equal(second_equal),
+      .option_running(second_running), .next_running(),
+      .primary_win(second_primary), .secondary_win(second_secondary)
     );
 
     // The third site is decided for all three outcomes of the second while the
     // second is still comparing, which takes its select off the trial path.
+    // The three share one set of site constants.
+    sar_site_constants #(.SUM_WIDTH(SUM_WIDTH), .TOP_LEVEL(2)) third_constants (
+      .level(stage_level[2]), .both_value(both_value), .primary_value(primary_value), .secondary_value(secondary_value),
+      .both_primary_sum(both_primary_sum), .both_secondary_sum(both_secondary_sum),
+      .primary_secondary_sum(primary_secondary_sum),
+      .both_primary_below(both_primary_below), .both_secondary_below(both_secondary_below),
+      .primary_secondary_below(primary_secondary_below),
+      .both_primary_equal(both_primary_equal), .both_secondary_equal(both_secondary_equal),
+      .primary_secondary_equal(primary_secondary_equal),
+      .option(third_option), .pair(third_pair), .below(third_below), .equal(third_equal)
+    );
+
     for (genvar option = 0; option < 3; option++) begin : third_site
-      sar_compare_select #(.SUM_WIDTH(SUM_WIDTH), .TOP_LEVEL(2)) select (
-        .running(second_running[option]), .level(stage_level[2]),
-        .both_value(both_value), .primary_value(primary_value), .secondary_value(secondary_value),
-        .both_primary_sum(both_primary_sum), .both_secondary_sum(both_secondary_sum),
-        .primary_secondary_sum(primary_secondary_sum),
-        .both_primary_below(both_primary_below), .both_secondary_below(both_secondary_below),
-        .primary_secondary_below(primary_secondary_below),
-        .both_primary_equal(both_primary_equal), .both_secondary_equal(both_secondary_equal),
-        .primary_secondary_equal(primary_secondary_equal),
-        .both_running(), .primary_running(), .secondary_running(),
-        .next_running(), .primary_win(third_primaries[option]), .secondary_win(third_secondaries[option])
+      sar_compare_select #(.SUM_WIDTH(SUM_WIDTH)) select (
+        .running(second_running[option]), .option(third_option), .pair(third_pair),
+        .below(third_below), .equal(third_equal),
+        .option_running(), .next_running(),
+        .primary_win(third_primaries[option]), .secondary_win(third_secondaries[option])
       );
     end
 
@@ -341,7 +392,7 @@ module sar_logic (
 
   assign assembling = !restart && cycle >= 4'd4;
 
-  always_ff @(posedge clk or negedge reset_n)
+  always_ff @(posedge assembly_clk or negedge reset_n)
     if (!reset_n) begin
       plates_keep  <= '0;
       plates_clear <= '0;
@@ -404,24 +455,26 @@ module sar_logic (
   logic [9:0] code_held, code_pending;
   logic       converted;
 
-  always_ff @(posedge clk or negedge reset_n)
+  always_ff @(posedge code_clk or negedge reset_n)
     if (!reset_n) begin
       code_held    <= '0;
       code_pending <= '0;
-      converted    <= 1'b0;
-      valid        <= 1'b0;
+    end else if (!test_active && cycle == 4'd15) begin
+      code_held    <= known;
+      code_pending <= '0;
+    end else if (test_active && test_request && cycle == 4'd8) begin
+      code_held    <= known;
+      code_pending <= trial_bit;
     end else begin
-      if (!test_active && cycle == 4'd15) begin
-        code_held    <= known;
-        code_pending <= '0;
-      end else if (test_active && test_request && cycle == 4'd8) begin
-        code_held    <= known;
-        code_pending <= trial_bit;
-      end else begin
-        code_held    <= code;
-        code_pending <= '0;
-      end
+      code_held    <= code;
+      code_pending <= '0;
+    end
 
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      converted <= 1'b0;
+      valid     <= 1'b0;
+    end else begin
       if (test_request || test_active) converted <= 1'b0;
       else if (next_cycle == 4'd15)    converted <= 1'b1;
 
@@ -476,71 +529,105 @@ module sar_site_decode #(
 
 endmodule
 
-// One compare-select stage: the option with the smallest |r + option| at one site
-module sar_compare_select #(
+// Option values and pair constants of the site at one level
+module sar_site_constants #(
   parameter int SUM_WIDTH = 16,
   parameter int TOP_LEVEL = 6
 ) (
-  input  logic [SUM_WIDTH-1:0]      running,
   input  logic [6:0]                level,       // one-hot, zero when there is no site
   input  logic [6:1][SUM_WIDTH-1:0] both_value, primary_value, secondary_value,
   input  logic [6:1][SUM_WIDTH-1:0] both_primary_sum, both_secondary_sum, primary_secondary_sum,
   input  logic [6:1]                both_primary_below, both_secondary_below, primary_secondary_below,
   input  logic [6:1]                both_primary_equal, both_secondary_equal, primary_secondary_equal,
-  output logic [SUM_WIDTH-1:0]      both_running, primary_running, secondary_running,
-  output logic [SUM_WIDTH-1:0]      next_running,
-  output logic                      primary_win,
-  output logic                      secondary_win
+  output logic [2:0][SUM_WIDTH-1:0] option,      // both, primary, secondary
+  output logic [2:0][SUM_WIDTH-1:0] pair,        // both-primary, both-secondary, primary-secondary
+  output logic [2:0]                below,
+  output logic [2:0]                equal
 );
 
-  logic [SUM_WIDTH-1:0] both, primary, secondary, bp_sum, bs_sum, ps_sum;
-  logic [SUM_WIDTH-1:0] twice, bp_test, bs_test, ps_test;
-  logic                 bp_below, bs_below, ps_below, bp_equal, bs_equal, ps_equal;
-  logic                 both_win;
-
-  // Site constants
   always @* begin
-    both = '0; primary = '0; secondary = '0;
-    bp_sum = '0; bs_sum = '0; ps_sum = '0;
-    bp_below = 1'b0; bs_below = 1'b0; ps_below = 1'b0;
-    bp_equal = 1'b0; bs_equal = 1'b0; ps_equal = 1'b0;
+    option = '0;
+    pair   = '0;
+    below  = '0;
+    equal  = '0;
     for (int j = 1; j <= TOP_LEVEL; j++) begin
       logic                 here;
       logic [SUM_WIDTH-1:0] here_mask;
 
       here      = level[j];
       here_mask = {SUM_WIDTH{here}};
-      both      |= here_mask & both_value[j];
-      primary   |= here_mask & primary_value[j];
-      secondary |= here_mask & secondary_value[j];
-      bp_sum    |= here_mask & both_primary_sum[j];
-      bs_sum    |= here_mask & both_secondary_sum[j];
-      ps_sum    |= here_mask & primary_secondary_sum[j];
-      bp_below  |= here & both_primary_below[j];
-      bs_below  |= here & both_secondary_below[j];
-      ps_below  |= here & primary_secondary_below[j];
-      bp_equal  |= here & both_primary_equal[j];
-      bs_equal  |= here & both_secondary_equal[j];
-      ps_equal  |= here & primary_secondary_equal[j];
+      option[0] |= here_mask & both_value[j];
+      option[1] |= here_mask & primary_value[j];
+      option[2] |= here_mask & secondary_value[j];
+      pair[0]   |= here_mask & both_primary_sum[j];
+      pair[1]   |= here_mask & both_secondary_sum[j];
+      pair[2]   |= here_mask & primary_secondary_sum[j];
+      below[0]  |= here & both_primary_below[j];
+      below[1]  |= here & both_secondary_below[j];
+      below[2]  |= here & primary_secondary_below[j];
+      equal[0]  |= here & both_primary_equal[j];
+      equal[1]  |= here & both_secondary_equal[j];
+      equal[2]  |= here & primary_secondary_equal[j];
     end
   end
 
-  // Comparisons, ties to both then primary
-  assign twice   = {running[SUM_WIDTH-2:0], 1'b0};
-  assign bp_test = twice + bp_sum;
-  assign bs_test = twice + bs_sum;
-  assign ps_test = twice + ps_sum;
+endmodule
 
-  assign both_win = (bp_equal | (bp_test == '0) | (bp_below ^ bp_test[SUM_WIDTH-1]))
-                  & (bs_equal | (bs_test == '0) | (bs_below ^ bs_test[SUM_WIDTH-1]));
-  assign primary_win   = ~both_win & (ps_equal | (ps_test == '0) | (ps_below ^ ps_test[SUM_WIDTH-1]));
+// One compare-select stage: the option with the smallest |r + option| at one site
+module sar_compare_select #(
+  parameter int SUM_WIDTH = 16
+) (
+  input  logic [SUM_WIDTH-1:0]      running,
+  input  logic [2:0][SUM_WIDTH-1:0] option,          // both, primary, secondary
+  input  logic [2:0][SUM_WIDTH-1:0] pair,            // both-primary, both-secondary, primary-secondary
+  input  logic [2:0]                below,
+  input  logic [2:0]                equal,
+  output logic [2:0][SUM_WIDTH-1:0] option_running,  // after both, primary, secondary
+  output logic [SUM_WIDTH-1:0]      next_running,
+  output logic                      primary_win,
+  output logic                      secondary_win
+);
+
+  logic [SUM_WIDTH-1:0]      twice;
+  logic [2:0][SUM_WIDTH-1:0] test;
+  logic [2:0]                first_closer;
+  logic                      both_win;
+
+  // Comparisons, ties to both then primary
+  assign twice = {running[SUM_WIDTH-2:0], 1'b0};
+
+  for (genvar k = 0; k < 3; k++) begin : pair_test
+    assign test[k]           = twice + pair[k];
+    assign first_closer[k]   = equal[k] | (test[k] == '0) | (below[k] ^ test[k][SUM_WIDTH-1]);
+    assign option_running[k] = running + option[k];
+  end
+
+  assign both_win      = first_closer[0] & first_closer[1];
+  assign primary_win   = ~both_win & first_closer[2];
   assign secondary_win = ~both_win & ~primary_win;
 
-  assign both_running      = running + both;
-  assign primary_running   = running + primary;
-  assign secondary_running = running + secondary;
-  assign next_running = ({SUM_WIDTH{both_win}} & both_running)
-                      | ({SUM_WIDTH{primary_win}} & primary_running)
-                      | ({SUM_WIDTH{secondary_win}} & secondary_running);
+  assign next_running = ({SUM_WIDTH{both_win}} & option_running[0])
+                      | ({SUM_WIDTH{primary_win}} & option_running[1])
+                      | ({SUM_WIDTH{secondary_win}} & option_running[2]);
+
+endmodule
+
+// Clock gate that passes a rising edge when enable is high in the cycle before it
+module sar_clock_gate (
+  input  logic clk,
+  input  logic enable,
+  output logic gated_clk
+);
+
+`ifdef SYNTHESIS
+  sky130_fd_sc_hd__dlclkp_1 gate (.CLK(clk), .GATE(enable), .GCLK(gated_clk));
+`else
+  logic enable_latched;
+
+  always_latch
+    if (!clk) enable_latched = enable;
+
+  assign gated_clk = clk & enable_latched;
+`endif
 
 endmodule

@@ -69,3 +69,9 @@ Each entry is a failure met while designing, with its cause and the fix that sta
 **kT/C from .noise over 100 GHz read 0.13 mV on the top plates.** The integral counted the fast noise of the bottom plates behind the sampling switches, which bottom-plate sampling never stores. The bench now takes kT/C of the top and gate nodes from their capacitances, measured in the circuit by their ratios.
 
 **Shortened trim reset left vcm 48 mV low.** Charge from the preamplifier gates and the plates moved vcm as reset took hold. The settled start now sets the gates and every plate with .ic from an operating point of the taps.
+
+**The rule's prediction missed four planted-array codes at tt.** With the trim words, four of sixteen transistor codes came out one code above the selection rule's prediction from the netlist weights. The prediction refers the input to the DAC by ideal sampling, without the top node's load outside the array or the charge that U leaves on the N array. The planted bench now prints the model's codes beside it, and those match all 64 transistor codes at tt and ss_cold.
+
+## Model
+
+**Trim raised the worst DNL of many instances.** With natural mismatch (about 0.22% per unit) 59 to 90 of 200 instances end with a larger worst DNL after trim, and 157 with nominal devices. The 16 dithered repeats leave about 0.04 LSB of measurement error in each difference, and the integration adds them up along the chain. The p95 after trim still stays under 0.29 LSB. The model prints the count as worse_after_trim.
