@@ -97,14 +97,14 @@ Each figure names where it comes from. "Model" is the behavioural model of doc/m
 | Offset at the input, samples 1 and 2 of every run | -3.33 | | +1.53 | mV | schematic | M |
 | Power of the analog blocks from vdd | 0.074 | 0.137 | 0.259 | mW | extraction, nominal devices | C |
 | Power of the logic | see the flow note | | | mW | flow | |
-| Reference current | not measured | | | µA | | |
+| Reference current, mean over eight conversions | 5.83 | 6.13 | 6.53 | µA | extraction, nominal devices | C |
 | Sampled input capacitance, each input | 1.142 | 1.363 | 1.619 | pF | extraction | M |
 | Area of the drawn array, both sides | | 16245 | | µm² | extraction | L |
 
 The runs are:
 
 - M: `signoff sim signoff/skybisar.toml model --corner tt --samples 2 --at temp=27 -j 2 --out build/datasheet/typical`, and the same with `--corner tt,ss_cold,ff_hot` and no `--samples` or `--at` into build/datasheet/corners, which runs the locked rows' own set (each corner at -40 and 125 C, mismatch samples 1 and 2). Typ is tt at 27 C on sample 1. Min and Max are over all 14 runs.
-- C: `signoff sim signoff/skybisar.toml conversion --corner C` for C = tt, ss_cold and ff_hot, with the extracted array, nominal devices, the typical trim words and a 2 ns maximum step. Min is ss_cold and Max is ff_hot.
+- C: `signoff sim signoff/skybisar.toml conversion --corner tt,ss_cold,ff_hot -j 2`, the third step of `make datasheet`, with the extracted array, nominal devices, the typical trim words and a 2 ns maximum step. For power, Min is ss_cold and Max is ff_hot.
 - A: `signoff sim signoff/cdac_array.toml array --corner tt,ss_cold,ff_hot` (doc/corners.md).
 - O: `make offset` (doc/corners.md). Typ is the standard deviation, and the mean is -1.03 mV.
 - L: `cdac_array.area_um2` of `signoff run signoff/cdac_array.toml`, 16244.7 µm².
@@ -116,7 +116,7 @@ Notes on the figures:
 - Comparator noise is the comparator_noise deck's estimate at the top plates (0.169 to 0.302 mV rms, 0.221 mV at tt), divided by the input-to-top ratio of the ktc_noise deck.
 - The analog power is the mean power drawn from vdd over the eight conversions. It leaves out the charge that the drivers take from vref and the logic, which runs in Icarus and draws nothing in the simulation.
 - The input capacitance is what vinp drives through its switches in the extracted array: the MIM of P3 to U (1.183 pF at tt, 0.962 pF at ff_hot, 1.439 pF at ss_cold) plus 0.180 pF of their couplings to nets that vinp does not drive. It is read by tools/datasheet.py from the extracted netlist and the MIM corner parameters of the model runs. The switches' own capacitance and the wiring to the macro edge are not included.
-- The reference current was not measured. The conversion bench records the current of vdd only, so no run holds the current of vref.
+- The reference current is the mean current of the bench's vref source over the eight conversions, the tap divider included. Max is ss_cold and Min is ff_hot.
 
 ## Plots
 
