@@ -205,6 +205,24 @@ CPU seconds are user plus system time of one `signoff sim` call for one corner, 
 | comparator_offset (16 transient runs) | 12 to 15 | 7 with the known-answer row, 83.5 s in all |
 | conversion | 42.5 to 52.5 s per simulated us, about 10 minutes | |
 
+### Gate floor on the extraction
+
+On the extracted array the lowest preamplifier gate at ss_cold is -0.0949 V, against -0.045 V with the schematic array's estimated loads, so the gate_floor_p row keeps only 5 mV. It occurs in cycle 8 of the first conversion (input -1140 mV), with top_n at -0.049 V. The extraction leaves less fixed load on the top nodes than the old estimate did, so near full scale the top plate swings further and the gate follows it through C_c. Raising vbias at the slow corner or lowering the coupling ratio would restore the margin, and both move the comparator rows, so neither is done yet.
+
+### Conversions at the crossings on the extraction
+
+`make crossings` ran the conversion on the schematic array. We reran it at all eleven crossings with the extracted array, nominal devices and the typical words (`signoff sim CONFIG conversion --corner ... --samples 0 -j 3`, where CONFIG is benches/crossings.toml with the cdac_array layout key and the conversion bench added). Every code is exact at every crossing. Two crossings break the -0.1 V node floors that the sign-off rows hold at tt, ss_cold and ff_hot:
+
+| Crossing | Lowest top_n (V) | Lowest gate on the top_n side (V) | Lowest gate on the top_p side (V) |
+|---|---|---|---|
+| sf, -40 C, 1.62 V | -0.126 | -0.180 | -0.142 |
+| sf, -40 C, 1.98 V | -0.178 | -0.034 | 0.139 |
+| ss, -40 C, 1.62 V, passives low | 0.005 | -0.083 | -0.044 |
+| every other crossing | -0.057 or higher | 0.043 or higher | 0.040 or higher |
+
+Both are slow NMOS with fast PMOS at -40 C. The dip has not been traced yet. The undershoot of the first circuit came from the drivers' vss NMOS finishing before the vref PMOS (doc/failures.md, top level), and a strength ratio that moves with the sf corner would repeat it. The codes do not show it, and at -40 C a junction needs far more than 0.18 V of forward bias to conduct, but the floors were set at -0.1 V to keep every junction reverse biased. It is listed in signoff/pending.
+
+
 ### Maximum time step
 
 The transient benches of the whole circuit cap the time step at 2 ns. Edges get their points from the step control, so the cap only bounds the quiet stretches between them. We compared caps on the extracted array with nominal devices, one run each, on an unloaded machine (`signoff sim signoff/skybisar.toml conversion --corner C` and `... trim --corner tt --samples 0`, with the cap changed in a scratch copy):
