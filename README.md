@@ -82,7 +82,7 @@ Other measured figures, each from the named run:
 ## Open items
 
 - The trim search covers the comparator offset only narrowly. Offset plus the difference under test must stay within 7.25 LSB of the pedestal, and the mean plus 4 sigma of the offset is 7.06 LSB at the input. A part with a 2 LSB difference would need 3.3 sigma. The preamplifier pair and loads will be widened, or the search gets one more step.
-- On the extracted array, the crossing of sf with -40 C breaks the -0.1 V node floors: the N top plate reaches -0.178 V and a preamplifier gate -0.180 V, while every code stays exact (doc/corners.md). The dip is not traced yet. It is listed in `signoff/pending`.
+- On the extracted array, the crossing of sf with -40 C breaks the -0.1 V node floors: the N top plate reaches -0.178 V and a preamplifier gate -0.180 V, while every code stays exact (doc/corners.md). In a trial the falling plates lead the rising ones for about 1 ns. It is listed in `signoff/pending`.
 - At ss_cold the lowest preamplifier gate is -0.0949 V on the extraction, 5 mV inside its floor.
 
 ## Planted faults

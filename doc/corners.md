@@ -220,7 +220,7 @@ On the extracted array the lowest preamplifier gate at ss_cold is -0.0949 V, aga
 | ss, -40 C, 1.62 V, passives low | 0.005 | -0.083 | -0.044 |
 | every other crossing | -0.057 or higher | 0.043 or higher | 0.040 or higher |
 
-Both are slow NMOS with fast PMOS at -40 C. The dip has not been traced yet. The undershoot of the first circuit came from the drivers' vss NMOS finishing before the vref PMOS (doc/failures.md, top level), and a strength ratio that moves with the sf corner would repeat it. The codes do not show it, and at -40 C a junction needs far more than 0.18 V of forward bias to conduct, but the floors were set at -0.1 V to keep every junction reverse biased. It is listed in signoff/pending.
+Both are sf at -40 C, where the kit's models give a fast NMOS and a slow PMOS (at 1.8 V and 27 C, 17 % more NMOS and 33 % less PMOS current than tt for a 1/0.15 device). At 1.98 V the dip comes in the third trial of the first conversion (-95 % input): for about 1 ns both top plates fall together, top_n from 0.05 to -0.18 V, before the rising plates catch up. The falling plates lead, as in the undershoot of the first circuit (doc/failures.md, top level). The drivers' vss NMOS was slowed to match the vref PMOS at ss_cold, and at sf the NMOS is fast while the PMOS is slow, so the same lead returns. The driver bench at sf, -40 C (above) shows settling and a positive break-before-make gap but does not time the two plate directions against each other. The codes do not show it, and at -40 C a junction needs far more than 0.18 V of forward bias to conduct, but the floors were set at -0.1 V to keep every junction reverse biased. It is listed in signoff/pending.
 
 
 ### Maximum time step
