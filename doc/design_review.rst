@@ -171,9 +171,9 @@ Third review: the first circuit as built
      - yes
    * - The power row counts the analog blocks' vdd only; the logic runs in Icarus and draws nothing
      - low
-     - the README says so beside the figure
-     - the flow bench's logic power
-     - no (flow not built)
+     - the README says so beside the figure; the flow's OpenSTA power of the routed logic stands beside it
+     - the flow bench's logic power (row logic_power)
+     - yes
    * - The cross-coupled preamplifier loads might latch over corners, temperature and mismatch
      - medium
      - hysteresis measured with the gates floating behind C_c, up and down sweeps
@@ -189,6 +189,8 @@ Third review: the first circuit as built
      - yes
    * - The logic is larger and hungrier than the circuit it runs (0.30 mW against 0.15 mW)
      - medium
-     - trim-derived sums held without clocking them every cycle
-     - flow bench's logic power
-     - no (flow not built)
+     - trim sums combinational from the quasi-static trim pins with a false path in the SDC, decoded
+       trial bits, clock gates on the holding registers, narrower sums and per-level selection in
+       the site muxes (425 to 186 flops)
+     - flow bench's logic power; logic bench unchanged
+     - partly: 0.192 mW on the routed logic against 0.15 mW, listed in signoff/pending

@@ -19,20 +19,17 @@ module sar_logic (
   output logic         comp_clk
 );
 
-  localparam int STORED_WIDTH = 12;  // sum of three words
+  localparam int LEVEL_WIDTH = 11;   // sum of two words
+  localparam int OPTION_WIDTH = 12;  // sum of three words
+  localparam int PAIR_WIDTH = 13;    // sum of two options
   localparam int RUNNING_WIDTH = 14; // sum of all 13 words
-  localparam int SUM_WIDTH = 16;     // twice the running sum plus two option sums
 
-  function automatic logic [STORED_WIDTH-1:0] widen_word(input logic [9:0] value);
-    return {{(STORED_WIDTH - 10){value[9]}}, value};
+  function automatic logic [LEVEL_WIDTH-1:0] widen_word(input logic [9:0] value);
+    return {{(LEVEL_WIDTH - 10){value[9]}}, value};
   endfunction
 
-  function automatic logic [SUM_WIDTH-1:0] widen(input logic [STORED_WIDTH-1:0] value);
-    return {{(SUM_WIDTH - STORED_WIDTH){value[STORED_WIDTH-1]}}, value};
-  endfunction
-
-  function automatic logic [SUM_WIDTH-1:0] widen_running(input logic [RUNNING_WIDTH-1:0] value);
-    return {{(SUM_WIDTH - RUNNING_WIDTH){value[RUNNING_WIDTH-1]}}, value};
+  function automatic logic [OPTION_WIDTH-1:0] widen_level(input logic [LEVEL_WIDTH-1:0] value);
+    return {{(OPTION_WIDTH - LEVEL_WIDTH){value[LEVEL_WIDTH-1]}}, value};
   endfunction
 
   function automatic logic [9:0] highest_set(input logic [9:0] bits);
@@ -62,11 +59,11 @@ module sar_logic (
   // words read as zero from reset until the third rising edge after trim_load
   // rises, the edge that used to capture them. The SDC takes the trim pins out
   // of timing because they never move during a conversion that counts.
-  logic [1:0]                   load_sync;
-  logic                         trimmed;
-  logic [12:0][9:0]             word;              // P3, P4, S0, P5, S1, ..., P9, S5
-  logic [6:0][STORED_WIDTH-1:0] level_sum;
-  logic [6:1][STORED_WIDTH-1:0] primary_sum, secondary_sum;
+  logic [1:0]                  load_sync;
+  logic                        trimmed;
+  logic [12:0][9:0]            word;              // P3, P4, S0, P5, S1, ..., P9, S5
+  logic [6:1][9:0]             primary_word, secondary_word;
+  logic [6:0][LEVEL_WIDTH-1:0] level_value;
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
@@ -82,49 +79,37 @@ module sar_logic (
   // Combinational blocks use always @* because Icarus 13 prints a warning for
   // every constant select inside always_comb.
   always @* begin
-    level_sum[0] = widen_word(word[0]);
+    level_value[0] = widen_word(word[0]);
     for (int j = 1; j <= 6; j++) begin
-      level_sum[j]     = widen_word(word[2*j-1]) + widen_word(word[2*j]);
-      primary_sum[j]   = widen_word(word[2*j-1]) + level_sum[j-1];
-      secondary_sum[j] = widen_word(word[2*j]) + level_sum[j-1];
+      primary_word[j]   = word[2*j-1];
+      secondary_word[j] = word[2*j];
+      level_value[j]    = widen_word(word[2*j-1]) + widen_word(word[2*j]);
     end
   end
 
-  // OPTION CONSTANTS
+  // PAIR ORDER
   // |r + a| <= |r + b| exactly when (a - b) * (2r + a + b) <= 0. The sign and
-  // zero of a - b and the sum a + b are fixed by the words, which leaves one
-  // adder per comparison on the trial path.
-  logic [6:0][SUM_WIDTH-1:0] level_value;
-  logic [6:1][SUM_WIDTH-1:0] both_value, primary_value, secondary_value;
-  logic [6:1][SUM_WIDTH-1:0] both_primary_sum, both_secondary_sum, primary_secondary_sum;
-  logic [6:1]                both_primary_below, both_secondary_below, primary_secondary_below;
-  logic [6:1]                both_primary_equal, both_secondary_equal, primary_secondary_equal;
+  // zero of a - b are fixed by the words. Every stage rebuilds the option
+  // values and pair sums after its own mux, so the words are carried to the
+  // stages instead of three options and three pair sums for every level.
+  logic [6:1][2:0] pair_below, pair_equal;
 
   always @* begin
-    for (int j = 0; j <= 6; j++)
-      level_value[j] = widen(level_sum[j]);
-
     for (int j = 1; j <= 6; j++) begin
-      logic [SUM_WIDTH-1:0] both_minus_primary, both_minus_secondary, primary_minus_secondary;
+      logic [OPTION_WIDTH-1:0] primary, secondary, below;
+      logic [OPTION_WIDTH-1:0] both_minus_primary, both_minus_secondary, primary_minus_secondary;
 
-      both_value[j]      = widen(level_sum[j]);
-      primary_value[j]   = widen(primary_sum[j]);
-      secondary_value[j] = widen(secondary_sum[j]);
+      primary   = widen_level(widen_word(primary_word[j]));
+      secondary = widen_level(widen_word(secondary_word[j]));
+      below     = widen_level(level_value[j-1]);
 
-      both_primary_sum[j]      = both_value[j] + primary_value[j];
-      both_secondary_sum[j]    = both_value[j] + secondary_value[j];
-      primary_secondary_sum[j] = primary_value[j] + secondary_value[j];
+      both_minus_primary      = secondary - below;
+      both_minus_secondary    = primary - below;
+      primary_minus_secondary = primary - secondary;
 
-      both_minus_primary      = both_value[j] - primary_value[j];
-      both_minus_secondary    = both_value[j] - secondary_value[j];
-      primary_minus_secondary = primary_value[j] - secondary_value[j];
-
-      both_primary_below[j]      = both_minus_primary[SUM_WIDTH-1];
-      both_secondary_below[j]    = both_minus_secondary[SUM_WIDTH-1];
-      primary_secondary_below[j] = primary_minus_secondary[SUM_WIDTH-1];
-      both_primary_equal[j]      = both_minus_primary == '0;
-      both_secondary_equal[j]    = both_minus_secondary == '0;
-      primary_secondary_equal[j] = primary_minus_secondary == '0;
+      pair_below[j] = {primary_minus_secondary[OPTION_WIDTH-1], both_minus_secondary[OPTION_WIDTH-1],
+                       both_minus_primary[OPTION_WIDTH-1]};
+      pair_equal[j] = {primary_minus_secondary == '0, both_minus_secondary == '0, both_minus_primary == '0};
     end
   end
 
@@ -238,40 +223,35 @@ module sar_logic (
   // Only the decision flop is new at a rising edge, so the fixed sum and the
   // first site of the next cycle's candidates are worked out one cycle early
   // for both values of the decision still pending. The trial path then starts
-  // at a mux on the decision and holds two compare-select stages. A running
-  // sum adds distinct words only, so it is registered in RUNNING_WIDTH bits.
+  // at a mux on the decision and holds two compare-select stages.
   logic [1:0][1:0][RUNNING_WIDTH-1:0] ahead_running;
   logic [1:0][1:0]                    ahead_primary, ahead_secondary;
 
   for (genvar y = 0; y < 2; y++) begin : ahead_decision
     for (genvar x = 0; x < 2; x++) begin : ahead_trial
-      logic [9:0]                code_ahead;
-      logic [6:0]                site, fixed;
-      logic [2:0][6:0]           stage_level;
-      logic [SUM_WIDTH-1:0]      fixed_sum, next_running;
-      logic [2:0][SUM_WIDTH-1:0] option, pair;
-      logic [2:0]                below, equal;
-      logic                      primary_win, secondary_win;
+      logic [9:0]                   code_ahead;
+      logic [6:0]                   site, fixed;
+      logic [2:0][6:0]              stage_level;
+      logic [RUNNING_WIDTH-1:0]     fixed_sum, next_running;
+      logic [2:0][OPTION_WIDTH-1:0] option;
+      logic [2:0][PAIR_WIDTH-1:0]   pair;
+      logic [2:0]                   below, equal;
+      logic                         primary_win, secondary_win;
 
       assign code_ahead = known | (y ? lead[9:0] : 10'd0) | (x ? lead[10:1] : 10'd0) | lead[11:2];
 
-      sar_site_decode #(.SUM_WIDTH(SUM_WIDTH)) decode (
+      sar_site_decode decode (
         .msb(code_ahead[9:3]), .level_value(level_value),
         .site(site), .fixed(fixed), .stage_level(stage_level), .fixed_sum(fixed_sum)
       );
 
-      sar_site_constants #(.SUM_WIDTH(SUM_WIDTH), .TOP_LEVEL(6)) first_constants (
-        .level(stage_level[0]), .both_value(both_value), .primary_value(primary_value), .secondary_value(secondary_value),
-        .both_primary_sum(both_primary_sum), .both_secondary_sum(both_secondary_sum),
-        .primary_secondary_sum(primary_secondary_sum),
-        .both_primary_below(both_primary_below), .both_secondary_below(both_secondary_below),
-        .primary_secondary_below(primary_secondary_below),
-        .both_primary_equal(both_primary_equal), .both_secondary_equal(both_secondary_equal),
-        .primary_secondary_equal(primary_secondary_equal),
+      sar_site_words first_words (
+        .level(stage_level[0]), .primary_word(primary_word), .secondary_word(secondary_word),
+        .level_value(level_value), .pair_below(pair_below), .pair_equal(pair_equal),
         .option(option), .pair(pair), .below(below), .equal(equal)
       );
 
-      sar_compare_select #(.SUM_WIDTH(SUM_WIDTH)) first_site (
+      sar_compare_select first_site (
         .running(fixed_sum), .option(option), .pair(pair), .below(below), .equal(equal),
         .option_running(), .next_running(next_running),
         .primary_win(primary_win), .secondary_win(secondary_win)
@@ -283,7 +263,7 @@ module sar_logic (
           ahead_primary[y][x]   <= 1'b0;
           ahead_secondary[y][x] <= 1'b0;
         end else begin
-          ahead_running[y][x]   <= next_running[RUNNING_WIDTH-1:0];
+          ahead_running[y][x]   <= next_running;
           ahead_primary[y][x]   <= primary_win;
           ahead_secondary[y][x] <= secondary_win;
         end
@@ -298,37 +278,33 @@ module sar_logic (
   assign candidate_code[0] = known | lead[10:1];
 
   for (genvar x = 0; x < 2; x++) begin : candidate
-    logic [6:0]                site, fixed, borrowed, primary_pick, secondary_pick;
-    logic [2:0][6:0]           stage_level;
-    logic [SUM_WIDTH-1:0]      first_running;
-    logic [2:0][SUM_WIDTH-1:0] second_running;     // after both, primary, secondary
-    logic [2:0][SUM_WIDTH-1:0] second_option, second_pair, third_option, third_pair;
-    logic [2:0]                second_below, second_equal, third_below, third_equal;
-    logic                      first_primary, first_secondary, second_primary, second_secondary;
-    logic [2:0]                third_primaries, third_secondaries;
-    logic                      third_primary, third_secondary;
+    logic [6:0]                        site, fixed, borrowed, primary_pick, secondary_pick;
+    logic [2:0][6:0]                   stage_level;
+    logic [RUNNING_WIDTH-1:0]          first_running;
+    logic [2:0][RUNNING_WIDTH-1:0]     second_running;     // after both, primary, secondary
+    logic [2:0][OPTION_WIDTH-1:0]      second_option, third_option;
+    logic [2:0][PAIR_WIDTH-1:0]        second_pair, third_pair;
+    logic [2:0]                        second_below, second_equal, third_below, third_equal;
+    logic                              first_primary, first_secondary, second_primary, second_secondary;
+    logic [2:0]                        third_primaries, third_secondaries;
+    logic                              third_primary, third_secondary;
 
-    sar_site_decode #(.SUM_WIDTH(SUM_WIDTH)) decode (
+    sar_site_decode decode (
       .msb(candidate_code[x][9:3]), .level_value(level_value),
       .site(site), .fixed(fixed), .stage_level(stage_level), .fixed_sum()
     );
 
-    assign first_running   = widen_running(decision ? ahead_running[1][x] : ahead_running[0][x]);
+    assign first_running   = decision ? ahead_running[1][x] : ahead_running[0][x];
     assign first_primary   = decision ? ahead_primary[1][x] : ahead_primary[0][x];
     assign first_secondary = decision ? ahead_secondary[1][x] : ahead_secondary[0][x];
 
-    sar_site_constants #(.SUM_WIDTH(SUM_WIDTH), .TOP_LEVEL(4)) second_constants (
-      .level(stage_level[1]), .both_value(both_value), .primary_value(primary_value), .secondary_value(secondary_value),
-      .both_primary_sum(both_primary_sum), .both_secondary_sum(both_secondary_sum),
-      .primary_secondary_sum(primary_secondary_sum),
-      .both_primary_below(both_primary_below), .both_secondary_below(both_secondary_below),
-      .primary_secondary_below(primary_secondary_below),
-      .both_primary_equal(both_primary_equal), .both_secondary_equal(both_secondary_equal),
-      .primary_secondary_equal(primary_secondary_equal),
+    sar_site_words second_words (
+      .level(stage_level[1]), .primary_word(primary_word), .secondary_word(secondary_word),
+      .level_value(level_value), .pair_below(pair_below), .pair_equal(pair_equal),
       .option(second_option), .pair(second_pair), .below(second_below), .equal(second_equal)
     );
 
-    sar_compare_select #(.SUM_WIDTH(SUM_WIDTH)) second_site (
+    sar_compare_select second_site (
       .running(first_running), .option(second_option), .pair(second_pair),
       .below(second_below), .equal(second_equal),
       .option_running(second_running), .next_running(),
@@ -337,20 +313,15 @@ module sar_logic (
 
     // The third site is decided for all three outcomes of the second while the
     // second is still comparing, which takes its select off the trial path.
-    // The three share one set of site constants.
-    sar_site_constants #(.SUM_WIDTH(SUM_WIDTH), .TOP_LEVEL(2)) third_constants (
-      .level(stage_level[2]), .both_value(both_value), .primary_value(primary_value), .secondary_value(secondary_value),
-      .both_primary_sum(both_primary_sum), .both_secondary_sum(both_secondary_sum),
-      .primary_secondary_sum(primary_secondary_sum),
-      .both_primary_below(both_primary_below), .both_secondary_below(both_secondary_below),
-      .primary_secondary_below(primary_secondary_below),
-      .both_primary_equal(both_primary_equal), .both_secondary_equal(both_secondary_equal),
-      .primary_secondary_equal(primary_secondary_equal),
+    // The three share one set of site words.
+    sar_site_words third_words (
+      .level(stage_level[2]), .primary_word(primary_word), .secondary_word(secondary_word),
+      .level_value(level_value), .pair_below(pair_below), .pair_equal(pair_equal),
       .option(third_option), .pair(third_pair), .below(third_below), .equal(third_equal)
     );
 
     for (genvar option = 0; option < 3; option++) begin : third_site
-      sar_compare_select #(.SUM_WIDTH(SUM_WIDTH)) select (
+      sar_compare_select select (
         .running(second_running[option]), .option(third_option), .pair(third_pair),
         .below(third_below), .equal(third_equal),
         .option_running(), .next_running(),
@@ -487,17 +458,22 @@ endmodule
 
 // Sites, fixed levels and fixed-level sum of one trial code
 module sar_site_decode #(
-  parameter int SUM_WIDTH = 16
+  parameter int LEVEL_WIDTH = 11,
+  parameter int RUNNING_WIDTH = 14
 ) (
-  input  logic [6:0]                msb,
-  input  logic [6:0][SUM_WIDTH-1:0] level_value,
-  output logic [6:0]                site,
-  output logic [6:0]                fixed,
-  output logic [2:0][6:0]           stage_level,
-  output logic [SUM_WIDTH-1:0]      fixed_sum
+  input  logic [6:0]                  msb,
+  input  logic [6:0][LEVEL_WIDTH-1:0] level_value,
+  output logic [6:0]                  site,
+  output logic [6:0]                  fixed,
+  output logic [2:0][6:0]             stage_level,
+  output logic [RUNNING_WIDTH-1:0]    fixed_sum
 );
 
-  logic [6:0][SUM_WIDTH-1:0] fixed_term;
+  logic [6:0][RUNNING_WIDTH-1:0] fixed_term;
+
+  function automatic logic [RUNNING_WIDTH-1:0] widen(input logic [LEVEL_WIDTH-1:0] value);
+    return {{(RUNNING_WIDTH - LEVEL_WIDTH){value[LEVEL_WIDTH-1]}}, value};
+  endfunction
 
   function automatic logic [6:0] highest_level(input logic [6:0] levels);
     logic found;
@@ -521,7 +497,7 @@ module sar_site_decode #(
     stage_level[2] = highest_level(site & ~stage_level[0] & ~stage_level[1]) & 7'b0000110;
 
     for (int j = 0; j <= 6; j++)
-      fixed_term[j] = {SUM_WIDTH{fixed[j]}} & level_value[j];
+      fixed_term[j] = {RUNNING_WIDTH{fixed[j]}} & widen(level_value[j]);
   end
 
   assign fixed_sum = fixed_term[0] + fixed_term[1] + fixed_term[2] + fixed_term[3]
@@ -529,63 +505,74 @@ module sar_site_decode #(
 
 endmodule
 
-// Option values and pair constants of the site at one level
-module sar_site_constants #(
-  parameter int SUM_WIDTH = 16,
-  parameter int TOP_LEVEL = 6
+// Option values and pair sums of the site at one level, built from its words
+module sar_site_words #(
+  parameter int LEVEL_WIDTH = 11,
+  parameter int OPTION_WIDTH = 12,
+  parameter int PAIR_WIDTH = 13
 ) (
-  input  logic [6:0]                level,       // one-hot, zero when there is no site
-  input  logic [6:1][SUM_WIDTH-1:0] both_value, primary_value, secondary_value,
-  input  logic [6:1][SUM_WIDTH-1:0] both_primary_sum, both_secondary_sum, primary_secondary_sum,
-  input  logic [6:1]                both_primary_below, both_secondary_below, primary_secondary_below,
-  input  logic [6:1]                both_primary_equal, both_secondary_equal, primary_secondary_equal,
-  output logic [2:0][SUM_WIDTH-1:0] option,      // both, primary, secondary
-  output logic [2:0][SUM_WIDTH-1:0] pair,        // both-primary, both-secondary, primary-secondary
-  output logic [2:0]                below,
-  output logic [2:0]                equal
+  input  logic [6:0]                     level,       // one-hot, zero when there is no site
+  input  logic [6:1][9:0]                primary_word, secondary_word,
+  input  logic [6:0][LEVEL_WIDTH-1:0]    level_value,
+  input  logic [6:1][2:0]                pair_below, pair_equal,
+  output logic [2:0][OPTION_WIDTH-1:0]   option,      // both, primary, secondary
+  output logic [2:0][PAIR_WIDTH-1:0]     pair,        // both-primary, both-secondary, primary-secondary
+  output logic [2:0]                     below,
+  output logic [2:0]                     equal
 );
 
-  always @* begin
-    option = '0;
-    pair   = '0;
-    below  = '0;
-    equal  = '0;
-    for (int j = 1; j <= TOP_LEVEL; j++) begin
-      logic                 here;
-      logic [SUM_WIDTH-1:0] here_mask;
+  logic [9:0]              primary, secondary;
+  logic [LEVEL_WIDTH-1:0]  lower;
+  logic [OPTION_WIDTH-1:0] primary_wide, secondary_wide, lower_wide;
 
-      here      = level[j];
-      here_mask = {SUM_WIDTH{here}};
-      option[0] |= here_mask & both_value[j];
-      option[1] |= here_mask & primary_value[j];
-      option[2] |= here_mask & secondary_value[j];
-      pair[0]   |= here_mask & both_primary_sum[j];
-      pair[1]   |= here_mask & both_secondary_sum[j];
-      pair[2]   |= here_mask & primary_secondary_sum[j];
-      below[0]  |= here & both_primary_below[j];
-      below[1]  |= here & both_secondary_below[j];
-      below[2]  |= here & primary_secondary_below[j];
-      equal[0]  |= here & both_primary_equal[j];
-      equal[1]  |= here & both_secondary_equal[j];
-      equal[2]  |= here & primary_secondary_equal[j];
+  // Words of the site
+  always @* begin
+    primary   = '0;
+    secondary = '0;
+    lower     = '0;
+    below     = '0;
+    equal     = '0;
+    for (int j = 1; j <= 6; j++) begin
+      primary   |= {10{level[j]}} & primary_word[j];
+      secondary |= {10{level[j]}} & secondary_word[j];
+      lower     |= {LEVEL_WIDTH{level[j]}} & level_value[j-1];
+      below     |= {3{level[j]}} & pair_below[j];
+      equal     |= {3{level[j]}} & pair_equal[j];
     end
+  end
+
+  assign primary_wide   = {{(OPTION_WIDTH - 10){primary[9]}}, primary};
+  assign secondary_wide = {{(OPTION_WIDTH - 10){secondary[9]}}, secondary};
+  assign lower_wide     = {{(OPTION_WIDTH - LEVEL_WIDTH){lower[LEVEL_WIDTH-1]}}, lower};
+
+  assign option[0] = primary_wide + secondary_wide;
+  assign option[1] = primary_wide + lower_wide;
+  assign option[2] = secondary_wide + lower_wide;
+
+  for (genvar k = 0; k < 3; k++) begin : pair_sum
+    localparam int A = k == 2 ? 1 : 0;
+    localparam int B = k == 0 ? 1 : 2;
+    assign pair[k] = {option[A][OPTION_WIDTH-1], option[A]} + {option[B][OPTION_WIDTH-1], option[B]};
   end
 
 endmodule
 
 // One compare-select stage: the option with the smallest |r + option| at one site
 module sar_compare_select #(
-  parameter int SUM_WIDTH = 16
+  parameter int OPTION_WIDTH = 12,
+  parameter int PAIR_WIDTH = 13,
+  parameter int RUNNING_WIDTH = 14,
+  parameter int SUM_WIDTH = 15
 ) (
-  input  logic [SUM_WIDTH-1:0]      running,
-  input  logic [2:0][SUM_WIDTH-1:0] option,          // both, primary, secondary
-  input  logic [2:0][SUM_WIDTH-1:0] pair,            // both-primary, both-secondary, primary-secondary
-  input  logic [2:0]                below,
-  input  logic [2:0]                equal,
-  output logic [2:0][SUM_WIDTH-1:0] option_running,  // after both, primary, secondary
-  output logic [SUM_WIDTH-1:0]      next_running,
-  output logic                      primary_win,
-  output logic                      secondary_win
+  input  logic [RUNNING_WIDTH-1:0]      running,
+  input  logic [2:0][OPTION_WIDTH-1:0]  option,          // both, primary, secondary
+  input  logic [2:0][PAIR_WIDTH-1:0]    pair,            // both-primary, both-secondary, primary-secondary
+  input  logic [2:0]                    below,
+  input  logic [2:0]                    equal,
+  output logic [2:0][RUNNING_WIDTH-1:0] option_running,  // after both, primary, secondary
+  output logic [RUNNING_WIDTH-1:0]      next_running,
+  output logic                          primary_win,
+  output logic                          secondary_win
 );
 
   logic [SUM_WIDTH-1:0]      twice;
@@ -594,21 +581,21 @@ module sar_compare_select #(
   logic                      both_win;
 
   // Comparisons, ties to both then primary
-  assign twice = {running[SUM_WIDTH-2:0], 1'b0};
+  assign twice = {running, 1'b0};
 
   for (genvar k = 0; k < 3; k++) begin : pair_test
-    assign test[k]           = twice + pair[k];
+    assign test[k]           = twice + {{(SUM_WIDTH - PAIR_WIDTH){pair[k][PAIR_WIDTH-1]}}, pair[k]};
     assign first_closer[k]   = equal[k] | (test[k] == '0) | (below[k] ^ test[k][SUM_WIDTH-1]);
-    assign option_running[k] = running + option[k];
+    assign option_running[k] = running + {{(RUNNING_WIDTH - OPTION_WIDTH){option[k][OPTION_WIDTH-1]}}, option[k]};
   end
 
   assign both_win      = first_closer[0] & first_closer[1];
   assign primary_win   = ~both_win & first_closer[2];
   assign secondary_win = ~both_win & ~primary_win;
 
-  assign next_running = ({SUM_WIDTH{both_win}} & option_running[0])
-                      | ({SUM_WIDTH{primary_win}} & option_running[1])
-                      | ({SUM_WIDTH{secondary_win}} & option_running[2]);
+  assign next_running = ({RUNNING_WIDTH{both_win}} & option_running[0])
+                      | ({RUNNING_WIDTH{primary_win}} & option_running[1])
+                      | ({RUNNING_WIDTH{secondary_win}} & option_running[2]);
 
 endmodule
 

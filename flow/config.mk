@@ -1,0 +1,44 @@
+export DESIGN_NAME = sar_logic
+export DESIGN_NICKNAME = sar_logic
+export PLATFORM = sky130hd
+
+export VERILOG_FILES = $(PROJECT_ROOT)/rtl/sar_logic.sv
+export SDC_FILE = $(PROJECT_ROOT)/flow/sar_logic.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# CORNERS
+SKY130_HD_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(SKY130_HD_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES = $(SKY130_HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# FLOORPLAN AND PLACEMENT
+export CORE_UTILIZATION = 25
+export PLACE_DENSITY = 0.40
+
+# Pins stay off the left and right edges, where met3 pins next to the grid's
+# via stacks broke met3 spacing that detailed routing could not repair.
+export PLACE_PINS_ARGS = -exclude left:* -exclude right:*
+
+# ROUTING
+# With the stock met1 adjustment of 0.2, detailed routing ended its first pass
+# with about 10,000 violations, most of them met1 shorts.
+export FASTROUTE_TCL = $(PROJECT_ROOT)/flow/fastroute.tcl
+export SKIP_INCREMENTAL_REPAIR = 1
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
+
+# CLOCK TREE
+# The default list lets CTS pick clkbuf_16, whose internal power dominated the
+# logic's power at 16 MHz. Small buffers carry every sink here.
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4
+
+# TIMING REPAIR
+# The stock repair after the tree keeps the constraints as read with ideal
+# clocks, so it is skipped. post_cts.tcl reads the SDC again with the tree
+# built and repairs.
+export HOLD_SLACK_MARGIN = 0.3
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(PROJECT_ROOT)/flow/post_cts.tcl
+export SAR_LOGIC_SDC = $(PROJECT_ROOT)/flow/sar_logic.sdc
+
+export NUM_CORES = 2
