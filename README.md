@@ -38,7 +38,7 @@ The array is drawn and the conversion and trim rows simulate its extraction. Eve
 |---|---|---|---|---|
 | conversion_typical | ±2 LSB | 0 LSB on all 8 inputs | extracted array, tt | conversion |
 | conversion_corners | ±2 LSB | 0 LSB at tt, ss_cold and ff_hot | extracted array | conversion |
-| power | 0.7 mW | 0.137 mW at tt (analog blocks' vdd only; the logic runs in Icarus and draws nothing here) | extracted array, tt | conversion |
+| power | 0.7 mW | 0.137 mW at tt (analog blocks' vdd only; the logic runs in Icarus and draws nothing here, see logic_power) | extracted array, tt | conversion |
 | trim_difference | 0.75 LSB | 0.217 LSB, worst of 4 samples | extracted array, tt and ss_cold | trim |
 | trim_integration | 0.75 LSB per difference | 0.020 LSB, worst of 4 samples | extracted array, tt and ss_cold | trim |
 | array_dnl | 0.5 LSB | 0.077 at tt, 0.053 at ss_cold, 0.103 at ff_hot | extracted array, nominal devices | array (cdac_array configuration) |
@@ -51,7 +51,9 @@ The array is drawn and the conversion and trim rows simulate its extraction. Eve
 | model_sndr | at least 56 dB | 60.18 dB at ff_hot, 125 C, sample 1 (worst of 12 runs) | model | model |
 | model_sndr_stretch | at least 59 dB | 60.18 dB | model | model |
 | model_agreement | 1 LSB | 0 LSB on the 8 inputs of the conversion rows | model against extracted array, tt | agreement |
-| flow_routing and four slack rows | 0 | not built | OpenROAD | pending |
+| flow_routing | 0 violations | 0 after detailed routing | stock ORFS flow, sky130hd | flow |
+| flow_setup_slow, flow_hold_slow | 0 ns | +2.150 and +1.301 ns at ss_n40C_1v60, 5 % derate | routed logic, OpenSTA | flow |
+| flow_setup_fast, flow_hold_fast | 0 ns | +6.476 and +0.315 ns at ff_n40C_1v95, 5 % derate | routed logic, OpenSTA | flow |
 
 The array's configuration, `signoff/cdac_array.toml`, also holds DRC (Magic and KLayout, no error), LVS (380 devices and 41 ports match) and its planted layout fault.
 
@@ -69,13 +71,17 @@ The project adds rows of its own from the design review and the block benches:
 | comparator_offset_known_answer | -5.2 to -4.8 mV | -5.001 mV for 5 mV planted | schematic, tt |
 | ktc_input_noise | 0.25 mV rms | 0.228 mV at ff_hot, 125 C (estimate from node capacitances) | schematic, ktc_noise |
 | switch_sndr | at least 63 dB | 68.7 dB at ss_cold, 27 C; HD3 -89.5 dBc | schematic, switch_distortion |
+| logic_power | 0.15 mW | 0.192 mW at tt_025C_1v80 with a conversion's activity, not met (signoff/pending, doc/logic_flow.md) | routed logic, OpenSTA, flow |
 
 Other measured figures, each from the named run:
 - Crossings of the corners (ss with low passives, ff at 1.62 V, ff at -40 C and 1.98 V, sf and fs at both ends): every block meets its target and the converter codes are exact (`make crossings`, schematic array, doc/corners.md).
+- The same eleven crossings with the extracted array: every code exact, but at sf and -40 C the N top plate reaches -0.178 V and a preamplifier gate -0.180 V (doc/corners.md).
+- Planted array against the model: the model's codes equal all 64 transistor codes at tt and ss_cold, with and without the words (doc/corners.md).
 - Comparator offset over 64 samples at tt: mean -1.03 mV, sigma 3.47 mV at the top plates, largest 9.11 mV (`make offset`).
 - Planted array: six errors of 0.25 to 1.75 LSB trimmed on transistors at tt, each difference within 0.221 LSB of its netlist value (`make planted`, doc/corners.md).
-- CPU time of the whole circuit on the extracted array: about 57 s per simulated us at tt (one run on a loaded machine) (`cpu_s_per_us` of the conversion bench, one ngspice thread, 0.5 ns maximum step).
-- Whole CI: `.ci/run` in a fresh clone with an empty HOME took 42.1 minutes on 8 cores and 183 CPU minutes (user plus system), with the planted-array runs on two other cores, and ended SIGNOFF OPEN with all five planted faults caught. That is over the 180 CPU-minute aim, so the trim and conversion benches must be cut next.
+- CPU time of the whole circuit on the extracted array: 12.8 s per simulated us at tt with the 2 ns maximum step, and 23.2 s with 0.5 ns, on an unloaded machine; an earlier clean-clone CI on a loaded machine measured 57 s with 0.5 ns (`cpu_s_per_us` of the conversion bench, one ngspice thread, doc/corners.md).
+- Logic: 9,914 cells, 186 flops and 88,633 um2 after the stock flow, against 10,548 cells and 425 flops of the first RTL on a plain synthesis (doc/logic_flow.md).
+- Whole CI: `CI=true HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run` in a fresh clone took 27.9 minutes on 8 cores and 96.6 CPU minutes (user plus system), with nothing else running. cdac_array ended SIGNOFF PASS and skybisar SIGNOFF OPEN, with 31 of 32 rows met (logic_power is listed in `signoff/pending`) and all six planted faults caught. The flow is the longest bench (about 20 minutes on two threads and 37 CPU minutes). The clean-clone CI before the 2 ns step and the model and flow benches took 42.1 minutes and 183 CPU minutes on a loaded machine.
 - Sampling switch: worst R·C 0.334 ns at 0.875 V input at ss_cold (`signoff sim signoff/skybisar.toml sample_switch_rc --corner ss_cold`).
 - Bottom-plate driver: 32 units settle to 1e-4 of a step in 17.3 ns at ss_cold, break-before-make gap at least 0.08 ns (`signoff sim signoff/skybisar.toml driver_settling --corner tt,ss_cold,ff_hot`).
 
@@ -84,6 +90,8 @@ Other measured figures, each from the named run:
 - The trim search covers the comparator offset only narrowly. Offset plus the difference under test must stay within 7.25 LSB of the pedestal, and the mean plus 4 sigma of the offset is 7.06 LSB at the input. A part with a 2 LSB difference would need 3.3 sigma. The preamplifier pair and loads will be widened, or the search gets one more step.
 - On the extracted array, the crossing of sf with -40 C breaks the -0.1 V node floors: the N top plate reaches -0.178 V and a preamplifier gate -0.180 V, while every code stays exact (doc/corners.md). In a trial the falling plates lead the rising ones for about 1 ns. It is listed in `signoff/pending`.
 - At ss_cold the lowest preamplifier gate is -0.0949 V on the extraction, 5 mV inside its floor.
+- The routed logic draws 0.192 mW at tt against the 0.15 mW of its row. The flops' clock pins and the clock network take 0.152 mW between them (doc/logic_flow.md). The flow also takes 37 of the 97 CPU minutes of CI, most of it in detailed routing.
+- With natural mismatch, trim raises the worst DNL in 59 to 90 of 200 model instances (157 with nominal devices), because the dithered measurement adds about 0.04 LSB of error to each difference. The model rows are still met with room.
 
 ## Planted faults
 
@@ -95,15 +103,18 @@ Other measured figures, each from the named run:
 | `comparator_polarity` | preamplifier fed from the top plates in array order, which inverts every decision | conversion_typical |
 | `trim_sign` | the two polarities swapped in the difference arithmetic of the trim | trim_known_answer |
 | `preamp_load_widths` | diode and cross-coupled load widths exchanged, so the loads latch | preamp_hysteresis |
+| `coupling_tenth` | both coupling capacitors of the preamplifier typed at a tenth of their width | model_sndr |
 | `layout_p8_tie` | the P8 straps of both array halves tied by a jumper under the top-plate bus, which LVS does not see | array_dnl |
 
 ## Use
 
-`make` draws the array and converts the eight DC inputs of the conversion bench at typical, printing each code beside its ideal value. `make test` is what CI runs: the unit tests of the measurement code, the logic's Icarus benches, then `signoff run` on each configuration in `signoff/`. `make trim` runs the production trim on the extracted array at typical with nominal devices and writes `trim/typical.txt`, which the conversion bench reads. `make crossings`, `make offset` and `make planted` run the longer records outside CI, and `make layout-plot` redraws `doc/cdac_array_layout.png`.
+`make` draws the array and converts the eight DC inputs of the conversion bench at typical, printing each code beside its ideal value. `make test` is what CI runs: the unit tests of the measurement code, the logic's Icarus benches, then `signoff run` on each configuration in `signoff/`. `make trim` runs the production trim on the extracted array at typical with nominal devices and writes `trim/typical.txt`, which the conversion bench reads. `make crossings`, `make offset` and `make planted` run the longer records outside CI, `make datasheet` redraws the plots of doc/datasheet.md from fresh model and conversion runs (after `make planted`), and `make layout-plot` redraws `doc/cdac_array_layout.png`. The flow of the logic runs inside `signoff run` as the bench `flow` (`bash flow/run_flow.sh RUN_FOLDER`).
 
 The benches hold rst_n low for 3 us after power-up. The vcm tap sees the top plates through 200 kOhm and recovers from their power-up charge with a time constant of about 0.9 us, so a system must hold reset as long before the first conversion.
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45 (d_cosim with Icarus), Icarus Verilog 13, Magic, Netgen, KLayout and the SKY130 kit under `PDK_ROOT`. `signoff run` ends with its verdict on the last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is listed in `signoff/pending` with its reason.
+The trim pins feed the selection sums directly, so trim[129:0] must stay steady while conversions run and may change only around a trim_load pulse.
+
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45 (d_cosim with Icarus), Icarus Verilog 13, Magic, Netgen, KLayout, OpenROAD with OpenSTA, Yosys, OpenROAD-flow-scripts under `FLOW_HOME` (default /opt/orfs/flow) and the SKY130 kit under `PDK_ROOT`. The Python packages are in requirements.txt (matplotlib only for the datasheet plots). `signoff run` ends with its verdict on the last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is listed in `signoff/pending` with its reason.
 
 ## Layout of the repository
 

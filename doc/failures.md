@@ -75,3 +75,9 @@ Each entry is a failure met while designing, with its cause and the fix that sta
 ## Model
 
 **Trim raised the worst DNL of many instances.** With natural mismatch (about 0.22% per unit) 59 to 90 of 200 instances end with a larger worst DNL after trim, and 157 with nominal devices. The 16 dithered repeats leave about 0.04 LSB of measurement error in each difference, and the integration adds them up along the chain. The p95 after trim still stays under 0.29 LSB. The model prints the count as worse_after_trim.
+
+## Logic flow
+
+**Detailed routing did not converge.** The first RTL through the stock flow ended with 6,600 to 10,000 violations, mostly met1 shorts, after 24 to 56 CPU minutes. Each of the eight site muxes read all 576 bits of the precomputed option constants, so the design needed about 0.9 m of wire, and global routing put as much of it on met1 as on met2. The site muxes now select a level's two words and the level sum below, the sums are only as wide as their words need, met1 is derated to 0.6 in global routing and the pins stay off the left and right edges. Routing now ends at 0 violations.
+
+**Logic power over its row.** The routed logic draws 0.192 mW at tt against the 0.15 mW of the project's row. The flops' clock pins take 0.072 mW and the clock network 0.080 mW, 20 of its 47 buffers balancing latency between the gated and the free-running flops. It is listed in signoff/pending.
