@@ -24,10 +24,14 @@ def normal(rngs, shape, sigma):
     return sigma * np.stack([rng.standard_normal(shape) for rng in rngs])
 
 
+def transition_levels(dac):
+    """Noiseless transition levels of every instance's DAC levels (n, 1024)."""
+    return measure.transition_levels(lambda level: converter.convert(level, dac),
+                                     -LEVEL_MARGIN_LSB, converter.CODES + LEVEL_MARGIN_LSB, len(dac))
+
+
 def worst_linearity(dac):
-    levels = measure.transition_levels(lambda level: converter.convert(level, dac),
-                                       -LEVEL_MARGIN_LSB, converter.CODES + LEVEL_MARGIN_LSB, len(dac))
-    dnl, inl = measure.linearity(levels)
+    dnl, inl = measure.linearity(transition_levels(dac))
     return np.abs(dnl).max(axis=1), np.abs(inl).max(axis=1)
 
 
@@ -40,9 +44,7 @@ def save(path, corner_name, seed, dnl_trimmed, dnl_untrimmed, inl_trimmed, sndr,
     typical = ranked(dnl_trimmed, INSTANCES // 2)
     worst = ranked(dnl_trimmed, REACHED)
     record = ranked(-sndr, REACHED)
-    chosen = trimmed[[typical, worst]]
-    levels = measure.transition_levels(lambda level: converter.convert(level, chosen),
-                                       -LEVEL_MARGIN_LSB, converter.CODES + LEVEL_MARGIN_LSB, len(chosen))
+    levels = transition_levels(trimmed[[typical, worst]])
     np.savez_compressed(
         path, corner=corner_name, temp=spice.corner_value("temp"), vdd=spice.corner_value("vdd"), seed=seed,
         dnl_trimmed=dnl_trimmed, dnl_untrimmed=dnl_untrimmed, inl_trimmed=inl_trimmed, sndr=sndr,

@@ -12,14 +12,14 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import measure  # noqa: E402
-from skybisar import codes, spectrum, spice  # noqa: E402
+from model import measure, parameters  # noqa: E402
+from skybisar import array_netlist, codes, model_bench, spectrum, spice, trim  # noqa: E402
 
-REACHED = 190  # of 200 instances
 WIDTH_IN = 7.5
 DPI = 110  # 825 px wide
 SAMPLE_RATE_HZ = 1e6
-SAMPLED = [f"p{k}" for k in range(4, 18)]  # P3 to U of the P array
+SAMPLED_COMPONENTS = trim.NAMES[trim.INDEX["P3"]:]  # P3 to U
+SAMPLED_NETS = {f"p{trim.INDEX[name]}" for name in SAMPLED_COMPONENTS}  # their bottom plates on the P array
 CONVERSION = re.compile(r"^input\s+([-+0-9.]+) mV\s+code\s+(\d+)\s+ideal\s+(\d+)")
 PLANTED = re.compile(r"^(words|zero)\s+input\s+([-+0-9.]+) mV\s+code\s+(\d+)\s+predicted\s+(\d+)"
                      r"(?:\s+model\s+(\d+))?(\s+miss)?\s*$")
@@ -46,7 +46,7 @@ def model_run(folder):
     run["folder"] = folder
     sample = re.search(r"sample_(\d+)$", folder.name)
     run["label"] = f"{run['corner']}, {float(run['temp']):g} C" + (f", sample {sample.group(1)}" if sample else "")
-    run["sndr_p5"] = measure.reached_by(run["sndr"], REACHED, "high")
+    run["sndr_p5"] = measure.reached_by(run["sndr"], model_bench.REACHED, "high")
     return run
 
 
@@ -86,22 +86,11 @@ def sampled_input_f(folder):
     corner = figures(folder / "mim_units.log")
     per_area, edge_um = corner["per_area"], corner["edge"] * 1e6
     text = (folder / "cells.spice").read_text()
-    start = text.index(".subckt cdac_array")
-    body = text[start:text.index(".ends", start)]
-    mim = couplings = 0.0
-    for line in body.splitlines():
-        fields = line.split()
-        if not fields or fields[0][0].lower() not in "cx":
-            continue
-        nodes = fields[1:3]
-        driven = [node in SAMPLED for node in nodes]
-        if driven.count(True) != 1:
-            continue
-        if fields[0][0].lower() == "x":
-            sizes = dict(re.findall(r"\b([wl])=(\S+)", line))
-            mim += per_area * (float(sizes["w"]) + edge_um) * (float(sizes["l"]) + edge_um)
-        else:
-            couplings += float(fields[3])
+    mim = sum(per_area * (device.width + edge_um) * (device.length + edge_um)
+              for device in parameters.read_extraction(text).devices
+              if device.side == "p" and device.group in SAMPLED_COMPONENTS)
+    couplings = sum(coupling.farad for coupling in array_netlist.read_array(text).couplings
+                    if len({coupling.first, coupling.second} & SAMPLED_NETS) == 1)
     return mim, mim + couplings
 
 
