@@ -72,6 +72,8 @@ Each entry is a failure met while designing, with its cause and the fix that sta
 
 **The rule's prediction missed four planted-array codes at tt.** With the trim words, four of sixteen transistor codes came out one code above the selection rule's prediction from the netlist weights. The prediction refers the input to the DAC by ideal sampling, without the top node's load outside the array or the charge that U leaves on the N array. The planted bench now prints the model's codes beside it, and those match all 64 transistor codes at tt and ss_cold.
 
+**Node floors broken at sf, -40 C on the extracted array.** Every code stays exact, but the N top plate reaches -0.178 V and a preamplifier gate -0.180 V. In one trial the falling plates lead the rising ones by about 1 ns, because the drivers' vss NMOS was slowed to match the vref PMOS at ss_cold and at sf the NMOS is fast while the PMOS is slow. The fix, drivers that hold their timing at sf as well, is not made yet and the case is listed in signoff/pending.
+
 ## Model
 
 **Trim raised the worst DNL of many instances.** With natural mismatch (about 0.22% per unit) 59 to 90 of 200 instances end with a larger worst DNL after trim, and 157 with nominal devices. The 16 dithered repeats leave about 0.04 LSB of measurement error in each difference, and the integration adds them up along the chain. The p95 after trim still stays under 0.29 LSB. The model prints the count as worse_after_trim.
@@ -79,5 +81,7 @@ Each entry is a failure met while designing, with its cause and the fix that sta
 ## Logic flow
 
 **Detailed routing did not converge.** The first RTL through the stock flow ended with 6,600 to 10,000 violations, mostly met1 shorts, after 24 to 56 CPU minutes. Each of the eight site muxes read all 576 bits of the precomputed option constants, so the design needed about 0.9 m of wire, and global routing put as much of it on met1 as on met2. The site muxes now select a level's two words and the level sum below, the sums are only as wide as their words need, met1 is derated to 0.6 in global routing and the pins stay off the left and right edges. Routing now ends at 0 violations.
+
+**The flow script refused signoff's run folder.** Its first cut rejected any run folder inside the repository, but signoff runs a bench in a folder under build/. It now accepts folders under build/ and still refuses /opt and the source folders.
 
 **Logic power over its row.** The routed logic draws 0.192 mW at tt against the 0.15 mW of the project's row. The flops' clock pins take 0.072 mW and the clock network 0.080 mW, 20 of its 47 buffers balancing latency between the gated and the free-running flops. It is listed in signoff/pending.
