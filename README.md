@@ -81,7 +81,7 @@ Other measured figures, each from the named run:
 - Planted array: six errors of 0.25 to 1.75 LSB trimmed on transistors at tt, each difference within 0.221 LSB of its netlist value (`make planted`, doc/corners.md).
 - CPU time of the whole circuit on the extracted array: 12.8 s per simulated us at tt with the 2 ns maximum step, and 23.2 s with 0.5 ns, on an unloaded machine; an earlier clean-clone CI on a loaded machine measured 57 s with 0.5 ns (`cpu_s_per_us` of the conversion bench, one ngspice thread, doc/corners.md).
 - Logic: 9,914 cells, 186 flops and 88,633 um2 after the stock flow, against 10,548 cells and 425 flops of the first RTL on a plain synthesis (doc/logic_flow.md).
-- Whole CI: `CI=true HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run` in a fresh clone took 27.9 minutes on 8 cores and 96.6 CPU minutes (user plus system), with nothing else running. cdac_array ended SIGNOFF PASS and skybisar SIGNOFF OPEN, with 31 of 32 rows met (logic_power is listed in `signoff/pending`) and all six planted faults caught. The flow is the longest bench (about 20 minutes on two threads and 37 CPU minutes). The clean-clone CI before the 2 ns step and the model and flow benches took 42.1 minutes and 183 CPU minutes on a loaded machine.
+- Whole CI: `CI=true HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run` in a fresh clone beside the shared lock took 30.7 minutes on 8 cores and 101.9 CPU minutes (user plus system), with nothing else running. cdac_array ended SIGNOFF PASS and skybisar SIGNOFF OPEN, both with the locked limits compared, with 31 of 32 rows met (logic_power is listed in `signoff/pending`) and all six planted faults caught. The flow is the longest bench (about 20 minutes on two threads and 37 CPU minutes). The clean-clone CI before the 2 ns step and the model and flow benches took 42.1 minutes and 183 CPU minutes on a loaded machine.
 - Sampling switch: worst R·C 0.334 ns at 0.875 V input at ss_cold (`signoff sim signoff/skybisar.toml sample_switch_rc --corner ss_cold`).
 - Bottom-plate driver: 32 units settle to 1e-4 of a step in 17.3 ns at ss_cold, break-before-make gap at least 0.08 ns (`signoff sim signoff/skybisar.toml driver_settling --corner tt,ss_cold,ff_hot`).
 
