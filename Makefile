@@ -22,11 +22,13 @@ build/rtl/sar_logic.vvp: $(RTL) tools/icarus.sh
 rtl: build/rtl/sar_logic.vvp
 
 # DRAWN ARRAY
-# Magic can stop on a script error without writing the GDS, so an old one is removed first.
+# Magic can stop on a script error without writing the GDS, so an old one is removed first. Its
+# banner goes to a log, which is printed when no GDS comes out.
 $(GDS): layout/cdac_array.tcl
 	rm -f $@
-	$(MAGIC) layout/cdac_array.tcl
-	test -s $@
+	mkdir -p $(dir $@)
+	$(MAGIC) layout/cdac_array.tcl > $(@:.gds=.log) 2>&1 || { cat $(@:.gds=.log); exit 1; }
+	test -s $@ || { cat $(@:.gds=.log); exit 1; }
 
 gds: $(GDS)
 

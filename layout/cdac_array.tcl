@@ -99,7 +99,7 @@ proc place {x1 y1 x2 y2} {
     set b [expr {$side * ($seam_half + $x2)}]
     if {$a > $b} { set t $a; set a $b; set b $t }
     if {$y1 > $y2} { set t $y1; set y1 $y2; set y2 $t }
-    box [on_grid $a]um [on_grid $y1]um [on_grid $b]um [on_grid $y2]um
+    box values [on_grid $a]um [on_grid $y1]um [on_grid $b]um [on_grid $y2]um
 }
 proc rect {layer x1 y1 x2 y2} {
     place $x1 $y1 $x2 $y2
@@ -242,12 +242,13 @@ for {set k 0} {$k <= 17} {incr k} { lappend ports n$k }
 lappend ports vss
 
 drc off
+units internal
 snap internal
-load cdac_array
+load cdac_array -silent
 foreach {side prefix} {-1 p 1 n} { draw_array $prefix }
 
 # The two dummy rings meet across the seam on the drivers' side.
-box [expr {-$seam_half}]um [expr {$row_y(-1) - 0.3}]um [expr {$seam_half}]um [expr {$row_y(-1) + 0.3}]um
+box values [expr {-$seam_half}]um [expr {$row_y(-1) - 0.3}]um [expr {$seam_half}]um [expr {$row_y(-1) + 0.3}]um
 paint metal3
 
 file mkdir build/gds
