@@ -1,3 +1,5 @@
+import math
+import numbers
 from dataclasses import dataclass
 
 # COMPONENTS
@@ -13,10 +15,13 @@ MEASURED_UNITS = sum(UNITS[name] for name in TRIMMED)  # 127
 LSB_PER_UNIT = 8
 WORD_BITS = 10
 WORD_SCALE = 16  # Q6.4
+REPEATS = 64  # production test conversions of each polarity, averaged with noise as dither
 
 # SEARCH STEPS (LSB): differential for P2..P0, single-sided for T
 LSB_STEPS = {"P2": 4.0, "P1": 2.0, "P0": 1.0, "T": 0.5}
-PEDESTAL = "U"
+SEARCH_TOP = LSB_PER_UNIT + sum(LSB_STEPS.values())  # 15.5
+PEDESTALS = (0, 8, 16)  # LSB
+LOW_LEVELS = ("P4", "S0", "P5", "S1")  # P4 is no spare there, so S1 or P5 makes the 16 LSB pedestal
 
 
 class TrimError(ValueError):
@@ -47,16 +52,58 @@ def mask(names):
     return bits
 
 
-def test_masks(difference, polarity):
+# The offset test conversion samples U alone and searches with P3, so it reads 8 LSB less the offset.
+OFFSET_TEST = Difference("U", (), "P3")
+
+
+def pedestal_components(difference, pedestal):
+    """Components held high while sampling and low after, on top of the difference under test."""
+    if pedestal == 0:
+        names = ()
+    elif pedestal == 8:
+        names = ("U",)
+    elif pedestal == 16:
+        if difference.component in LOW_LEVELS:
+            names = ("P5",) if difference.component == "S1" else ("S1",)
+        else:
+            names = ("U", "P4")
+    else:
+        raise TrimError(f"pedestal of {pedestal} LSB for {difference.component}, expected one of {PEDESTALS}")
+    used = set((difference.component, difference.step) + difference.against)
+    if used & set(names):
+        raise TrimError(f"pedestal {' '.join(names)} overlaps the test of {difference.component}")
+    return names
+
+
+def test_masks(difference, polarity, pedestal=8):
     """(test_a, test_b, test_search) for one test conversion; polarity +1 measures component minus the rest."""
     if polarity not in (1, -1):
         raise TrimError(f"polarity must be +1 or -1, not {polarity}")
     high_first = (difference.component,) if polarity > 0 else difference.against
     high_after = difference.against if polarity > 0 else (difference.component,)
-    test_a = mask(high_first + (PEDESTAL,))
+    test_a = mask(high_first + pedestal_components(difference, pedestal))
     test_b = mask(high_after)
     test_search = mask((difference.step,) + tuple(LSB_STEPS))
     return test_a, test_b, test_search
+
+
+def offset_masks():
+    return test_masks(OFFSET_TEST, 1, pedestal=0)
+
+
+def offset_lsb(code):
+    """Comparator offset seen by the search, in LSB at the input, from the offset test conversion's code."""
+    return LSB_PER_UNIT - search_value(code, OFFSET_TEST)
+
+
+def choose_pedestal(code):
+    """The pedestal that brings a zero difference nearest the middle of the search, from the offset code.
+
+    The offset search clips at 0 and 15.5 LSB, which still names the right pedestal for offsets of
+    up to about 12 LSB either way.
+    """
+    offset = offset_lsb(code)
+    return min(PEDESTALS, key=lambda pedestal: abs(pedestal - offset - SEARCH_TOP / 2))
 
 
 def search_value(code, difference):
@@ -93,6 +140,9 @@ def integrate(measured):
 
 def remove_bias(estimate):
     """Zero-sum step: the sum of all errors is zero, so the bias is shared in proportion to weight."""
+    missing = [name for name in TRIMMED if name not in estimate]
+    if missing:
+        raise TrimError(f"no estimate for {missing[0]}")
     total = sum(estimate[name] for name in TRIMMED)
     return {name: estimate[name] - total * UNITS[name] / MEASURED_UNITS for name in TRIMMED}
 
@@ -102,6 +152,10 @@ def words(errors):
     limit = 2 ** (WORD_BITS - 1)
     result = []
     for name in TRIMMED:
+        if name not in errors:
+            raise TrimError(f"no error given for {name}")
+        if not math.isfinite(errors[name]):
+            raise TrimError(f"{name} error is {errors[name]}")
         word = round(errors[name] * WORD_SCALE)
         if not -limit <= word < limit:
             raise TrimError(f"{name} error {errors[name]:.2f} LSB does not fit a Q6.4 word")
@@ -113,9 +167,14 @@ def trim_bits(word_list):
     """The 130 trim pin levels, bit 0 first."""
     if len(word_list) != len(TRIMMED):
         raise TrimError(f"{len(word_list)} words, expected {len(TRIMMED)}")
+    limit = 2 ** (WORD_BITS - 1)
     bits = []
-    for word in word_list:
-        value = word & (2**WORD_BITS - 1)
+    for name, word in zip(TRIMMED, word_list):
+        if isinstance(word, bool) or not isinstance(word, numbers.Integral):
+            raise TrimError(f"{name} word {word!r} is not a whole number")
+        if not -limit <= word < limit:
+            raise TrimError(f"{name} word {word} does not fit {WORD_BITS} bits")
+        value = int(word) & (2**WORD_BITS - 1)
         bits.extend((value >> k) & 1 for k in range(WORD_BITS))
     return bits
 

@@ -115,3 +115,116 @@ def test_differential_reference_is_the_mean_of_both_arrays(first, second):
     assert reference["P7"] == pytest.approx(1.0)
     assert reference["P8"] == pytest.approx(-1.0)
     assert trim.differential_reference(p_array, n_array, 1.0, 3.0)["P7"] == pytest.approx(0.5)
+
+
+# CENTRED PEDESTAL
+def converted(difference, polarity, pedestal, offset, planted=0.0):
+    """Code of an ideal test conversion: every unit 8 LSB, the component planted LSB heavy, search from the top."""
+    test_a, test_b, test_search = trim.test_masks(difference, polarity, pedestal)
+    weight = {name: 8.0 * trim.UNITS.get(name, 0) for name in trim.NAMES}
+    weight.update({"T": 0.5, "P0": 1.0, "P1": 2.0, "P2": 4.0})
+    weight[difference.component] += planted
+    level = sum(weight[name] * (((test_a >> k) & 1) - ((test_b >> k) & 1)) for k, name in enumerate(trim.NAMES))
+    level -= offset
+    code = 0
+    for k in range(len(trim.NAMES) - 1, -1, -1):
+        if (test_search >> k) & 1 and level >= weight[trim.NAMES[k]]:
+            level -= weight[trim.NAMES[k]]
+            code |= 1 << k
+    return code
+
+
+def offset_code(offset):
+    return converted(trim.OFFSET_TEST, 1, 0, offset)
+
+
+def test_offset_masks_sample_u_alone():
+    test_a, test_b, test_search = trim.offset_masks()
+    assert test_a == 1 << 17
+    assert test_b == 0
+    assert test_search == (1 << 4) | 0b1111
+
+
+@pytest.mark.parametrize("offset, pedestal", [(-9.0, 0), (-5.0, 0), (-3.5, 8), (0.0, 8), (3.5, 8), (5.0, 16),
+                                              (9.0, 16), (12.0, 16), (-12.0, 0)])
+def test_pedestal_follows_the_offset(offset, pedestal):
+    assert trim.choose_pedestal(offset_code(offset)) == pedestal
+
+
+def test_offset_reading_signs_and_clips():
+    assert trim.offset_lsb(offset_code(2.5)) == 2.5
+    assert trim.offset_lsb(offset_code(-2.5)) == -2.5
+    assert trim.offset_lsb(offset_code(11.0)) == 8.0
+    assert trim.offset_lsb(offset_code(-11.0)) == -7.5
+
+
+@pytest.mark.parametrize("name, pedestal, expected", [
+    ("P4", 0, ()), ("P4", 8, ("U",)), ("P4", 16, ("S1",)), ("S0", 16, ("S1",)), ("P5", 16, ("S1",)),
+    ("S1", 16, ("P5",)), ("P6", 16, ("U", "P4")), ("S5", 16, ("U", "P4"))])
+def test_pedestal_components(name, pedestal, expected):
+    difference = next(d for d in trim.differences() if d.component == name)
+    assert trim.pedestal_components(difference, pedestal) == expected
+    test_a, _, _ = trim.test_masks(difference, -1, pedestal)
+    assert test_a == trim.mask(difference.against + expected)
+
+
+def test_pedestal_must_be_one_of_three():
+    with pytest.raises(trim.TrimError):
+        trim.pedestal_components(trim.differences()[0], 4)
+    with pytest.raises(trim.TrimError):
+        trim.test_masks(trim.OFFSET_TEST, 1, 16)  # U is the offset test's own component
+
+
+@pytest.mark.parametrize("offset", [-12.0, -8.7, -5.0, -4.25, 0.3, 4.25, 6.0, 7.7, 12.0])
+@pytest.mark.parametrize("planted", [2.0, -2.0])
+def test_centred_pedestal_covers_five_sigma_and_two_lsb(offset, planted):
+    pedestal = trim.choose_pedestal(offset_code(offset))
+    for difference in trim.differences():
+        plus = converted(difference, 1, pedestal, offset, planted)
+        minus = converted(difference, -1, pedestal, offset, planted)
+        assert trim.measured_difference(plus, minus, difference) == pytest.approx(planted, abs=0.25)
+
+
+def test_fixed_pedestal_clips_at_five_sigma():
+    difference = trim.differences()[6]
+    plus = converted(difference, 1, 8, -8.7, 2.0)
+    minus = converted(difference, -1, 8, -8.7, 2.0)
+    assert trim.search_value(plus, difference) == trim.SEARCH_TOP
+    assert abs(trim.measured_difference(plus, minus, difference) - 2.0) > 0.75
+
+
+# BAD INPUT
+def test_words_name_a_missing_component():
+    errors = {name: 0.0 for name in trim.TRIMMED}
+    del errors["P3"]
+    with pytest.raises(trim.TrimError, match="P3"):
+        trim.words(errors)
+
+
+def test_words_name_a_component_that_is_not_a_number():
+    errors = {name: 0.0 for name in trim.TRIMMED}
+    errors["S2"] = float("nan")
+    with pytest.raises(trim.TrimError, match="S2"):
+        trim.words(errors)
+
+
+@pytest.mark.parametrize("word", [600, -513, 512])
+def test_trim_bits_refuse_a_word_beyond_ten_bits(word):
+    word_list = [0] * len(trim.TRIMMED)
+    word_list[3] = word
+    with pytest.raises(trim.TrimError, match=trim.TRIMMED[3]):
+        trim.trim_bits(word_list)
+
+
+def test_trim_bits_take_both_ends_and_refuse_a_fraction():
+    bits = trim.trim_bits([511, -512] + [0] * (len(trim.TRIMMED) - 2))
+    assert bits[:10] == [1] * 9 + [0] and bits[10:20] == [0] * 9 + [1]
+    with pytest.raises(trim.TrimError, match="P4"):
+        trim.trim_bits([0, 3.5] + [0] * (len(trim.TRIMMED) - 2))
+
+
+def test_remove_bias_names_a_missing_estimate():
+    estimate = {name: 0.0 for name in trim.TRIMMED}
+    del estimate["S4"]
+    with pytest.raises(trim.TrimError, match="S4"):
+        trim.remove_bias(estimate)
