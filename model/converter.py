@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from model import parameters, selection
-from skybisar import codes, trim
+from skybisar import codes, decks, spice, trim
 
 COMPONENTS = len(trim.NAMES)
 BITS = codes.BITS
@@ -191,11 +191,11 @@ def netlist_weights(folder, netlist=None):
     else:
         netlist = own
     corner = parameters.mim_corner(folder, header, extraction.unit)
-    ktc = parameters.run_bench("ktc_noise", folder, header, netlist)
-    input_to_top, = parameters.spice.require(ktc, ["input_to_top"], "ktc_noise")
+    ktc = decks.run_bench("ktc_noise", folder, header, netlist)
+    input_to_top, = spice.require(ktc, ["input_to_top"], "ktc_noise")
     array = Array(extraction, corner, 0.0)
     array.external_f = external_load(array, input_to_top)
-    return array.weights(array.nominal()[None, :], input_to_top, parameters.spice.corner_value("vref"))
+    return array.weights(array.nominal()[None, :], input_to_top, spice.corner_value("vref"))
 
 
 # PRODUCTION TRIM

@@ -5,14 +5,13 @@ from pathlib import Path
 
 import numpy as np
 
-from skybisar import array_bench, array_netlist, spectrum, spice, switch_distortion, trim, trim_bench
+from skybisar import array_netlist, decks, spectrum, spice, switch_distortion, trim
 
 UNIT_COUNT = 1000
-BENCHES = spice.ROOT / "benches"
 GEOMETRY = re.compile(r"\b([wl])\s*=\s*(\S+)")
 PRINTED = re.compile(r"^@c\.xunit(\d+)\.c1\[capacitance\]\s*=\s*([-+0-9.eE]+)", re.IGNORECASE)
-LSB_ROUTE_F = array_bench.LSB_ROUTE_F
-SWITCH_JUNCTION_F = trim_bench.SWITCH_JUNCTION_F
+LSB_ROUTE_F = decks.LSB_ROUTE_F
+SWITCH_JUNCTION_F = decks.SWITCH_JUNCTION_F
 SECTION = [trim.INDEX[name] for name in array_netlist.SECTION]  # T, P0, P1, P2 on the LSB node
 
 
@@ -44,19 +43,6 @@ class MimCorner:
     edge: float  # um added to w and l
     unit_sigma: float  # relative, at the drawn unit
     unit_mean: float  # F, mean of the simulated units
-
-
-# DECKS
-def with_includes(body, header, netlist):
-    """A bench deck with the run's header and cells after its title line."""
-    title, _, rest = body.partition("\n")
-    return f"{title}\n.include {header}\n.include {netlist}\n{rest}"
-
-
-def run_bench(name, folder, header, netlist, timeout_s=900):
-    text = (BENCHES / f"{name}.sp").read_text()
-    log = spice.run(with_includes(text, header, netlist), folder, name, timeout_s)
-    return spice.figures(log)
 
 
 # EXTRACTED ARRAY
@@ -171,17 +157,17 @@ class Blocks:
 
 
 def block_figures(folder, header, netlist):
-    noise = run_bench("comparator_noise", folder, header, netlist)
+    noise = decks.run_bench("comparator_noise", folder, header, netlist)
     comparator, gain = spice.require(noise, ["input_noise_mv", "preamp_gain"], "comparator_noise")
 
-    offset = run_bench("comparator_offset", folder, header, netlist)
+    offset = decks.run_bench("comparator_offset", folder, header, netlist)
     offset_mv, = spice.require(offset, ["offset_mv"], "comparator_offset (trip point outside the search?)")
 
-    ktc = run_bench("ktc_noise", folder, header, netlist)
+    ktc = decks.run_bench("ktc_noise", folder, header, netlist)
     ktc_top, ktc_gate, to_top, to_gate, ktc_input = spice.require(
         ktc, ["ktc_top_mv", "ktc_gate_mv", "input_to_top", "top_to_gate", "ktc_input_mv"], "ktc_noise")
 
-    run_bench("switch_distortion", folder, header, netlist)
+    decks.run_bench("switch_distortion", folder, header, netlist)
     vdd = spice.corner_value("vdd")
     time, columns = spice.read_table(folder / switch_distortion.TABLE, 3)
     record = switch_distortion.sample_record(time, columns[:, 0], columns[:, 1], columns[:, 2], vdd)

@@ -6,7 +6,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from skybisar import array_netlist, bench, codes, spice, trim
+from skybisar import array_netlist, bench, codes, decks, spice, trim
 
 # The run starts from the settled state of the bias taps (see settled_state), so a short reset
 # does what the conversion bench's 3 us power-up does.
@@ -15,7 +15,6 @@ TRIM_LOAD = (0.4e-6, 0.45e-6)
 # The logic leaves reset on the third edge after rst_n rises; that edge samples test_mode and the
 # next one begins the first t0.
 FIRST_TEST_CYCLE = bench.edges_before_release(RESET_LOW) + 3
-SWITCH_JUNCTION_F = 0.3e-15  # reset device on each LSB node, from an AC run of the top switch at tt
 PARKED_V = 0.6  # both inputs during trim
 SETTLE_LIMIT_V = 10e-3  # first test conversion against the last; test conversions alone move vcm a few mV
 CAPACITANCE = re.compile(r"^@c\.xsar\.xarray\.(\S+)\.c1\[capacitance\]\s*=\s*([-+0-9.eE]+)")
@@ -130,15 +129,7 @@ def deck(tests, logic_image, stop, table, mims, levels, netlist=None, title="sky
 
 def swapped_netlist(folder, array_copy):
     """The cells that signoff gives, with a bench copy in place of cdac_array."""
-    netlist = spice.signoff_files()[1]
-    array_copy = Path(array_copy)
-    if not array_copy.is_absolute():
-        array_copy = spice.ROOT / array_copy
-    if not array_copy.is_file():
-        raise spice.SimulationError(f"missing array copy {array_copy}")
-    path = folder / f"cells_{array_copy.stem}.spice"
-    path.write_text(array_netlist.replace_array(netlist.read_text(), array_copy.read_text()))
-    return path
+    return decks.swapped_netlist(folder, [array_copy])
 
 
 def capacitances(log, names):
@@ -199,7 +190,7 @@ def reference(log, array):
     sides, loads, lsb = {}, {}, {}
     for side, wire in zip(array_netlist.SIDES, wires):
         sides[side] = array_netlist.side_values(array, value, side)
-        loads[side] = sides[side].load + wire + SWITCH_JUNCTION_F
+        loads[side] = sides[side].load + wire + decks.SWITCH_JUNCTION_F
         section = {name: sides[side].components[name] for name in array_netlist.SECTION}
         lsb[side] = trim.lsb_capacitance(section, sides[side].bridge, loads[side])
     differences = trim.differential_reference(sides["p"].components, sides["n"].components, lsb["p"], lsb["n"])
@@ -253,7 +244,7 @@ def main():
 
     print("note: one repeat per polarity on transistors; production averages 16 with noise as dither")
     print(f"note: LSB node loads hold the array's own coupling, the top level's route estimate and "
-          f"{SWITCH_JUNCTION_F * 1e15:.2f} fF of estimated reset-switch junction")
+          f"{decks.SWITCH_JUNCTION_F * 1e15:.2f} fF of estimated reset-switch junction")
     print_arrays(netlist_reference)
     print(f"{'component':9s} {'search +':>8s} {'search -':>8s} {'measured':>9s} {'netlist':>9s} "
           f"{'integrated':>10s} {'netlist':>9s} {'word':>5s}")
