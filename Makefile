@@ -45,6 +45,7 @@ signoff: rtl gds
 test: unit logic signoff
 
 # TYPICAL TRIM WORDS, NOMINAL DEVICES
+# One test conversion a polarity: ngspice devices make no noise in a transient, so repeats would agree.
 trim: rtl gds
 	$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 0 --out build/trim
 	cp $(TRIM_RUN)/trim_words.txt trim/typical.txt

@@ -19,6 +19,8 @@ PARKED_V = 0.6  # both inputs during trim
 SETTLE_LIMIT_V = 10e-3  # first test conversion against the last; test conversions alone move vcm a few mV
 CAPACITANCE = re.compile(r"^@c\.xsar\.xarray\.(\S+)\.c1\[capacitance\]\s*=\s*([-+0-9.eE]+)")
 SETTLED = ["vcm", "vlsb", "vbias", "top_p", "top_n", "lsb_p", "lsb_n"]
+PROBED = ["top_p", "top_n", "lsb_p", "lsb_n"]  # extremes printed against the node limits
+CODE_BITS = 10
 
 
 @dataclass
@@ -29,6 +31,17 @@ class Reference:
     lsb: dict
 
 
+@dataclass
+class TrimRun:
+    results: dict  # component to polarity to code
+    offset_code: int
+    pedestal: int  # LSB
+    log: str
+    array: object
+    cpu: float  # s, both decks
+    extremes: dict  # node to (lowest, highest) in V
+
+
 def test_start(number):
     return bench.rise(FIRST_TEST_CYCLE + number * bench.TEST_CYCLES)
 
@@ -37,10 +50,10 @@ def result_instant(number):
     return bench.rise(FIRST_TEST_CYCLE + number * bench.TEST_CYCLES + 9) + bench.CLOCK_PERIOD / 2
 
 
-def schedule(plan=None):
-    """Test conversions: each difference in both polarities."""
+def schedule(plan=None, pedestal=8):
+    """Test conversions: each difference in both polarities about one pedestal."""
     plan = trim.differences() if plan is None else plan
-    return [(difference, polarity) for difference in plan for polarity in (1, -1)]
+    return [(difference, polarity, pedestal) for difference in plan for polarity in (1, -1)]
 
 
 def mask_sources(tests):
@@ -49,8 +62,8 @@ def mask_sources(tests):
     for group, position in (("test_a", 0), ("test_b", 1), ("test_search", 2)):
         for bit in range(18):
             points = [(0, 0)]
-            for number, (difference, polarity) in enumerate(tests):
-                level = (trim.test_masks(difference, polarity)[position] >> bit) & 1
+            for number, (difference, polarity, pedestal) in enumerate(tests):
+                level = (trim.test_masks(difference, polarity, pedestal)[position] >> bit) & 1
                 points.append((test_start(number) - bench.CLOCK_PERIOD / 2, "{vdd}" if level else 0))
             lines.append(f"v{group}{bit} {group}{bit} 0 " + bench.pwl(points))
     return "\n".join(lines)
@@ -101,7 +114,7 @@ def pins():
 
 
 def deck(tests, logic_image, stop, table, mims, levels, netlist=None, title="skybisar production trim bench"):
-    vectors = [f"v(code{k})" for k in range(10)]
+    vectors = [f"v(code{k})" for k in range(CODE_BITS)] + [f"v(xsar.{node})" for node in PROBED]
     before_sample = 2.25 * bench.CLOCK_PERIOD  # a test conversion samples at 2.5 cycles
     after = [f"print @c.xsar.xarray.{name}.c1[capacitance]" for name in mims]
     for side in array_netlist.SIDES:
@@ -123,7 +136,7 @@ def deck(tests, logic_image, stop, table, mims, levels, netlist=None, title="sky
         *[f".meas tran {node}_{which}_v find v(xsar.{node}) at={test_start(number) + before_sample:.4e}"
           for node in SETTLED for which, number in (("first", 0), ("last", len(tests) - 1))],
         "",
-        bench.transient(vectors, stop, table, after, [f"v(xsar.{node})" for node in SETTLED]),
+        bench.transient(vectors, stop, table, after, [f"v(xsar.{node})" for node in SETTLED if node not in PROBED]),
     ])
 
 
@@ -144,29 +157,64 @@ def capacitances(log, names):
     return values
 
 
-def run(tests, folder, name, netlist=None, title="skybisar production trim bench"):
-    """Run the test conversions; return their codes by component and polarity, the log and the array."""
+def simulate(tests, folder, name, levels, netlist=None, title="skybisar production trim bench", mims=()):
+    """One deck of test conversions; return their codes, the log, the CPU seconds and the node extremes."""
     vdd = spice.corner_value("vdd")
-    netlist_path = netlist if netlist is not None else spice.signoff_files()[1]
-    array = array_netlist.read_array(netlist_path.read_text())
     stop = test_start(len(tests)) + bench.CLOCK_PERIOD
     table = folder / f"{name}.table"
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    levels = bias_levels(folder, netlist, title)
-    log = spice.run(deck(tests, spice.logic_image(), stop, table.name, array_netlist.mim_names(array), levels,
-                         netlist, title), folder, name, timeout_s=3 * 3600)
+    log = spice.run(deck(tests, spice.logic_image(), stop, table.name, mims, levels, netlist, title),
+                    folder, name, timeout_s=3 * 3600)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     spice.require_logic(log)
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    time, columns = spice.read_table(table, CODE_BITS + len(PROBED))
+    bits, probes = columns[:, :CODE_BITS], columns[:, CODE_BITS:]
+    found = [codes.code_at(time, bits, result_instant(number), vdd, f"test code {number}")
+             for number in range(len(tests))]
+
+    # Extremes from the first test conversion on: before it the logic's outputs are still unknown.
+    running = time >= test_start(0)
+    extremes = {node: (probes[running, k].min(), probes[running, k].max()) for k, node in enumerate(PROBED)}
+    return found, log, cpu, extremes
+
+
+def run(plan, folder, name, netlist=None, title="skybisar production trim bench"):
+    """Offset test conversion, then each difference of plan in both polarities about the pedestal it picks."""
+    netlist_path = netlist if netlist is not None else spice.signoff_files()[1]
+    array = array_netlist.read_array(netlist_path.read_text())
+    levels = bias_levels(folder, netlist, title)
+
+    # OFFSET AND PEDESTAL
+    offset_found, _, offset_cpu, offset_extremes = simulate([(trim.OFFSET_TEST, 1, 0)], folder, f"{name}_offset",
+                                                            levels, netlist, title)
+    pedestal = trim.choose_pedestal(offset_found[0])
+
+    # DIFFERENCES
+    tests = schedule(plan, pedestal)
+    found, log, cpu, extremes = simulate(tests, folder, name, levels, netlist, title, array_netlist.mim_names(array))
     worst_node, worst_drift = trim.worst(check_settled(log))
     print(f"note: {name} starts settled; {worst_node} moves most, {worst_drift * 1e3:+.3f} mV "
           "from the first test conversion to the last")
-    time, bits = spice.read_table(table, 10)
     results = {}
-    for number, (difference, polarity) in enumerate(tests):
-        code = codes.code_at(time, bits, result_instant(number), vdd, f"test code {number}")
+    for (difference, polarity, _), code in zip(tests, found):
         results.setdefault(difference.component, {})[polarity] = code
-    return results, log, array, cpu
+    both = {node: (min(extremes[node][0], offset_extremes[node][0]), max(extremes[node][1], offset_extremes[node][1]))
+            for node in PROBED}
+    return TrimRun(results, offset_found[0], pedestal, log, array, offset_cpu + cpu, both)
+
+
+def print_run(trim_run):
+    """Offset, pedestal and node extremes of a run, as figures."""
+    offset = trim.offset_lsb(trim_run.offset_code)
+    clipped = trim.search_value(trim_run.offset_code, trim.OFFSET_TEST) in (0, trim.SEARCH_TOP)
+    print(f"note: the offset test conversion reads {offset:+.1f} LSB{' (clipped)' if clipped else ''}, "
+          f"so the differences are searched about a pedestal of {trim_run.pedestal} LSB")
+    print(f"offset_lsb = {offset:.1f}")
+    print(f"pedestal_lsb = {trim_run.pedestal}")
+    for node in PROBED:
+        print(f"{node}_min_v = {trim_run.extremes[node][0]:.4f}")
+        print(f"{node}_max_v = {trim_run.extremes[node][1]:.4f}")
 
 
 def check_settled(log):
@@ -212,11 +260,11 @@ def main():
     parser.add_argument("--array", type=Path, help="a bench copy of cdac_array to trim in place of the design's")
     args = parser.parse_args()
     folder = spice.run_folder()
-    tests = schedule()
     netlist = None
     if args.array:
         netlist = swapped_netlist(folder, args.array)
-    results, log, array, cpu = run(tests, folder, "trim", netlist)
+    trim_run = run(trim.differences(), folder, "trim", netlist)
+    results, log, array, cpu = trim_run.results, trim_run.log, trim_run.array, trim_run.cpu
 
     # MEASURED DIFFERENCES
     measured = {d.component: trim.measured_difference(results[d.component][1], results[d.component][-1], d)
@@ -233,7 +281,8 @@ def main():
     word_list = trim.words(errors)
     seed = os.environ.get("SIGNOFF_SEED")
     devices = f"mismatch seed {seed}" if seed else "nominal devices"
-    origin = f"at {os.environ.get('SIGNOFF_CORNER')}, {devices}"
+    origin = (f"at {os.environ.get('SIGNOFF_CORNER')}, {devices}, pedestal {trim_run.pedestal} LSB, "
+              f"one test conversion a polarity where production averages {trim.REPEATS}")
     if args.array:
         origin = f"python3 -m skybisar.trim_bench --array {args.array} ({origin})"
     else:
@@ -242,7 +291,8 @@ def main():
     if args.array:
         print(f"note: {args.array} replaces cdac_array")
 
-    print("note: one repeat per polarity on transistors; production averages 16 with noise as dither")
+    print(f"note: one repeat per polarity on transistors, because ngspice devices make no noise in a transient; "
+          f"production averages {trim.REPEATS} with the noise as dither")
     print(f"note: LSB node loads hold the array's own coupling, the top level's route estimate and "
           f"{decks.SWITCH_JUNCTION_F * 1e15:.2f} fF of estimated reset-switch junction")
     print_arrays(netlist_reference)
@@ -258,6 +308,7 @@ def main():
     largest = trim.worst(reference_values)
     print(f"worst difference {difference_error[0]}, worst integrated {integrated_error[0]}, "
           f"largest netlist difference {largest[0]}")
+    print_run(trim_run)
     print(f"max_difference_error_lsb = {abs(difference_error[1]):.4f}")
     print(f"max_integrated_error_per_difference_lsb = {abs(integrated_error[1]):.4f}")
     print(f"largest_netlist_difference_lsb = {abs(largest[1]):.4f}")

@@ -12,9 +12,10 @@ def main():
     folder = spice.run_folder()
     plan = [d for d in trim.differences() if d.component in (PLANTED,) + OTHERS]
     netlist = trim_bench.swapped_netlist(folder, ARRAY_COPY)
-    results, log, array, cpu = trim_bench.run(trim_bench.schedule(plan), folder, "known_answer", netlist,
-                                              "skybisar trim bench on an array with a planted error")
-    reference = trim_bench.reference(log, array).differences
+    trim_run = trim_bench.run(plan, folder, "known_answer", netlist,
+                              "skybisar trim bench on an array with a planted error")
+    results = trim_run.results
+    reference = trim_bench.reference(trim_run.log, trim_run.array).differences
     measured = {d.component: trim.measured_difference(results[d.component][1], results[d.component][-1], d)
                 for d in plan}
     if abs(reference[PLANTED]) < LEAST_PLANTED_LSB:
@@ -29,10 +30,11 @@ def main():
         print(f"{name:9s} {plus:8.1f} {minus:8.1f} {measured[name]:+9.3f} {reference[name]:+9.3f}")
     worst = trim.worst({d.component: measured[d.component] - reference[d.component] for d in plan})
     print(f"worst difference {worst[0]}")
+    trim_bench.print_run(trim_run)
     print(f"max_difference_error_lsb = {abs(worst[1]):.4f}")
     print(f"planted_measured_lsb = {measured[PLANTED]:.4f}")
     print(f"planted_netlist_lsb = {reference[PLANTED]:.4f}")
-    print(f"cpu_s = {cpu:.1f}")
+    print(f"cpu_s = {trim_run.cpu:.1f}")
     return 0
 
 
