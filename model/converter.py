@@ -15,7 +15,6 @@ COMMON_MODE_V = codes.COMMON_MODE_V
 SECTION = parameters.SECTION
 SAMPLED = list(range(trim.INDEX["P3"], COMPONENTS))  # P3 to U
 TERMINATION = trim.INDEX["T"]
-REPEATS = 16
 
 
 class ModelError(ValueError):
@@ -162,7 +161,7 @@ def convert(level, dac, noise=None):
 
 def input_level(weights, vdiff, offset_lsb):
     """Residue at the comparator with every plate low, in LSB, for inputs (V) of shape (n, m)."""
-    return weights.gain[:, None] * vdiff / LSB_V + weights.constant[:, None] - offset_lsb
+    return weights.gain[:, None] * vdiff / LSB_V + weights.constant[:, None] - np.reshape(offset_lsb, (-1, 1))
 
 
 def dc_codes(inputs_v, weights, words, offset_lsb=0.0):
@@ -208,15 +207,22 @@ def search_order(mask):
     return [k for k in range(COMPONENTS - 1, -1, -1) if (mask >> k) & 1]
 
 
-def search_codes(weights, difference, polarity, offset_lsb, ktc, comparator):
+def search_codes(weights, difference, polarity, pedestal, offset_lsb, ktc, comparator):
     """Search codes (n, repeats) of one test conversion.
 
-    ktc (n, repeats) is the sampled noise of each repeat and comparator (n, repeats, steps) the
-    noise of each decision, both in LSB.
+    pedestal is one value in LSB or one per instance. ktc (n, repeats) is the sampled noise of each
+    repeat and comparator (n, repeats, steps) the noise of each decision, both in LSB.
     """
-    test_a, test_b, test_search = trim.test_masks(difference, polarity)
-    fixed = weights.component @ (bits(test_a) - bits(test_b))
-    level = fixed[:, None] - offset_lsb + ktc
+    pedestals = np.broadcast_to(np.asarray(pedestal), (len(weights),))
+    fixed = np.zeros(len(weights))
+    searched = set()
+    for value in np.unique(pedestals):
+        test_a, test_b, test_search = trim.test_masks(difference, polarity, int(value))
+        chosen = pedestals == value
+        fixed[chosen] = weights.component[chosen] @ (bits(test_a) - bits(test_b))
+        searched.add(test_search)
+    test_search, = searched
+    level = fixed[:, None] - np.reshape(offset_lsb, (-1, 1)) + ktc
     kept = np.zeros(level.shape)
     code = np.zeros(level.shape, dtype=np.int64)
     for step, index in enumerate(search_order(test_search)):
@@ -227,26 +233,58 @@ def search_codes(weights, difference, polarity, offset_lsb, ktc, comparator):
     return code
 
 
-def production_trim(weights, offset_lsb, draw_ktc, draw_comparator):
-    """Trim words (n, 13) and measured differences by component, production's 16 repeats a polarity.
+def choose_pedestals(weights, offset_lsb, draw_ktc, draw_comparator):
+    """Pedestal of each instance from one offset test conversion."""
+    steps = len(search_order(trim.offset_masks()[2]))
+    code = search_codes(weights, trim.OFFSET_TEST, 1, 0, offset_lsb, draw_ktc((1,)), draw_comparator((1, steps)))
+    return np.array([trim.choose_pedestal(int(value)) for value in code[:, 0]])
 
-    draw_ktc(shape) and draw_comparator(shape) give noise in LSB for arrays (n, ...).
+
+def halved(plus, minus, difference):
+    """trim.measured_difference of every pair of codes, called once for each distinct pair."""
+    pairs = plus * 1024 + minus
+    distinct, where = np.unique(pairs, return_inverse=True)
+    values = np.array([trim.measured_difference(int(pair) // 1024, int(pair) % 1024, difference) for pair in distinct])
+    return values[where].reshape(pairs.shape)
+
+
+def errors_from(measured, count):
+    """Errors in LSB by component of each instance, from measured differences by component."""
+    errors = []
+    for instance in range(count):
+        estimate, _ = trim.integrate({name: float(values[instance]) for name, values in measured.items()})
+        errors.append(trim.remove_bias(estimate))
+    return errors
+
+
+def words_from(measured, count):
+    """Words (n, 13) from measured differences by component, one value per instance."""
+    return np.array([trim.words(errors) for errors in errors_from(measured, count)], dtype=np.int64)
+
+
+def production_trim(weights, offset_lsb, draw_ktc, draw_comparator, repeats=trim.REPEATS):
+    """Trim words (n, 13), measured differences by component and the pedestal of each instance.
+
+    offset_lsb is one value or one per instance. draw_ktc(shape) and draw_comparator(shape) give
+    noise in LSB for arrays (n, ...).
     """
+    pedestal = choose_pedestals(weights, offset_lsb, draw_ktc, draw_comparator)
     measured = {}
     for difference in trim.differences():
         found = {}
         for polarity in (1, -1):
             steps = len(search_order(trim.test_masks(difference, polarity)[2]))
-            found[polarity] = search_codes(weights, difference, polarity, offset_lsb,
-                                           draw_ktc((REPEATS,)), draw_comparator((REPEATS, steps)))
-        halved = np.vectorize(lambda plus, minus: trim.measured_difference(int(plus), int(minus), difference))
-        measured[difference.component] = halved(found[1], found[-1]).mean(axis=1)
+            found[polarity] = search_codes(weights, difference, polarity, pedestal, offset_lsb,
+                                           draw_ktc((repeats,)), draw_comparator((repeats, steps)))
+        measured[difference.component] = halved(found[1], found[-1], difference).mean(axis=1)
+    return words_from(measured, len(weights)), measured, pedestal
 
-    words = []
-    for instance in range(len(weights)):
-        estimate, _ = trim.integrate({name: float(values[instance]) for name, values in measured.items()})
-        words.append(trim.words(trim.remove_bias(estimate)))
-    return np.array(words, dtype=np.int64), measured
+
+def exact_differences(weights):
+    """The differences that a perfect measurement of each instance would give, by component."""
+    component = weights.component
+    return {d.component: component[:, trim.INDEX[d.component]]
+            - sum(component[:, trim.INDEX[name]] for name in d.against) for d in trim.differences()}
 
 
 # SAMPLED INPUT

@@ -13,6 +13,10 @@ PRINTED = re.compile(r"^@c\.xunit(\d+)\.c1\[capacitance\]\s*=\s*([-+0-9.eE]+)", 
 LSB_ROUTE_F = decks.LSB_ROUTE_F
 SWITCH_JUNCTION_F = decks.SWITCH_JUNCTION_F
 SECTION = [trim.INDEX[name] for name in array_netlist.SECTION]  # T, P0, P1, P2 on the LSB node
+# Comparator offset at the top plates over 64 mismatch samples at tt (make offset). Each instance draws
+# its own from these, because one sample's offset would stand for all 200.
+OFFSET_MEAN_TOP_MV = -1.03
+OFFSET_SIGMA_TOP_MV = 3.47
 
 
 class ParameterError(spice.SimulationError):
@@ -144,7 +148,6 @@ def effective_area(device, corner):
 class Blocks:
     comparator_top_mv: float
     preamp_gain: float
-    offset_top_mv: float
     ktc_top_mv: float
     ktc_gate_mv: float
     input_to_top: float
@@ -160,9 +163,6 @@ def block_figures(folder, header, netlist):
     noise = decks.run_bench("comparator_noise", folder, header, netlist)
     comparator, gain = spice.require(noise, ["input_noise_mv", "preamp_gain"], "comparator_noise")
 
-    offset = decks.run_bench("comparator_offset", folder, header, netlist)
-    offset_mv, = spice.require(offset, ["offset_mv"], "comparator_offset (trip point outside the search?)")
-
     ktc = decks.run_bench("ktc_noise", folder, header, netlist)
     ktc_top, ktc_gate, to_top, to_gate, ktc_input = spice.require(
         ktc, ["ktc_top_mv", "ktc_gate_mv", "input_to_top", "top_to_gate", "ktc_input_mv"], "ktc_noise")
@@ -173,7 +173,7 @@ def block_figures(folder, header, netlist):
     record = switch_distortion.sample_record(time, columns[:, 0], columns[:, 1], columns[:, 2], vdd)
     result = spectrum.analyse(record, switch_distortion.SIGNAL_BIN)
 
-    return Blocks(comparator, gain, offset_mv, ktc_top, ktc_gate, to_top, to_gate, ktc_input,
+    return Blocks(comparator, gain, ktc_top, ktc_gate, to_top, to_gate, ktc_input,
                   result["hd2_dbc"], result["hd3_dbc"], result["sndr_db"], record)
 
 

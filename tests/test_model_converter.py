@@ -55,7 +55,7 @@ def test_heavy_msb_moves_codes_up():
 
 @pytest.mark.parametrize("name, error", [("P7", 2.0), ("S3", -1.3), ("P9", 3.1)])
 def test_trim_finds_a_planted_error(name, error):
-    words, measured = converter.production_trim(planted({name: error}), 1.5, quiet, quiet)
+    words, measured, _ = converter.production_trim(planted({name: error}), 1.5, quiet, quiet)
     word = words[0][trim.TRIMMED.index(name)]
     expected = error * (1 - trim.UNITS[name] / trim.MEASURED_UNITS)  # less its share of the zero-sum bias
     assert word / trim.WORD_SCALE == pytest.approx(expected, abs=0.2)
@@ -63,8 +63,8 @@ def test_trim_finds_a_planted_error(name, error):
 
 def test_offset_cancels_in_trim():
     weights = planted(PLANTED)
-    _, plain = converter.production_trim(weights, 0.0, quiet, quiet)
-    _, shifted = converter.production_trim(weights, 2.3, quiet, quiet)
+    _, plain, _ = converter.production_trim(weights, 0.0, quiet, quiet)
+    _, shifted, _ = converter.production_trim(weights, 2.3, quiet, quiet)
     for name in plain:
         # each polarity rounds down to its 0.5 LSB step, so half their difference moves by 0.25 at most
         assert abs(plain[name][0] - shifted[name][0]) <= 0.25 + 1e-9
@@ -73,7 +73,7 @@ def test_offset_cancels_in_trim():
 
 def test_swapped_words_are_caught():
     weights = planted(PLANTED)
-    words, _ = converter.production_trim(weights, 0.0, quiet, quiet)
+    words, _, _ = converter.production_trim(weights, 0.0, quiet, quiet)
     swapped = words[0].copy()
     first, second = trim.TRIMMED.index("P9"), trim.TRIMMED.index("S5")
     swapped[first], swapped[second] = swapped[second], swapped[first]
@@ -94,3 +94,42 @@ def test_sampled_input_and_termination_weights():
     assert weights.component[0, trim.INDEX["T"]] == pytest.approx(0.5)  # P array alone
     assert weights.constant[0] == pytest.approx(512)
     assert weights.gain[0] == pytest.approx(1)
+
+
+def stacked(*instances):
+    weights = [planted(errors) for errors in instances]
+    return converter.Weights(np.vstack([w.component for w in weights]), np.ones(len(weights)),
+                             np.full(len(weights), 512.0))
+
+
+def test_pedestal_follows_each_instance_offset():
+    weights = stacked({"P7": 2.0}, {"P7": 2.0}, {"P7": 2.0})
+    offsets = np.array([-9.0, 0.4, 9.0])  # beyond the 7.5 LSB that a fixed pedestal of 8 covers
+    words, measured, pedestal = converter.production_trim(weights, offsets, quiet3, quiet3)
+    assert list(pedestal) == [0, 8, 16]
+    assert np.allclose(measured["P7"], 2.0, atol=0.25)
+    assert np.allclose(measured["P8"], -2.0, atol=0.25)
+    assert len(set(map(tuple, words))) == 1
+
+
+def quiet3(shape):
+    return np.zeros((3,) + shape)
+
+
+def test_exact_differences_of_a_planted_array():
+    exact = converter.exact_differences(stacked({"P7": 2.0, "S3": -0.5}, {"S5": -1.0}))
+    assert exact["P7"] == pytest.approx([2.0, 0.0])
+    assert exact["S3"] == pytest.approx([-0.5, 0.0])
+    assert exact["P8"] == pytest.approx([-1.5, 0.0])  # against P7 and S3
+    assert exact["S5"] == pytest.approx([0.0, -1.0])
+    words = converter.words_from(exact, 2)
+    assert words[0][trim.TRIMMED.index("P7")] > 0 > words[1][trim.TRIMMED.index("S5")]
+
+
+def test_halved_keeps_the_sign_of_each_pair():
+    difference = trim.differences()[6]
+    high = trim.mask((difference.step, "P2"))  # 12 LSB
+    low = trim.mask(("P2", "P1"))  # 6 LSB
+    plus = np.array([[high, low]])
+    minus = np.array([[low, high]])
+    assert converter.halved(plus, minus, difference).tolist() == [[3.0, -3.0]]
