@@ -87,3 +87,7 @@ Each entry is a failure met while designing, with its cause and the fix that sta
 **Logic power judged on a vectorless estimate.** The flow first read the logic's power with OpenSTA's vectorless activity, comp at 0.5 transitions a cycle and the clock-gate enables at their duty. Everything else was propagated from those two, so the cycle count and the trial and known bits that it drives had almost no activity, and the routed logic read 0.192 mW. A gate-level simulation of the same routed netlist over 64 conversions gave 0.715 mW, most of it in the lookahead's adders, which recomputed every cycle. The flow now takes its activity from that simulation, and the logic keeps the site decisions of every code in a table filled once after trim_load, so its adders stand still during conversions (doc/logic_flow.md).
 
 **Icarus accepted a broken elaboration.** A genvar used in a port expression of an instance inside a generate loop was later refused in an indexed part-select of the same block, with 256 errors, and iverilog still exited with 0. The RTL now passes a localparam copy of the genvar to the port. Every Icarus build (the cosimulation image, the logic bench and the flow's gate-level run) goes through tools/icarus.sh, which reads the log for errors as well as the exit code.
+
+## Trim
+
+**Trim search clipped at 5 sigma of comparator offset.** The search covers 0 to 15.5 LSB about a fixed pedestal of 8 LSB, so an offset of 8.7 LSB (the 64-sample mean less 5 sigma) and a 2 LSB difference overran its top. With the offset planted on the preamplifier pair (−18.55 mV at the top plates) and 2 LSB on P7, P7 read +0.5 LSB against +1.88 LSB in the netlist. A first test conversion now measures the offset and the differences are searched about a pedestal of 0, 8 or 16 LSB, whichever leaves the least offset. The same case reads +2.0 LSB, and the row trim_offset_known_answer holds it (Behavioural model, "Centred trim pedestal").
