@@ -228,3 +228,10 @@ def test_remove_bias_names_a_missing_estimate():
     del estimate["S4"]
     with pytest.raises(trim.TrimError, match="S4"):
         trim.remove_bias(estimate)
+
+
+def test_pedestal_refuses_a_garbled_offset_code():
+    with pytest.raises(trim.TrimError):
+        trim.choose_pedestal(1 << 9)  # P6, no bit of the offset search
+    with pytest.raises(trim.TrimError):
+        trim.choose_pedestal(1024)
