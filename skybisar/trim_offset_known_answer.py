@@ -8,8 +8,8 @@ ARRAY_COPY = spice.ROOT / "tests" / "cases" / "cdac_array_known_answer.spice"
 PLAN = ("P4", "P7", "P8")  # a level-1 difference, the planted 2 LSB and its successor
 PLANTED = "P7"
 LEAST_PLANTED_LSB = 1.0
-# xpair_n 26 % wider than xpair_p reads -18.4 mV on the comparator offset bench at tt, nominal devices:
-# the 64-sample mean (-1.03 mV) less 5 sigma (3.47 mV), 8.7 LSB at the input.
+# With xpair_n 26 % wider than xpair_p the comparator offset bench reads -18.55 mV at tt with nominal
+# devices. That is the 64-sample mean (-1.03 mV) less 5.05 sigma (3.47 mV), about 8.8 LSB at the input.
 PAIR = "xpair_n"
 PAIR_RATIO = 100.9 / 80
 LEAST_OFFSET_MV = 15.0
