@@ -50,7 +50,8 @@ def main():
     offset_mv, = spice.require(decks.run_bench("comparator_offset", folder, header, netlist), ["offset_mv"],
                                "comparator_offset on the unbalanced preamplifier (trip point beyond 20 mV?)")
     if abs(offset_mv) < LEAST_OFFSET_MV:
-        raise trim.TrimError(f"the unbalanced preamplifier reads {offset_mv:+.2f} mV: no planted offset")
+        raise trim.TrimError(f"the unbalanced preamplifier reads {offset_mv:+.2f} mV, less than the "
+                             f"{LEAST_OFFSET_MV:g} mV that this case plants at tt")
 
     # TRIM
     plan = [d for d in trim.differences() if d.component in PLAN]
