@@ -104,7 +104,7 @@ The procedure now starts with one offset test conversion. U is sampled alone and
 
 Production makes the offset test conversion once, and the model does the same for each instance with its own noise. At tt and 5 sigma the choice is 0 LSB for a negative offset and 16 LSB for a positive one.
 
-The project row trim_offset_known_answer (`python3 -m skybisar.trim_offset_known_answer`, tt) runs the known-answer array copy of trim_known_answer (2 LSB planted on P7) with the preamplifier's xpair_n widened from 80 to 100.9 um in the run's own netlist, and measures P4, P7 and P8. The same run first finds the offset of that preamplifier with the comparator offset deck. `--pair xpair_p` widens the other device instead.
+The project row trim_offset_known_answer (`python3 -m skybisar.trim_offset_known_answer`, tt) runs the known-answer array copy of trim_known_answer (2 LSB planted on P7) with the preamplifier's xpair_n widened from 80 to 100.9 um in the run's own netlist, and measures P4, P7 and P8. The same run first finds the offset of that preamplifier with the comparator offset deck. `--pair xpair_p` widens the other device instead. The row runs at tt alone, because the same width ratio gives only −14.26 mV at ss_cold, and the bench refuses less than 15 mV.
 
 | Run | Planted offset (mV, top plates) | Offset read (LSB) | Pedestal | P7 measured against netlist (LSB) | max_difference_error_lsb | CPU (s) |
 |---|---|---|---|---|---|---|
@@ -121,9 +121,9 @@ The trim rows on the extracted array with natural mismatch choose the 8 LSB pede
 | trim, tt, samples 1 and 2 | −1.5, +1.5 | 8 | 0.111, 0.188 | 0.019, 0.016 | 304, 308 |
 | trim, ss_cold, samples 1 and 2 | −1.5, +1.5 | 8 | 0.187, 0.153 | 0.023, 0.015 | 350, 366 |
 | trim, tt, nominal (`make trim`) | 0 | 8 | 0.216 | 0.015 | 362 |
-| trim_known_answer, tt | 0 | 8 | 0.134 | | 118 |
+| trim_known_answer, tt and ss_cold | 0, 0 | 8 | 0.134, 0.053 | | 118, 127 |
 
-The rows are from `signoff sim signoff/skybisar.toml trim --corner tt,ss_cold --samples 2 -j 2` and `signoff sim signoff/skybisar.toml trim_known_answer --corner tt`. The CPU includes the offset test conversion's own deck, which ran for about a minute. `make trim` wrote the same words as before into trim/typical.txt.
+The rows are from `signoff sim signoff/skybisar.toml trim --corner tt,ss_cold --samples 2 -j 2` and `signoff sim signoff/skybisar.toml trim_known_answer --corner tt` (and `--corner ss_cold`). The CPU includes the offset test conversion's own deck, which ran for about a minute. `make trim` wrote the same words as before into trim/typical.txt.
 
 Every run keeps its nodes inside the limits. Over all of them the LSB nodes stay between 0.205 and 1.462 V (P) and 0.240 and 1.338 V (N), and the top plates between 0.541 and 0.882 V, against 0.1 V beyond the rails. The 0 LSB pedestal leaves U low on P and high on N throughout. The 16 LSB pedestal moves two units more than U alone, and the residue it leaves is at most about 34 mV between the top plates.
 
