@@ -125,7 +125,7 @@ The trim rows on the extracted array with natural mismatch choose the 8 LSB pede
 
 The rows are from `signoff sim signoff/skybisar.toml trim --corner tt,ss_cold --samples 2 -j 2` and `signoff sim signoff/skybisar.toml trim_known_answer --corner tt` (and `--corner ss_cold`). The CPU includes the offset test conversion's own deck, which ran for about a minute. `make trim` wrote the same words as before into trim/typical.txt.
 
-Every run keeps its nodes inside the limits. Over all of them the LSB nodes stay between 0.205 and 1.462 V (P) and 0.240 and 1.338 V (N), and the top plates between 0.541 and 0.882 V, against 0.1 V beyond the rails. The 0 LSB pedestal leaves U low on P and high on N throughout. The 16 LSB pedestal moves two units more than U alone, and the residue it leaves is at most about 34 mV between the top plates.
+Every run keeps its nodes inside the limits. Over all of them the LSB nodes stay between 0.205 and 1.462 V (P) and 0.240 and 1.343 V (N), and the top plates between 0.540 and 0.889 V, against limits 0.1 V beyond the rails. The 0 LSB pedestal leaves U low on P and high on N throughout. The 16 LSB pedestal moves two units more than U alone, and the residue it leaves is at most about 34 mV between the top plates.
 
 ## Not modelled
 
