@@ -88,7 +88,7 @@ The model prints two figures that separate the measurement from the rule. `word_
 | 64 repeats: DNL p95 (LSB) | 0.198, 0.245 | 0.198, 0.220 | 0.188 |
 | exact words: worse after trim | 22, 25 | 23, 25 | 25 |
 
-The figures agree with the reference where they measure the same thing. The word error against the unrounded exact errors matches the reference's within 0.003 LSB. Against the exact words, which are rounded to sixteenths as well, it is about 0.0035 LSB higher, because two roundings then add. The counts of worse instances fall from 44 to 71 with 16 repeats to 25 to 37 with 64, and the floor with exact words is the same 22 to 25. The DNL p95 of sample 2 sits above the reference (0.245 against 0.188), and so does its untrimmed figure (0.301 against 0.264 for sample 1). The model adds the extraction's systematic weights and bridge error to each draw, and the two samples draw different unit sigmas from the kit (0.216 and 0.218 %), so the p95 of 200 instances moves by a few hundredths between seeds.
+The figures agree with the reference where they measure the same thing. The word error against the unrounded exact errors matches the reference's within 0.003 LSB. Against the exact words, which are rounded to sixteenths as well, it is about 0.0035 LSB higher, because two roundings then add. The counts of worse instances fall from 44 to 71 with 16 repeats to 25 to 37 with 64, and the floor with exact words is the same 22 to 25. The DNL p95 of sample 1 (0.198 LSB) is close to the reference's 0.188. Sample 2 draws a worse set of arrays: its untrimmed p95 is 0.301 LSB against 0.264 for sample 1, and its trimmed p95 is 0.245 LSB. The p95 of 200 instances moves by a few hundredths between seeds, and the model also adds the extraction's systematic weights and bridge error to every draw.
 
 ## Centred trim pedestal
 
@@ -125,7 +125,7 @@ The trim rows on the extracted array with natural mismatch choose the 8 LSB pede
 
 The rows are from `signoff sim signoff/skybisar.toml trim --corner tt,ss_cold --samples 2 -j 2` and `signoff sim signoff/skybisar.toml trim_known_answer --corner tt` (and `--corner ss_cold`). The CPU includes the offset test conversion's own deck, which ran for about a minute. `make trim` wrote the same words as before into trim/typical.txt.
 
-Every run keeps its nodes inside the limits. Over all of them the LSB nodes stay between 0.205 and 1.462 V (P) and 0.240 and 1.343 V (N), and the top plates between 0.540 and 0.889 V, against limits 0.1 V beyond the rails. The 0 LSB pedestal leaves U low on P and high on N throughout. The 16 LSB pedestal moves two units more than U alone, and the residue it leaves is at most about 34 mV between the top plates.
+Every run keeps its nodes inside the limits. Over all of them the LSB nodes stay between 0.205 and 1.462 V (P) and 0.240 and 1.343 V (N), and the top plates between 0.540 and 0.889 V, against limits 0.1 V beyond the rails. The 0 LSB pedestal leaves U low on P and high on N throughout. The 16 LSB pedestal holds one unit more than U alone.
 
 ## Not modelled
 
