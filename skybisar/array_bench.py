@@ -3,12 +3,12 @@ import sys
 
 import numpy as np
 
-from skybisar import spice, trim
+from skybisar import decks, spice, trim
 
 CODES = 1024
 FREQUENCY = 10e6  # the off reset switches leak far below the array's susceptance here
 DRIVE_OHM = 100
-LSB_ROUTE_F = 0.5e-15  # array edge to top_switch, the top level's estimate
+LSB_ROUTE_F = decks.LSB_ROUTE_F
 TOP_ROUTE_F = 10e-15  # array edge to the preamplifier, the top level's estimate
 WEIGHT = re.compile(r"^weight\s+([pn])(\d+)\s*=\s*(\S+)\s*$")
 
