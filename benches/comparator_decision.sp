@@ -3,7 +3,7 @@ comparator decision: preamp and latch resolve 0.1 mV after full-scale steps
 * SUPPLIES AND TAPS
 vsupply vdd 0 {vdd}
 vreference vref 0 {vref}
-xtaps vref vdd 0 vcm vlsb vbias vcm_divider
+xtaps vref vdd 0 vcm vlsb vbias 0 vcm_divider
 
 * TOP PLATES
 * Each plate moves by the offset around vcm, the other by its negative: trials of -1.1 V, +0.1 mV,
@@ -25,7 +25,7 @@ vsample sample_top 0 pwl(0 {vdd} 281.25n {vdd} 281.45n 0)
 vclock comp_clk 0 pulse(0 {vdd} 343.75n 0.2n 0.2n 31.05n 62.5n 6)
 
 * COMPARATOR
-xpreamp top_p top_n pre_p pre_n vbias sample_top vdd 0 preamp
+xpreamp top_p top_n pre_p pre_n vbias sample_top vdd 0 0 preamp
 xlatch pre_p pre_n comp_clk q qb vdd 0 strongarm_latch
 
 * Gear and reltol 1e-6: at reltol 1e-4 the floating gates gathered up to 40 uV of charge error

@@ -3,7 +3,7 @@ comparator noise: preamplifier .noise over the latch window and latch integratio
 * SUPPLIES AND TAPS
 vsupply vdd 0 {vdd}
 vreference vref 0 {vref}
-xtaps vref vdd 0 vcm vlsb vbias vcm_divider
+xtaps vref vdd 0 vcm vlsb vbias 0 vcm_divider
 
 * TOP PLATES
 * One differential source drives both plates around the vcm tap through 100 ohm onto 1.2 pF.
@@ -26,7 +26,7 @@ ghold_p xpreamp.gate_p vbias xpreamp.gate_p vbias 1e-9
 ghold_n xpreamp.gate_n vbias xpreamp.gate_n vbias 1e-9
 
 * COMPARATOR
-xpreamp top_p top_n pre_p pre_n vbias sample_top vdd 0 preamp
+xpreamp top_p top_n pre_p pre_n vbias sample_top vdd 0 0 preamp
 xlatch pre_p pre_n comp_clk q qb vdd 0 strongarm_latch
 
 * KLU has no .noise; this line overrides a solver chosen before it.

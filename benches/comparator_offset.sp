@@ -3,7 +3,7 @@ comparator offset: trip point of preamp and latch found by a binary search on th
 * SUPPLIES AND TAPS
 vsupply vdd 0 {vdd}
 vreference vref 0 {vref}
-xtaps vref vdd 0 vcm vlsb vbias vcm_divider
+xtaps vref vdd 0 vcm vlsb vbias 0 vcm_divider
 
 * TOP PLATES
 * As in a first trial: the plates sit at vcm while the gates are reset, then move apart by the
@@ -26,7 +26,7 @@ vsample sample_top 0 pwl(0 {vdd} 20n {vdd} 20.2n 0)
 vclock comp_clk 0 pulse(0 {vdd} 82.5n 0.2n 0.2n 31.05n 62.5n 1)
 
 * COMPARATOR
-xpreamp top_p top_n pre_p pre_n vbias sample_top vdd 0 preamp
+xpreamp top_p top_n pre_p pre_n vbias sample_top vdd 0 0 preamp
 xlatch pre_p pre_n comp_clk q qb vdd 0 strongarm_latch
 
 .options reltol=1e-6 method=gear

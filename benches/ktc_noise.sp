@@ -4,7 +4,7 @@ ktc noise: sampled kT/C of the top plates and preamplifier gates at the gate-res
 vsupply vdd 0 {vdd}
 vreference vref_s 0 {vref}
 rreference vref_s vref 50
-xtaps vref vdd 0 vcm vlsb vbias vcm_divider
+xtaps vref vdd 0 vcm vlsb vbias 0 vcm_divider
 
 * INPUTS AT COMMON MODE
 vinput input 0 dc 0 ac 1
@@ -102,7 +102,7 @@ xdrive_n16 0 drive n16 vref vdd 0 bottom_plate_driver units=32
 xdrive_n17 0 drive n17 vref vdd 0 bottom_plate_driver units=1
 
 * PREAMPLIFIER
-xpreamp top_n top_p pre_p pre_n vbias sample_top vdd 0 preamp
+xpreamp top_n top_p pre_p pre_n vbias sample_top vdd 0 0 preamp
 cwire_pre_p pre_p 0 3f
 cwire_pre_n pre_n 0 3f
 

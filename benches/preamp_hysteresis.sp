@@ -3,7 +3,7 @@ preamp hysteresis: differential input swept up and down through the trip point
 * SUPPLIES AND TAPS
 vsupply vdd 0 {vdd}
 vreference vref 0 {vref}
-xtaps vref vdd 0 vcm vlsb vbias vcm_divider
+xtaps vref vdd 0 vcm vlsb vbias 0 vcm_divider
 
 * TOP PLATES
 * The plates move apart around vcm by the sweep through 100 ohm onto 1.2 pF, so the gates follow
@@ -24,7 +24,7 @@ vsample sample_top 0 pwl(0 {vdd} 250n {vdd} 250.2n 0)
 vclock comp_clk 0 0
 
 * COMPARATOR
-xpreamp top_p top_n pre_p pre_n vbias sample_top vdd 0 preamp
+xpreamp top_p top_n pre_p pre_n vbias sample_top vdd 0 0 preamp
 xlatch pre_p pre_n comp_clk q qb vdd 0 strongarm_latch
 
 * Gear at reltol 1e-6 keeps charge on the floating gates, as in the decision bench.

@@ -13,10 +13,10 @@
 + test_a4 test_a5 test_a6 test_a7 test_a8 test_a9 test_a10 test_a11 test_a12 test_a13 test_a14 test_a15 test_a16 test_a17
 + test_b0 test_b1 test_b2 test_b3 test_b4 test_b5 test_b6 test_b7 test_b8 test_b9 test_b10 test_b11 test_b12 test_b13
 + test_b14 test_b15 test_b16 test_b17 test_search0 test_search1 test_search2 test_search3 test_search4 test_search5 test_search6 test_search7 test_search8 test_search9
-+ test_search10 test_search11 test_search12 test_search13 test_search14 test_search15 test_search16 test_search17
++ test_search10 test_search11 test_search12 test_search13 test_search14 test_search15 test_search16 test_search17 sleep
 
 * BIAS TAPS
-xtaps vref vdd vss vcm vlsb vbias vcm_divider
+xtaps vref vdd vss vcm vlsb vbias power_down vcm_divider
 
 * CAPACITOR ARRAY AND RESET
 xarray top_p top_n lsb_p lsb_n
@@ -99,7 +99,7 @@ xdrive_n17 dn17 drive n17 vref vdd vss bottom_plate_driver units=1
 * COMPARATOR
 * The preamplifier's inputs are crossed so that q is high when top_n is above top_p, which is
 * when the trial's DAC value lies below the input and the logic keeps the bit.
-xpre top_n top_p pre_p pre_n vbias sample_top vdd vss preamp
+xpre top_n top_p pre_p pre_n vbias sample_top vdd vss power_down preamp
 xlatch pre_p pre_n comp_clk comp comp_b vdd vss strongarm_latch
 
 * WIRE LOADS
@@ -134,7 +134,7 @@ ainputs [
 + test_a8 test_a7 test_a6 test_a5 test_a4 test_a3 test_a2 test_a1 test_a0 test_b17 test_b16 test_b15
 + test_b14 test_b13 test_b12 test_b11 test_b10 test_b9 test_b8 test_b7 test_b6 test_b5 test_b4 test_b3
 + test_b2 test_b1 test_b0 test_search17 test_search16 test_search15 test_search14 test_search13 test_search12 test_search11 test_search10 test_search9
-+ test_search8 test_search7 test_search6 test_search5 test_search4 test_search3 test_search2 test_search1 test_search0
++ test_search8 test_search7 test_search6 test_search5 test_search4 test_search3 test_search2 test_search1 test_search0 sleep
 + ] [
 + d_clk d_rst_n d_comp d_trim129 d_trim128 d_trim127 d_trim126 d_trim125 d_trim124 d_trim123 d_trim122 d_trim121
 + d_trim120 d_trim119 d_trim118 d_trim117 d_trim116 d_trim115 d_trim114 d_trim113 d_trim112 d_trim111 d_trim110 d_trim109
@@ -151,7 +151,7 @@ ainputs [
 + d_test_a8 d_test_a7 d_test_a6 d_test_a5 d_test_a4 d_test_a3 d_test_a2 d_test_a1 d_test_a0 d_test_b17 d_test_b16 d_test_b15
 + d_test_b14 d_test_b13 d_test_b12 d_test_b11 d_test_b10 d_test_b9 d_test_b8 d_test_b7 d_test_b6 d_test_b5 d_test_b4 d_test_b3
 + d_test_b2 d_test_b1 d_test_b0 d_test_search17 d_test_search16 d_test_search15 d_test_search14 d_test_search13 d_test_search12 d_test_search11 d_test_search10 d_test_search9
-+ d_test_search8 d_test_search7 d_test_search6 d_test_search5 d_test_search4 d_test_search3 d_test_search2 d_test_search1 d_test_search0
++ d_test_search8 d_test_search7 d_test_search6 d_test_search5 d_test_search4 d_test_search3 d_test_search2 d_test_search1 d_test_search0 d_sleep
 + ] logic_threshold
 alogic [
 + d_clk d_rst_n d_comp d_trim129 d_trim128 d_trim127 d_trim126 d_trim125 d_trim124 d_trim123 d_trim122 d_trim121
@@ -169,25 +169,25 @@ alogic [
 + d_test_a8 d_test_a7 d_test_a6 d_test_a5 d_test_a4 d_test_a3 d_test_a2 d_test_a1 d_test_a0 d_test_b17 d_test_b16 d_test_b15
 + d_test_b14 d_test_b13 d_test_b12 d_test_b11 d_test_b10 d_test_b9 d_test_b8 d_test_b7 d_test_b6 d_test_b5 d_test_b4 d_test_b3
 + d_test_b2 d_test_b1 d_test_b0 d_test_search17 d_test_search16 d_test_search15 d_test_search14 d_test_search13 d_test_search12 d_test_search11 d_test_search10 d_test_search9
-+ d_test_search8 d_test_search7 d_test_search6 d_test_search5 d_test_search4 d_test_search3 d_test_search2 d_test_search1 d_test_search0
++ d_test_search8 d_test_search7 d_test_search6 d_test_search5 d_test_search4 d_test_search3 d_test_search2 d_test_search1 d_test_search0 d_sleep
 + ] [
 + d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_valid d_dp17
 + d_dp16 d_dp15 d_dp14 d_dp13 d_dp12 d_dp11 d_dp10 d_dp9 d_dp8 d_dp7 d_dp6 d_dp5
 + d_dp4 d_dp3 d_dp2 d_dp1 d_dp0 d_dn17 d_dn16 d_dn15 d_dn14 d_dn13 d_dn12 d_dn11
 + d_dn10 d_dn9 d_dn8 d_dn7 d_dn6 d_dn5 d_dn4 d_dn3 d_dn2 d_dn1 d_dn0 d_track
-+ d_drive d_sample_top d_comp_clk
++ d_drive d_sample_top d_comp_clk d_power_down
 + ] sar_logic_image
 aoutputs [
 + d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_valid d_dp17
 + d_dp16 d_dp15 d_dp14 d_dp13 d_dp12 d_dp11 d_dp10 d_dp9 d_dp8 d_dp7 d_dp6 d_dp5
 + d_dp4 d_dp3 d_dp2 d_dp1 d_dp0 d_dn17 d_dn16 d_dn15 d_dn14 d_dn13 d_dn12 d_dn11
 + d_dn10 d_dn9 d_dn8 d_dn7 d_dn6 d_dn5 d_dn4 d_dn3 d_dn2 d_dn1 d_dn0 d_track
-+ d_drive d_sample_top d_comp_clk
++ d_drive d_sample_top d_comp_clk d_power_down
 + ] [
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid dp17
 + dp16 dp15 dp14 dp13 dp12 dp11 dp10 dp9 dp8 dp7 dp6 dp5
 + dp4 dp3 dp2 dp1 dp0 dn17 dn16 dn15 dn14 dn13 dn12 dn11
 + dn10 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 track
-+ drive sample_top comp_clk
++ drive sample_top comp_clk power_down
 + ] logic_edge
 .ends sar_adc

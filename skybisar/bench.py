@@ -24,7 +24,7 @@ PORTS = (["vdd", "vss", "vref", "vinp", "vinn", "clk", "rst_n"]
          + [f"code{k}" for k in range(10)] + ["valid"]
          + [f"trim{k}" for k in range(130)] + ["trim_load", "test_mode"]
          + [f"test_a{k}" for k in range(18)] + [f"test_b{k}" for k in range(18)]
-         + [f"test_search{k}" for k in range(18)])
+         + [f"test_search{k}" for k in range(18)] + ["sleep"])
 
 
 def read_trim_words(path=TRIM_FILE):
@@ -81,8 +81,11 @@ def edges_before_release(reset_low=RESET_LOW):
     return count
 
 
-def header(title, logic_image, netlist=None, reset_low=RESET_LOW, trim_load=TRIM_LOAD):
-    """Supplies, clock, reset and trim strobe; netlist replaces the cells that signoff gives."""
+def header(title, logic_image, netlist=None, reset_low=RESET_LOW, trim_load=TRIM_LOAD, sleep=()):
+    """Supplies, clock, reset, trim strobe and sleep; netlist replaces the cells that signoff gives.
+
+    sleep holds (rise, fall) pairs; with none the pin stays low.
+    """
     header_file, netlist_file = spice.signoff_files()
     if netlist is not None:
         netlist_file = netlist
@@ -102,6 +105,7 @@ def header(title, logic_image, netlist=None, reset_low=RESET_LOW, trim_load=TRIM
         f"rclk clk_s clk {CLOCK_SOURCE_OHM}",
         "vrst rst_n 0 " + pwl([(0, "{vdd}"), (reset_low[0], 0), (reset_low[1], "{vdd}")]),
         "vload trim_load 0 " + pwl([(0, 0), (trim_load[0], "{vdd}"), (trim_load[1], 0)]),
+        "vsleep sleep 0 " + pwl([(0, 0)] + [point for rise, fall in sleep for point in ((rise, "{vdd}"), (fall, 0))]),
         "* d_cosim passes input changes only, so static high pins rise after time 0",
         "vtie tie_high 0 " + pwl([(0, 0), (TIE_RISE, "{vdd}")]),
         "",
