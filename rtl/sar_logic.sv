@@ -1,5 +1,7 @@
 // SAR sequencer and trim-aware assembly selection of the skybisar ADC.
-module sar_logic (
+module sar_logic #(
+  parameter int WAKE_CYCLES = 16  // cycles of tracking after power_down falls
+) (
   input  logic         clk,
   input  logic         rst_n,
   input  logic         comp,
@@ -9,6 +11,7 @@ module sar_logic (
   input  logic [17:0]  test_a,
   input  logic [17:0]  test_b,
   input  logic [17:0]  test_search,
+  input  logic         sleep,
   output logic [9:0]   code,
   output logic         valid,
   output logic [17:0]  dp,
@@ -16,7 +19,8 @@ module sar_logic (
   output logic         track,
   output logic         drive,
   output logic         sample_top,
-  output logic         comp_clk
+  output logic         comp_clk,
+  output logic         power_down
 );
 
   localparam int LEVEL_WIDTH = 11;   // sum of two words
@@ -52,6 +56,23 @@ module sar_logic (
     else        reset_sync <= {reset_sync[0], 1'b1};
 
   assign reset_n = reset_sync[1];
+
+  // SLEEP
+  // sleep is asynchronous to clk and passes two flops. These run on rst_n, so
+  // that a sleep held through reset is seen at the first edge that moves the
+  // sequencer.
+  localparam int WAKE_WIDTH = $clog2(WAKE_CYCLES + 1);
+
+  logic [1:0]            sleep_sync;
+  logic                  asleep;
+  logic                  resting;        // sequencer held in track, asleep or waking
+  logic [WAKE_WIDTH-1:0] wake_count;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) sleep_sync <= '0;
+    else        sleep_sync <= {sleep_sync[0], sleep};
+
+  assign asleep = sleep_sync[1];
 
   // TRIM WORDS
   // The words are read straight from the trim pins, and only while the
@@ -114,22 +135,32 @@ module sar_logic (
   // rising edge after rst_n rises begins the first cycle 0. The first rising
   // edge that samples test_mode high sets test_request and the next one begins
   // the first t0; leaving test mode works the same way into cycle 0.
+  // The edge that sees asleep drops any conversion and parks the count at 15
+  // with resting set. WAKE_CYCLES edges after the one that sees asleep low,
+  // the sequencer begins cycle 0, or t0 in test mode.
   logic       test_request, test_active;
   logic [3:0] cycle, next_cycle;
   logic       restart;
 
-  assign restart    = (test_request != test_active) | (test_active ? cycle == 4'd9 : cycle == 4'd15);
-  assign next_cycle = restart ? 4'd0 : cycle + 4'd1;
+  assign restart = !asleep && (resting ? wake_count == '0
+                                       : (test_request != test_active) | (test_active ? cycle == 4'd9 : cycle == 4'd15));
+  assign next_cycle = restart ? 4'd0 : (asleep || resting) ? 4'd15 : cycle + 4'd1;
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       test_request <= 1'b0;
       test_active  <= 1'b0;
       cycle        <= 4'd15;
+      resting      <= 1'b0;
+      wake_count   <= '0;
+      power_down   <= 1'b0;
     end else begin
       test_request <= test_mode;
       test_active  <= test_request;
       cycle        <= next_cycle;
+      resting      <= asleep || (resting && !restart);
+      wake_count   <= asleep ? WAKE_WIDTH'(WAKE_CYCLES) : wake_count == '0 ? '0 : wake_count - 1'b1;
+      power_down   <= asleep;
     end
 
   // CLOCK GATES
@@ -139,7 +170,7 @@ module sar_logic (
   logic assembly_clk, test_clk, code_clk, fill_clk;
 
   sar_clock_gate assembly_gate (
-    .clk(clk), .enable(test_request || test_active || cycle >= 4'd4), .gated_clk(assembly_clk)
+    .clk(clk), .enable(test_request || test_active || restart || (cycle >= 4'd4 && !resting)), .gated_clk(assembly_clk)
   );
 
   sar_clock_gate test_gate (
@@ -147,7 +178,7 @@ module sar_logic (
   );
 
   sar_clock_gate code_gate (
-    .clk(clk), .enable(test_request || test_active || cycle == 4'd15), .gated_clk(code_clk)
+    .clk(clk), .enable(test_request || test_active || (cycle == 4'd15 && !resting)), .gated_clk(code_clk)
   );
 
   // TRIAL BITS
@@ -244,23 +275,30 @@ module sar_logic (
   // Two stages, one entry a cycle: the first decides the site of the highest
   // level, the second the sites below it and writes the entry. A new load
   // restarts the fill from entry 0.
-  logic                     filling, writing;
+  // Sleep stops a fill, and the fill begins again from entry 0 at the edge
+  // that sees asleep low. fill_wanted stays high from trim_load until the
+  // last entry is written.
+  logic                     fill_wanted, fill_begin, filling, writing;
   logic [6:0]               fill_msb, write_msb;
   logic [RUNNING_WIDTH-1:0] fill_running, write_running;
   logic                     fill_primary, fill_secondary, write_primary, write_secondary;
   logic [5:0]               write_decisions;
 
+  assign fill_begin = !asleep && (fill_request || (fill_wanted && !filling && !writing));
+
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
-      filling <= 1'b0;
-      writing <= 1'b0;
+      fill_wanted <= 1'b0;
+      filling     <= 1'b0;
+      writing     <= 1'b0;
     end else begin
-      filling <= fill_request | (filling && fill_msb != 7'd127);
-      writing <= filling && !fill_request;
+      fill_wanted <= fill_request || (fill_wanted && !(writing && write_msb == 7'd127));
+      filling     <= !asleep && (fill_begin || (filling && fill_msb != 7'd127));
+      writing     <= !asleep && filling && !fill_begin;
     end
 
   sar_clock_gate fill_gate (
-    .clk(clk), .enable(fill_request || filling || writing), .gated_clk(fill_clk)
+    .clk(clk), .enable(fill_begin || filling || writing), .gated_clk(fill_clk)
   );
 
   always_ff @(posedge fill_clk or negedge reset_n)
@@ -271,7 +309,7 @@ module sar_logic (
       write_primary   <= 1'b0;
       write_secondary <= 1'b0;
     end else begin
-      fill_msb        <= fill_request ? 7'd0 : fill_msb + 7'd1;
+      fill_msb        <= fill_begin ? 7'd0 : fill_msb + 7'd1;
       write_msb       <= fill_msb;
       write_running   <= fill_running;
       write_primary   <= fill_primary;
@@ -384,10 +422,13 @@ module sar_logic (
   logic [17:0] plates_keep, plates_clear;
   logic        assembling;
 
-  assign assembling = !restart && cycle >= 4'd4;
+  assign assembling = !restart && !asleep && !resting && cycle >= 4'd4;
 
   always_ff @(posedge assembly_clk or negedge reset_n)
     if (!reset_n) begin
+      plates_keep  <= '0;
+      plates_clear <= '0;
+    end else if (asleep || (resting && !restart)) begin
       plates_keep  <= '0;
       plates_clear <= '0;
     end else if (!test_request) begin
@@ -408,24 +449,29 @@ module sar_logic (
   // sample_top is the AND of a rising-edge window and a falling-edge flag, and
   // only one of them moves at each of its edges, so it cannot glitch. The flag
   // stays low before a mode change so that the new t0 or cycle 0 samples from
-  // its rising edge.
-  logic sample_window, sample_end;
+  // its rising edge. While parked (asleep or counting the wake) the sequencer
+  // tracks.
+  logic sample_window, sample_end, parked;
+
+  assign parked = asleep || (resting && !restart);
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       track         <= 1'b1;
       sample_window <= 1'b1;
     end else begin
-      track         <= !test_request && (next_cycle <= 4'd4);
-      sample_window <= test_request ? (next_cycle <= 4'd2) : (next_cycle <= 4'd4);
+      track         <= parked || (!test_request && (next_cycle <= 4'd4));
+      sample_window <= parked || (test_request ? (next_cycle <= 4'd2) : (next_cycle <= 4'd4));
     end
 
   always_ff @(negedge clk or negedge reset_n)
     if (!reset_n) sample_end <= 1'b0;
-    else          sample_end <= !restart && (test_active ? cycle == 4'd2 : cycle == 4'd4);
+    else          sample_end <= !restart && !resting && (test_active ? cycle == 4'd2 : cycle == 4'd4);
 
   assign drive      = ~track;
-  assign sample_top = sample_window & ~sample_end;
+  // power_down masks a sample_end left high by a sleep that begins at the
+  // end of cycle 4, so that sample_top rises with power_down.
+  assign sample_top = sample_window & ~(sample_end & ~power_down);
 
   // LATCH CLOCK
   // comp_clk is the XOR of two toggles that change on opposite clock edges, so
@@ -446,12 +492,18 @@ module sar_logic (
   // The last search decision of a test conversion reaches code straight from
   // the decision flop during t9 and is folded into code_held at the next edge,
   // so comp never has a second flop.
+  // whole is set when a normal conversion begins with the table complete and
+  // cleared by test mode, sleep or a fill, so no code from a mixed table, a
+  // test or an abandoned conversion is flagged. code holds through sleep.
   logic [9:0] code_held, code_pending;
-  logic       converted;
+  logic       whole;
 
   always_ff @(posedge code_clk or negedge reset_n)
     if (!reset_n) begin
       code_held    <= '0;
+      code_pending <= '0;
+    end else if (asleep) begin
+      code_held    <= code;
       code_pending <= '0;
     end else if (!test_active && cycle == 4'd15) begin
       code_held    <= known;
@@ -466,13 +518,13 @@ module sar_logic (
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
-      converted <= 1'b0;
-      valid     <= 1'b0;
+      whole <= 1'b0;
+      valid <= 1'b0;
     end else begin
-      if (test_request || test_active) converted <= 1'b0;
-      else if (next_cycle == 4'd15)    converted <= 1'b1;
+      if (restart)                                                 whole <= !test_request && !fill_request && !fill_wanted;
+      else if (asleep || test_request || fill_request || fill_wanted) whole <= 1'b0;
 
-      valid <= !test_request && !test_active && cycle == 4'd15 && converted;
+      valid <= !asleep && !resting && !test_request && !test_active && cycle == 4'd15 && whole;
     end
 
   assign code = code_held | (decision ? code_pending : 10'd0);

@@ -1,23 +1,23 @@
 // Wrapper of sar_logic for ngspice d_cosim with Icarus, one input and one output vector.
 `timescale 1ns/1ps
 module sar_logic_cosim (
-  input  logic [28:0] inputs5,    // input vector bits 188 to 160
+  input  logic [29:0] inputs5,    // input vector bits 189 to 160
   input  logic [31:0] inputs4,
   input  logic [31:0] inputs3,
   input  logic [31:0] inputs2,
   input  logic [31:0] inputs1,
   input  logic [31:0] inputs0,    // input vector bits 31 to 0
-  output logic [18:0] outputs1,   // output vector bits 50 to 32
+  output logic [19:0] outputs1,   // output vector bits 51 to 32
   output logic [31:0] outputs0
 );
 
-  logic [188:0] inputs;
-  logic [50:0]  outputs;
-  logic         clk, rst_n, comp, trim_load, test_mode;
+  logic [189:0] inputs;
+  logic [51:0]  outputs;
+  logic         clk, rst_n, comp, trim_load, test_mode, sleep;
   logic [129:0] trim;
   logic [17:0]  test_a, test_b, test_search, dp, dn;
   logic [9:0]   code;
-  logic         valid, track, drive, sample_top, comp_clk;
+  logic         valid, track, drive, sample_top, comp_clk, power_down;
 
   initial $display("sar_logic_cosim: sar_logic loaded");
 
@@ -28,14 +28,14 @@ module sar_logic_cosim (
   assign inputs = {inputs5, inputs4, inputs3, inputs2, inputs1, inputs0};
   assign {outputs1, outputs0} = outputs;
 
-  assign {clk, rst_n, comp, trim, trim_load, test_mode, test_a, test_b, test_search} = inputs;
-  assign outputs = {code, valid, dp, dn, track, drive, sample_top, comp_clk};
+  assign {clk, rst_n, comp, trim, trim_load, test_mode, test_a, test_b, test_search, sleep} = inputs;
+  assign outputs = {code, valid, dp, dn, track, drive, sample_top, comp_clk, power_down};
 
   sar_logic logic_core (
     .clk(clk), .rst_n(rst_n), .comp(comp), .trim(trim), .trim_load(trim_load),
-    .test_mode(test_mode), .test_a(test_a), .test_b(test_b), .test_search(test_search),
+    .test_mode(test_mode), .test_a(test_a), .test_b(test_b), .test_search(test_search), .sleep(sleep),
     .code(code), .valid(valid), .dp(dp), .dn(dn), .track(track), .drive(drive),
-    .sample_top(sample_top), .comp_clk(comp_clk)
+    .sample_top(sample_top), .comp_clk(comp_clk), .power_down(power_down)
   );
 
 endmodule

@@ -4,20 +4,22 @@ module tb_sar_logic;
   localparam realtime HALF_PERIOD = 31.25ns;
   localparam int      ERROR_PRINTS = 20;
   localparam int      FILL_CONVERSIONS = 9;
+  localparam int      FILL_EDGES = 129;       // from the edge that begins a fill to the one that writes its last entry
+  localparam int      WAKE_CYCLES = 16;
 
   // PINS
-  logic         clk = 1'b0, rst_n = 1'b1, comp = 1'b0, trim_load = 1'b0, test_mode = 1'b0;
+  logic         clk = 1'b0, rst_n = 1'b1, comp = 1'b0, trim_load = 1'b0, test_mode = 1'b0, sleep = 1'b0;
   logic [129:0] trim = '0;
   logic [17:0]  test_a = '0, test_b = '0, test_search = '0;
   logic [9:0]   code;
-  logic         valid, track, drive, sample_top, comp_clk;
+  logic         valid, track, drive, sample_top, comp_clk, power_down;
   logic [17:0]  dp, dn;
 
-  sar_logic dut (
+  sar_logic #(.WAKE_CYCLES(WAKE_CYCLES)) dut (
     .clk(clk), .rst_n(rst_n), .comp(comp), .trim(trim), .trim_load(trim_load),
-    .test_mode(test_mode), .test_a(test_a), .test_b(test_b), .test_search(test_search),
+    .test_mode(test_mode), .test_a(test_a), .test_b(test_b), .test_search(test_search), .sleep(sleep),
     .code(code), .valid(valid), .dp(dp), .dn(dn), .track(track), .drive(drive),
-    .sample_top(sample_top), .comp_clk(comp_clk)
+    .sample_top(sample_top), .comp_clk(comp_clk), .power_down(power_down)
   );
 
   always #(HALF_PERIOD) clk = ~clk;
@@ -52,11 +54,17 @@ module tb_sar_logic;
   int          release_edges = -1;
   bit          started = 0, ref_test = 0;
   int          ref_cycle = 0, mode_edges = 0;
-  bit          whole_conversion = 0, ref_valid = 0;
+  bit          whole_conversion = 0, ref_valid = 0, test_mode_seen = 0;
   logic [9:0]  ref_code;
   bit          ref_code_known = 0;
   int          comp_clk_rises = 0;
   event        cycle_start;
+
+  // Sleep and table fill, as sampled at each edge
+  bit [1:0]    sleep_seen = '0;           // sleep at the last two edges
+  bit [2:0]    load_seen = '0;            // trim_load at the last three edges
+  bit          asleep = 0, resting = 0, fill_wanted = 0, table_busy = 0;
+  int          wake_left = 0, fill_left = 0;
 
   // Normal conversion under way
   bit          conversion_checked = 0;
@@ -84,7 +92,26 @@ module tb_sar_logic;
   endfunction
 
   always @(posedge clk) begin
+    bit fill_request, fill_begin, mode_before;
+
     #1;
+    // The logic sees sleep and trim_load through their synchronisers, so
+    // these are the values its flops held just before this edge.
+    asleep       = sleep_seen[1];
+    fill_request = load_seen[1] && !load_seen[2];
+    table_busy   = fill_request || fill_wanted;
+    mode_before  = test_mode_seen;
+    sleep_seen   = {sleep_seen[0], sleep};
+    load_seen    = {load_seen[1:0], trim_load};
+    test_mode_seen = test_mode;
+
+    // Table fill, begun again from its first entry after a sleep
+    fill_begin  = !asleep && (fill_request || (fill_wanted && fill_left == 0));
+    fill_wanted = fill_request || (fill_wanted && fill_left != 1);
+    if (fill_begin)                 fill_left = FILL_EDGES;
+    else if (asleep)                fill_left = 0;
+    else if (fill_left > 0)         fill_left--;
+
     if (release_edges >= 0 && release_edges < 3) begin
       release_edges++;
       if (release_edges == 3) begin
@@ -92,13 +119,13 @@ module tb_sar_logic;
         ref_test = 0;
         ref_cycle = 0;
         ref_valid = 0;
-        whole_conversion = 1;
+        whole_conversion = !table_busy;
         ref_code = '0;
         ref_code_known = 1;
       end
     end else if (started) begin
       // Decision on the trial of the cycle that just ended
-      if (ref_test && ref_cycle >= 3 && ref_cycle <= 8 && ref_trial != 0) begin
+      if (!resting && ref_test && ref_cycle >= 3 && ref_cycle <= 8 && ref_trial != 0) begin
         if (test_keep(ref_b | {8'd0, ref_kept | ref_trial})) ref_kept |= ref_trial;
         ref_remaining &= ~ref_trial;
       end
@@ -106,27 +133,42 @@ module tb_sar_logic;
       // Next cycle number and mode
       mode_edges = (test_mode != ref_test) ? mode_edges + 1 : 0;
       ref_valid = 0;
-      if (mode_edges == 2) begin
+      if (asleep) begin
+        resting = 1;
+        wake_left = WAKE_CYCLES;
+        whole_conversion = 0;
+        ref_cycle = 15;
+      end else if (resting) begin
+        if (wake_left == 0) begin
+          resting = 0;
+          ref_test = mode_before;
+          ref_cycle = 0;
+          mode_edges = (test_mode != ref_test) ? 1 : 0;
+          whole_conversion = !ref_test && !table_busy;
+        end else begin
+          wake_left--;
+        end
+      end else if (mode_edges == 2) begin
         ref_test = test_mode;
         ref_cycle = 0;
         mode_edges = 0;
-        whole_conversion = !ref_test;
+        whole_conversion = !ref_test && !table_busy;
       end else if (ref_test) begin
         ref_cycle = (ref_cycle + 1) % 10;
       end else begin
         if (ref_cycle == 15) begin
           ref_valid = whole_conversion;
-          if (whole_conversion) begin
-            ref_code_known = conversion_checked;
-            ref_code = conversion_code;
-          end
-          whole_conversion = 1;
+          ref_code_known = conversion_checked;
+          ref_code = conversion_code;
+          whole_conversion = !table_busy;
+        end else begin
+          whole_conversion &= !table_busy;
         end
         ref_cycle = (ref_cycle + 1) % 16;
       end
 
       // Test conversion state
-      if (ref_test) begin
+      if (ref_test && !resting) begin
         if (ref_cycle == 0) begin
           ref_a = test_a;
           ref_b = test_b;
@@ -168,7 +210,14 @@ module tb_sar_logic;
     if (!started) return;
     checks++;
 
-    if (!ref_test) begin
+    if (resting) begin
+      want_track    = 1;
+      want_sample   = 1;
+      want_comp_clk = 0;
+      want_valid    = 0;
+      dp_known      = 1;
+      want_dp       = '0;
+    end else if (!ref_test) begin
       want_track    = ref_cycle <= 4;
       want_sample   = second_half ? ref_cycle <= 3 || (ref_cycle == 4 && mode_edges == 1) : ref_cycle <= 4;
       want_comp_clk = second_half && ref_cycle >= 5 && ref_cycle <= 14;
@@ -196,9 +245,10 @@ module tb_sar_logic;
       report("dn", dn, {~dp[17:1], 1'b0});
       bad = 1;
     end
-    if ({track, drive, sample_top, comp_clk, valid} !== {want_track, !want_track, want_sample, want_comp_clk, want_valid}) begin
-      report("track drive sample_top comp_clk valid", {track, drive, sample_top, comp_clk, valid},
-             {want_track, !want_track, want_sample, want_comp_clk, want_valid});
+    if ({track, drive, sample_top, comp_clk, valid, power_down} !==
+        {want_track, !want_track, want_sample, want_comp_clk, want_valid, asleep}) begin
+      report("track drive sample_top comp_clk valid power_down", {track, drive, sample_top, comp_clk, valid, power_down},
+             {want_track, !want_track, want_sample, want_comp_clk, want_valid, asleep});
       bad = 1;
     end
     if (ref_code_known && code !== ref_code) begin
@@ -211,7 +261,7 @@ module tb_sar_logic;
     end
 
     // Finding 9: code 520 to 527 must get an assembly whose words add up to 0
-    if (!ref_test && finding_set && conversion_checked && second_half && ref_cycle >= 5 && (code_of_trial() >> 3) == 65) begin
+    if (!resting && !ref_test && finding_set && conversion_checked && second_half && ref_cycle >= 5 && (code_of_trial() >> 3) == 65) begin
       int error = 0;
       for (int c = 4; c <= 16; c++)
         if (dp[c]) error += finding_words[c - 4];
@@ -257,7 +307,7 @@ module tb_sar_logic;
       @(cycle_start);
       waited++;
       if (waited > 64) $fatal(1, "%s cycle %0d never came", test ? "test" : "normal", number);
-    end while (!(started && ref_test == test && ref_cycle == number));
+    end while (!(started && !resting && ref_test == test && ref_cycle == number));
   endtask
 
   task automatic apply_trim();

@@ -5,18 +5,18 @@ module tb_sar_logic_reset;
   localparam int      WATCHED_CYCLES = 48;
 
   // PINS
-  logic         clk = 1'b0, rst_n = 1'b1, comp = 1'b0, trim_load = 1'b0, test_mode = 1'b0;
+  logic         clk = 1'b0, rst_n = 1'b1, comp = 1'b0, trim_load = 1'b0, test_mode = 1'b0, sleep = 1'b0;
   logic [129:0] trim = {13{10'h3f5}};
   logic [17:0]  test_a = 18'h0f0f0, test_b = 18'h00303, test_search = 18'h00155;
   logic [9:0]   code;
-  logic         valid, track, drive, sample_top, comp_clk;
+  logic         valid, track, drive, sample_top, comp_clk, power_down;
   logic [17:0]  dp, dn;
 
   sar_logic dut (
     .clk(clk), .rst_n(rst_n), .comp(comp), .trim(trim), .trim_load(trim_load),
-    .test_mode(test_mode), .test_a(test_a), .test_b(test_b), .test_search(test_search),
+    .test_mode(test_mode), .test_a(test_a), .test_b(test_b), .test_search(test_search), .sleep(sleep),
     .code(code), .valid(valid), .dp(dp), .dn(dn), .track(track), .drive(drive),
-    .sample_top(sample_top), .comp_clk(comp_clk)
+    .sample_top(sample_top), .comp_clk(comp_clk), .power_down(power_down)
   );
 
   always #(HALF_PERIOD) clk = ~clk;
@@ -25,16 +25,16 @@ module tb_sar_logic_reset;
   always @(posedge comp_clk) comp <= ~comp;
 
   // WATCH
-  logic [50:0] outputs, unknown;
+  logic [51:0] outputs, unknown;
   bit          watching = 0;
 
-  assign outputs = {code, valid, dp, dn, track, drive, sample_top, comp_clk};
+  assign outputs = {code, valid, dp, dn, track, drive, sample_top, comp_clk, power_down};
 
   initial unknown = '0;
 
   always #0.5ns
     if (watching)
-      for (int i = 0; i < 51; i++)
+      for (int i = 0; i < 52; i++)
         if (outputs[i] === 1'bx || outputs[i] === 1'bz) unknown[i] = 1'b1;
 
   task automatic watch_after_release();
