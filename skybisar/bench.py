@@ -69,6 +69,14 @@ def pwl(points):
     return "PWL(" + " ".join(text) + ")"
 
 
+def sleep_pwl(intervals):
+    """sleep high over (rise, fall) pairs. Seven digits keep the 0.2 ns edges past 10 us, where pwl's four merge them."""
+    points = ["0 0"]
+    for start, end in intervals:
+        points += [f"{start:.7e} 0", f"{start + EDGE:.7e} {{vdd}}", f"{end:.7e} {{vdd}}", f"{end + EDGE:.7e} 0"]
+    return "PWL(" + " ".join(points) + ")"
+
+
 def rise(cycle):
     return FIRST_RISE + cycle * CLOCK_PERIOD
 
@@ -105,7 +113,7 @@ def header(title, logic_image, netlist=None, reset_low=RESET_LOW, trim_load=TRIM
         f"rclk clk_s clk {CLOCK_SOURCE_OHM}",
         "vrst rst_n 0 " + pwl([(0, "{vdd}"), (reset_low[0], 0), (reset_low[1], "{vdd}")]),
         "vload trim_load 0 " + pwl([(0, 0), (trim_load[0], "{vdd}"), (trim_load[1], 0)]),
-        "vsleep sleep 0 " + pwl([(0, 0)] + [point for rise, fall in sleep for point in ((rise, "{vdd}"), (fall, 0))]),
+        "vsleep sleep 0 " + sleep_pwl(sleep),
         "* d_cosim passes input changes only, so static high pins rise after time 0",
         "vtie tie_high 0 " + pwl([(0, 0), (TIE_RISE, "{vdd}")]),
         "",
