@@ -16,7 +16,7 @@ xhold_n gate_n hold vbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad
 
 * SLEEP INVERTER
 xsleep_n awake sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ minimum: two static gates
-xsleep_p awake sleep vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26  $ 2x NMOS for mobility
+xsleep_p awake sleep vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26  $ l 0.5: off all through sleep, where l 0.15 leaks 0.15 uA at ff_hot
 
 * TAIL
 * In sleep the reference resistor is cut from vss and the mirror gate is parked at vdd, so neither
