@@ -127,6 +127,7 @@ let switch_p_fc = 0
 let switch_n_fc = 0
 let top_worst = 0
 let switch_worst = 0
+let larger = 0
 
 let frequency = 1e6
 let p_max = 0
@@ -152,14 +153,13 @@ foreach value 0 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0
   let n_pf = -1e12 * imag(i(vinn_source)) / (2 * pi * frequency)
   destroy all
   echo "level $value V: P input $&p_pf pF, N input at 1.2 - level $&n_pf pF"
-  if p_pf gt p_max
-    let p_max = p_pf
-    let p_max_level = $value
-  end
-  if n_pf gt n_max
-    let n_max = n_pf
-    let n_max_level = 1.2 - $value
-  end
+  * An if on a vector reads false after reset, so the running maxima are kept arithmetically.
+  let larger = p_pf gt p_max
+  let p_max_level = larger * $value + (1 - larger) * p_max_level
+  let p_max = larger * p_pf + (1 - larger) * p_max
+  let larger = n_pf gt n_max
+  let n_max_level = larger * (1.2 - $value) + (1 - larger) * n_max_level
+  let n_max = larger * n_pf + (1 - larger) * n_max
   if $value = 0.2
     let p_0v2 = p_pf
     let n_1v0 = n_pf
@@ -194,7 +194,7 @@ foreach value 0.2 0.6 1.0
   alterparam level = $value
   reset
   save i(vinp_source) i(vinn_source)
-  tran 20p 80n 0 20p
+  tran 20p 80n 0 50p
   meas tran charge_top_p integ i(vinp_source) from=5n to=40n
   meas tran charge_top_n integ i(vinn_source) from=5n to=40n
   meas tran charge_switch_p integ i(vinp_source) from=40n to=80n
@@ -206,12 +206,8 @@ foreach value 0.2 0.6 1.0
   echo "level $value V: top switch $&top_p_fc fC (P) $&top_n_fc fC (N), sampling switches $&switch_p_fc fC (P) $&switch_n_fc fC (N)"
   let top_worst = max(abs(top_p_fc), abs(top_n_fc))
   let switch_worst = max(abs(switch_p_fc), abs(switch_n_fc))
-  if top_worst gt top_max
-    let top_max = top_worst
-  end
-  if switch_worst gt switch_max
-    let switch_max = switch_worst
-  end
+  let top_max = ((top_max + top_worst) + abs(top_max - top_worst)) / 2
+  let switch_max = ((switch_max + switch_worst) + abs(switch_max - switch_worst)) / 2
   if $value = 0.6
     echo "kickback_top_0v6_fc = $&top_p_fc"
     echo "kickback_switch_0v6_fc = $&switch_p_fc"
