@@ -263,3 +263,99 @@ Loosening reltol in the trim bench from 1e-4 to 1e-3 saved another 22% but moved
 The same machine ran the conversion at 23 s/us with a 0.5 ns cap, against 57 s/us in the clean-clone CI of the previous records, so rates between runs here differ by 2.5 times.
 
 The rows added to CI cost about 2 CPU minutes, and the planted fault reruns the hysteresis row for about 20 s more. `make crossings` took 18.8 minutes and 29.5 CPU minutes at `-j 2`, 27 of them in the three conversions. `make offset` took 6.6 minutes and 12.9 CPU minutes.
+
+## Sleep
+
+While power_down is high the preamplifier, its reference and the replica of vcm_divider draw nothing from vdd. The logic holds the plates in track with the P LSB plates at vss and the N LSB plates at vref, sample_top high and comp_clk low, so the latch rests in precharge and no other block has a static path. What is left is leakage.
+
+| Device | Cell | Size | In sleep | Why |
+|---|---|---|---|---|
+| xfoot | preamp | NMOS 2/0.15 | off | cuts the 110 kohm reference from vss; drops at most 2.6 mV awake, 0.3 % of the resistor's drop |
+| xpark | preamp | PMOS 0.42/0.15 | on | holds the mirror gate at vdd, so the reference device and the 80 um tail are off |
+| xsleep_n, xsleep_p | preamp | 0.42/0.15, 0.84/0.5 | | input inverter for xfoot and xpark |
+| xheader | vcm_divider | PMOS 14/0.5 | off | cuts the replica from vdd; drops 1.2 to 2.4 mV awake |
+| xsleep1, xsleep2 | vcm_divider | 0.42/0.15 and 0.84/0.5, 0.42/0.15 and 0.84/0.15 | | input buffer for xheader |
+
+The header sits between vdd and the replica's source because a PMOS between the replica and its resistors would not pass the 0.7 V of the replica node at ss_cold. With the header open the 441 kohm chain pulls vbias, and through the closed gate reset the preamplifier gates, to within 20 mV of vss. The PMOS that are off through the whole of sleep are 0.5 um long, because at l 0.15 each leaks about 0.15 uA at ff_hot.
+
+The vcm and vlsb taps stay on. They are fed from vref (1.3 to 1.5 uA), not from vdd, and keeping them on spares the 0.9 us recovery of vcm that a power-up needs. vcm is still disturbed at wake (see Wake count below).
+
+No node leaves the rails in sleep. Over the sleep bench's 2.5 us of power_down the gates and vbias stay between 16 mV and the awake vbias, the preamplifier outputs between 0.11 and 0.77 V, and both top plates between 0.51 and 0.61 V, at every corner.
+
+### Sleep bench
+
+`python3 -m skybisar.sleep_bench` (the bench sleep) runs the whole circuit with the planted array tests/cases/cdac_array_planted.spice in place of cdac_array. An operating point of the bias taps prints the array's capacitances, from which the bench takes the words that the trim procedure gives with every difference exact, the component weights and the settled levels. It then picks the input furthest from every transition at which the selection rule and the model agree, with the words and with zero words, and where zero words move the code by at least two. The row allows one code of error, so a lost table must fail it.
+
+The transient starts settled as the trim bench does (0.51 us of reset), loads the words, waits out the 131-cycle fill, converts once, holds sleep high for 2.5 us, and runs until the first valid code after the wake. The vdd current is the mean over the last microsecond of power_down, from the transient.
+
+| Corner | vdd in sleep (uA) | Code before sleep | Rule with the words | Zero words | First code after wake | Error (LSB) | Wake cycles | CPU (s) | s per us |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.0170 | 513 | 513 | 511 | 513 | 0 | 35 | 200 | 12.8 |
+| ss_cold | 0.0063 | 513 | 513 | 511 | 513 | 0 | 35 | 209 | 13.4 |
+| ff_hot | 9.39 | 518 | 518 | 516 | 518 | 0 | 35 | 211 | 13.5 |
+
+The command was `signoff sim signoff/skybisar.toml sleep --corner C`, one corner a call, with the logic's WAKE_CYCLES at 16. The input is +2.55 mV at tt and ss_cold and +14.16 mV at ff_hot, 0.27 to 0.34 LSB from the nearest transition of any prediction. 35 cycles are 2 synchroniser edges, the power_down flop, 16 cycles of tracking and one conversion. The rows sleep_current (0.5 uA at tt and ss_cold), sleep_current_hot (10 uA at ff_hot) and wake_code (1 LSB at all three) read this bench.
+
+At ff_hot the 9.39 uA is leakage of devices that are off in sleep, mostly short PMOS. Block decks in the sleep state at ff_hot put 5.6 uA in the 28 sampling switches (their input inverters' pull-ups and the well switches to vdd, 0.7 uA of which flows out through the input pins), 2.9 uA in the 36 drivers, 0.15 uA in top_switch and 1.1 uA in the preamplifier, the divider and the latch together. The row keeps 6 % of margin there, so a later change to the switches or drivers must watch it.
+
+The planted fault reference_left_on ties the gate of xfoot to vdd, so the reference resistor stays on in sleep and draws its current from vdd through xpark. Applied to a copy of the project, the sleep bench at tt read 14.96 uA against 0.5 uA, and the codes were still exact.
+
+The changes leave the comparator as it was. Before and after, with nominal devices:
+
+| Figure | Before | After |
+|---|---|---|
+| preamp_gain at ff_hot, 125 C | 4.6200 | 4.6143 |
+| preamp_gain at ff_hot, 125 C, 1.62 V | 4.0910 | 4.0854 |
+| comparator noise at ff_hot, 125 C (mV rms) | 0.30001 | 0.30034 |
+| tail Vsd at tt, -40 C (V) | 0.2465 | 0.2477 |
+| hysteresis at tt (mV) | 0.01286 | 0.01288 |
+| conversion at tt | 8 codes exact, 0.137 mW | 8 codes exact, 0.1366 mW, 11.4 s per us |
+
+The gain falls by 0.13 % because the header lowers vbias by about 2 mV and the foot switch takes up to 0.3 % of the reference current. The noise and gain rows came from `signoff sim signoff/skybisar.toml comparator_noise --corner tt,ff_hot` and the hysteresis from `signoff sim signoff/skybisar.toml preamp_hysteresis --corner tt --samples 0`, on this revision and on a copy of the commit before it. With samples the hysteresis row reads 0.0117 to 0.0136 mV at tt, but its mismatch draws moved, because the new devices in vcm_divider come before the preamplifier in netlist order. The conversion ran on a copy with the new cells and the logic before its sleep ports (power_down tied to sleep), because the merged logic holds valid low through the fill after trim_load and the conversion bench still expects codes during it.
+
+### Wake count
+
+At wake the mirror gate of the tail comes back first. It starts at vdd and is within 0.1 mV of its level two cycles after power_down falls, so the tail current is back by then at every corner. vbias, and with it the gates and the tail node, climbs from near vss through the replica chain. The gates then push 2 x 0.5 pF times vbias into vcm through the coupling capacitors and the closed top switch, which lifts vcm by 60 to 115 mV, and vcm returns with the divider's time constant of about 1 us. vbias follows vcm back through the same capacitors, so it settles at that pace too. The table gives each node's distance from its settled level at the sampling instant of the first conversion, W cycles after power_down falls (a block deck of vcm_divider, preamp, latch and top_switch with 1.2 pF of array on each top plate, nominal devices):
+
+| W | vbias, tt / ss_cold / ff_hot (mV) | vcm, tt / ss_cold / ff_hot (mV) |
+|---|---|---|
+| 0 | -151 / -129 / -151 | +89 / +59 / +114 |
+| 8 | -17.4 / -19.7 / -13.5 | +76 / +57 / +87 |
+| 16 | -5.9 / -6.1 / -5.3 | +52 / +41 / +55 |
+| 32 | -2.3 / -2.3 / -2.0 | +23 / +21 / +22 |
+| 48 | -1.0 / -1.1 / -0.8 | +10 / +10 / +9 |
+| 64 | -0.46 / -0.56 / -0.32 | +4.6 / +5.1 / +3.4 |
+| 96 | -0.09 / -0.14 / -0.05 | +0.9 / +1.2 / +0.5 |
+
+The whole-circuit sleep bench agrees: with 16 cycles it read vbias 4.8 mV (ss_cold) to 5.2 mV (ff_hot) below its level before sleep, and vcm 26 to 46 mV above.
+
+vcm and vlsb only move the common mode of the top plates and the level of the P LSB node at the sampling instant, which the differential charge does not see. vbias moves the gates' common mode, and through the pair's mismatch that moves the offset. We measured it with a copy of the comparator offset deck in which power_down falls W cycles before cycle 0 of the conversion, with the top switch and 1.2 pF of array on each top plate, and a binary search down to 2.4 uV. Shifts of the trip point against W = 96, at the top plates, on samples 1 and 2:
+
+| W | tt (uV) | ss_cold (uV) | ff_hot (uV) |
+|---|---|---|---|
+| 2 | +16, -224 | +9, -179 | +23, -327 |
+| 8 | +7, -108 | +7, -96 | +9, -142 |
+| 16 | +5, -52 | +2, -45 | +5, -75 |
+| 32 | +2, -22 | 0, -20 | +2, -29 |
+
+Sample 2 carries an offset of -5.0 mV (1.4 sigma), sample 1 +3.5 mV, and the shift grows with the part of the offset that depends on the common mode. Scaled from sample 2 to a 4 sigma offset, 16 cycles move the trip point by up to 0.1 LSB at ff_hot and 32 cycles by 0.04 LSB. The gates also start the first conversion that much lower, and the gate floor on the extracted array at ss_cold has only 5 mV to spare.
+
+We recommend WAKE_CYCLES = 48 (3 us). vbias is then within 1.1 mV of its level at every corner, the trip point moves by about 0.02 LSB at a 4 sigma offset, and the gate floor keeps its margin. The first code after the wake was exact with 16 cycles at all three corners, so 16 is enough for the planted input of the sleep bench but not for the margins above.
+
+## Idle while tracking
+
+The preamplifier's sleep pin could also turn it off during cycles 0 to 3 of every conversion and back on at the rising edge of cycle 4, 31 ns before the gate reset opens and 94 ns before the first decision. We measured this on copies of the comparator decision and comparator offset decks with the pin driven that way and compared them with the same decks and the pin low. The logic was not changed for it.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| vdd current of preamplifier, taps and latch while tracking, on / off (uA) | 61.6 / 2.4 | 34.6 / 1.5 | 97.7 / 4.8 |
+| saving at 1 MS/s, restart charge included (mW) | 0.030 | 0.015 | 0.050 |
+| wrong decisions of 0.1 mV trials, on / idle | 0 / 0 | 0 / 0 | 0 / 0 |
+| slowest 0.1 mV decision, on / idle (ns) | 0.999 / 1.006 | 2.94 / 3.08 | 0.580 / 0.583 |
+| preamplifier output at the first 0.1 mV trial, on / idle (mV) | 0.528 / 0.528 | 0.520 / 0.506 | 0.456 / 0.459 |
+| offset at the top plates, sample 1, on / idle (mV) | +2.78 / +2.20 | +2.92 / +2.87 | +2.55 / +1.03 |
+| offset at the top plates, sample 2, on / idle (mV) | +0.14 / -34.2 | +0.44 / +2.27 | -0.64 / -110.3 |
+
+The saving is 22 % of the converter's 0.137 mW at tt. The tail itself is back within two cycles (its current is 4 % low at ss_cold two cycles after the restart, which shows as the slower decision), but the outputs restart from vss through the diode loads, and the cross-coupled loads amplify the mismatch of that restart. On sample 2 the stage was still held to one side when the latch fired, so the trip point moved by 34 mV at tt and 110 mV at ff_hot, far beyond the 10 mV of the comparator_offset row and the trim search. preamp_hysteresis, a slow sweep of a running stage, cannot see this. The offset runs used a ±200 mV bracket where the ±20 mV of the bench found no trip point.
+
+We do not keep it. The 0.03 mW would need a longer restart than the one cycle that track leaves before sampling, or loads that cannot hold a state at low current, and either is a change to the preamplifier and the logic with its own offset record.

@@ -87,3 +87,11 @@ Each entry is a failure met while designing, with its cause and the fix that sta
 **Logic power judged on a vectorless estimate.** The flow first read the logic's power with OpenSTA's vectorless activity, comp at 0.5 transitions a cycle and the clock-gate enables at their duty. Everything else was propagated from those two, so the cycle count and the trial and known bits that it drives had almost no activity, and the routed logic read 0.192 mW. A gate-level simulation of the same routed netlist over 64 conversions gave 0.715 mW, most of it in the lookahead's adders, which recomputed every cycle. The flow now takes its activity from that simulation, and the logic keeps the site decisions of every code in a table filled once after trim_load, so its adders stand still during conversions (doc/logic_flow.md).
 
 **Icarus accepted a broken elaboration.** A genvar used in a port expression of an instance inside a generate loop was later refused in an indexed part-select of the same block, with 256 errors, and iverilog still exited with 0. The RTL now passes a localparam copy of the genvar to the port. Every Icarus build (the cosimulation image, the logic bench and the flow's gate-level run) goes through tools/icarus.sh, which reads the log for errors as well as the exit code.
+
+## Sleep
+
+**A block deck read 26 to 98 uA in sleep.** The preamplifier, divider and latch alone drew the preamplifier's running current at ff_hot with everything off. The latch's NOR pair sat balanced in the operating point with comp_clk low, and nothing in the transient moved it. The deck now fires the latch once before sleep, and it reads 1.1 uA at ff_hot. The whole-circuit bench leaves the latch as the last conversion set it.
+
+**Leakage of the sleep switches at ff_hot.** The whole circuit first read 9.86 uA in sleep at ff_hot against 10 uA. The replica header (4 um at l 0.15) and the two sleep inverters' PMOS, all off through sleep, leaked 0.47 uA of it. They are now l 0.5 (the header 14 um wide, for the same drop).
+
+**Sleep edges lost past 10 us.** The bench's PWL writer prints four digits, so beyond 10 us a 0.2 ns edge became two points at the same time and the edge time moved by up to 0.5 ns. The sleep source is written with seven digits. The other sources still use the four-digit writer.
