@@ -153,13 +153,13 @@ foreach value 0 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0
   let n_pf = -1e12 * imag(i(vinn_source)) / (2 * pi * frequency)
   destroy all
   echo "level $value V: P input $&p_pf pF, N input at 1.2 - level $&n_pf pF"
-  * An if on a vector reads false after reset, so the running maxima are kept arithmetically.
-  let larger = p_pf gt p_max
+  * Comparisons of vectors read false after reset, so the running maxima are kept with abs().
+  let larger = ((p_pf - p_max) + abs(p_pf - p_max)) / (2 * abs(p_pf - p_max) + 1e-30)
   let p_max_level = larger * $value + (1 - larger) * p_max_level
-  let p_max = larger * p_pf + (1 - larger) * p_max
-  let larger = n_pf gt n_max
+  let p_max = ((p_max + p_pf) + abs(p_max - p_pf)) / 2
+  let larger = ((n_pf - n_max) + abs(n_pf - n_max)) / (2 * abs(n_pf - n_max) + 1e-30)
   let n_max_level = larger * (1.2 - $value) + (1 - larger) * n_max_level
-  let n_max = larger * n_pf + (1 - larger) * n_max
+  let n_max = ((n_max + n_pf) + abs(n_max - n_pf)) / 2
   if $value = 0.2
     let p_0v2 = p_pf
     let n_1v0 = n_pf

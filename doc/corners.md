@@ -359,3 +359,27 @@ The preamplifier's sleep pin could also turn it off during cycles 0 to 3 of ever
 The saving is 22 % of the converter's 0.137 mW at tt. The tail itself is back within two cycles (its current is 4 % low at ss_cold two cycles after the restart, which shows as the slower decision), but the outputs restart from vss through the diode loads, and the cross-coupled loads amplify the mismatch of that restart. On sample 2 the stage was still held to one side when the latch fired, so the trip point moved by 34 mV at tt and 110 mV at ff_hot, far beyond the 10 mV of the comparator_offset row and the trim search. preamp_hysteresis, a slow sweep of a running stage, cannot see this. The offset runs used a ±200 mV bracket where the ±20 mV of the bench found no trip point.
 
 We do not keep it. The 0.03 mW would need a longer restart than the one cycle that track leaves before sampling, or loads that cannot hold a state at low current, and either is a change to the preamplifier and the logic with its own offset record.
+
+## Input load
+
+`benches/input_load.sp` holds one input's whole load while tracking: the 14 sampling switches with their wells, the array (the extraction in skybisar.toml), the drivers off beside the MSB plates and holding the LSB section at its code-0 state, top_switch closed onto the taps, and the preamplifier's coupling capacitors on the top plates. The P input is stepped from 0 to 1.2 V in 50 mV steps with the N input at its complement about 0.6 V, and at each level an AC run at 1 MHz on one pin at a time gives its capacitance. The pins are driven straight, without the 100 ohm source.
+
+    signoff sim signoff/skybisar.toml input_load --corner tt,ss_cold,ff_hot -j 2
+
+| Corner | 0.2 V (pF) | 0.6 V (pF) | 1.0 V (pF) | Largest from 0 to 1.2 V (pF) |
+|---|---|---|---|---|
+| tt | 4.45 | 4.63 | 4.84 | 4.92 at 0.90 V |
+| ss_cold | 4.72 | 4.48 | 4.37 | 4.88 at 0 V |
+| ff_hot | 4.30 | 4.82 | 4.88 | 4.91 at 0.85 V |
+
+The N input reads the same as the P input at the same level, within 0.1 fF. Of the 4.45 to 4.84 pF at tt, the switches alone gave 3.29 to 3.67 pF in the earlier AC run and the sampled MIM is 1.19 pF, so the rest of the path (drivers' junctions, wiring of the extraction) adds little. Each input therefore loads its source with 4.3 to 4.9 pF over its range at the three corners.
+
+The same deck then runs a transient through the bench's 100 ohm at 0.2, 0.6 and 1.0 V. sample_top falls at 10 ns (the sampling instant), and track falls at 41.25 ns, where drive rises and the plates take the first trial (P9 and S5 to vref on the P array, the other MSB plates on the N array). The charge is integrated over 5 to 40 ns and over 40 to 80 ns, and is counted positive when it flows back into the source.
+
+| Corner | Top switch opening (fC) | Sampling switches opening, P input at 0.2 / 0.6 / 1.0 V (fC) | N input at 1.0 / 0.6 / 0.2 V (fC) |
+|---|---|---|---|
+| tt | -5.5 | 504 / 651 / 754 | 746 / 733 / 656 |
+| ss_cold | -4.2 | 573 / 671 / 371 | 370 / 730 / 681 |
+| ff_hot | +5.3 to +37 | 406 / 813 / 1252 | 1239 / 951 / 621 |
+
+The opening of the top switch, which fixes the sampled charge, moves at most 37 fC through each input. The sampling switches' own opening and the first trial push 0.37 to 1.25 pC back into the source, because about 2.3 mm of pass gate on each input releases its channel charge while the plates begin to move. The codes do not see it, because the charge is fixed half a cycle earlier, but the source must take up to 1.25 pC in about 2 ns once a conversion. A run at one corner takes about 110 s of CPU, most of it in the three transients.

@@ -95,3 +95,5 @@ Each entry is a failure met while designing, with its cause and the fix that sta
 **Leakage of the sleep switches at ff_hot.** The whole circuit first read 9.86 uA in sleep at ff_hot against 10 uA. The replica header (4 um at l 0.15) and the two sleep inverters' PMOS, all off through sleep, leaked 0.47 uA of it. They are now l 0.5 (the header 14 um wide, for the same drop).
 
 **Sleep edges lost past 10 us.** The bench's PWL writer prints four digits, so beyond 10 us a 0.2 ns edge became two points at the same time and the edge time moved by up to 0.5 ns. The sleep source is written with seven digits. The other sources still use the four-digit writer.
+
+**Input load maxima read zero.** In the input load deck an `if` or a `gt` between two vectors read false in every pass of a loop that calls `reset`, so the largest capacitance stayed at its starting 0. The deck keeps its maxima with abs(), as the comparator decision deck already did.
