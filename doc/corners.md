@@ -329,7 +329,7 @@ At wake the mirror gate of the tail comes back first. It starts at vdd and is wi
 
 The whole-circuit sleep bench agrees: with 16 cycles it read vbias 4.8 mV (ss_cold) to 5.2 mV (ff_hot) below its level before sleep, and vcm 26 to 46 mV above.
 
-vcm and vlsb only move the common mode of the top plates and the level of the P LSB node at the sampling instant, which the differential charge does not see. vbias moves the gates' common mode, and through the pair's mismatch that moves the offset. We measured it with a copy of the comparator offset deck in which power_down falls W cycles before cycle 0 of the conversion, with the top switch and 1.2 pF of array on each top plate, and a binary search down to 2.4 uV. Shifts of the trip point against W = 96, at the top plates, on samples 1 and 2:
+vcm and vlsb only move the common mode of the top plates and the level of the P LSB node at the sampling instant, which the differential charge does not see. vbias moves the gates' common mode, and through the pair's mismatch that moves the offset. We measured it with a copy of the comparator offset deck in which power_down falls W cycles before cycle 0 of the conversion, with the top switch and 1.2 pF of array on each top plate, and a binary search down to 2.4 uV. This copy and the block deck above ran in ngspice on signoff's header of each corner (samples from `signoff sim signoff/skybisar.toml preamp_hysteresis --samples 2`, tt moved to 27 C) and are not kept in the repository. Shifts of the trip point against W = 96, at the top plates, on samples 1 and 2:
 
 | W | tt (uV) | ss_cold (uV) | ff_hot (uV) |
 |---|---|---|---|
@@ -344,7 +344,7 @@ We recommend WAKE_CYCLES = 48 (3 us). vbias is then within 1.1 mV of its level a
 
 ## Idle while tracking
 
-The preamplifier's sleep pin could also turn it off during cycles 0 to 3 of every conversion and back on at the rising edge of cycle 4, 31 ns before the gate reset opens and 94 ns before the first decision. We measured this on copies of the comparator decision and comparator offset decks with the pin driven that way and compared them with the same decks and the pin low. The logic was not changed for it.
+The preamplifier's sleep pin could also turn it off during cycles 0 to 3 of every conversion and back on at the rising edge of cycle 4, 31 ns before the gate reset opens and 94 ns before the first decision. We measured this on copies of the comparator decision and comparator offset decks with the pin driven that way and compared them with the same decks and the pin low. The logic was not changed for it, and the two copies, run in ngspice on signoff's header of each corner as above, are not kept in the repository.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
