@@ -23,7 +23,7 @@ xsleep_p awake sleep vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0
 * the reference device nor the tail conducts.
 xreference bias bias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58  $ 1/10 of the tail; l 1 keeps the ratio near 9 at low tail Vsd
 xresistor bias reference_foot vss sky130_fd_pr__res_high_po w=0.35 l=110  $ 110 kohm: 6 uA reference, 53 uA tail at tt
-xfoot reference_foot awake vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ 2 um: at most 2.6 mV of drop, 0.3 % of the resistor's drop
+xfoot reference_foot awake vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58  $ 8 um: at most 1.1 mV of drop, 0.1 % of the resistor's
 xpark bias awake vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ minimum: only holds the mirror gate, no current once the reference is cut
 xtail tail bias vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 as=23.2 ad=23.2 ps=160.58 pd=160.58  $ W/L 80: Vdsat 0.09 V against 0.19 V Vsd at ss_cold
 
