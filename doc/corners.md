@@ -270,10 +270,10 @@ While power_down is high the preamplifier, its reference and the replica of vcm_
 
 | Device | Cell | Size | In sleep | Why |
 |---|---|---|---|---|
-| xfoot | preamp | NMOS 2/0.15 | off | cuts the 110 kohm reference from vss; drops at most 2.6 mV awake, 0.3 % of the resistor's drop |
+| xfoot | preamp | NMOS 8/0.15 | off | cuts the 110 kohm reference from vss; drops at most 1.1 mV awake, 0.1 % of the resistor's drop |
 | xpark | preamp | PMOS 0.42/0.15 | on | holds the mirror gate at vdd, so the reference device and the 80 um tail are off |
 | xsleep_n, xsleep_p | preamp | 0.42/0.15, 0.84/0.5 | | input inverter for xfoot and xpark |
-| xheader | vcm_divider | PMOS 14/0.5 | off | cuts the replica from vdd; drops 1.2 to 2.4 mV awake |
+| xheader | vcm_divider | PMOS 14/0.5 | off | cuts the replica from vdd; drops 1.3 to 2.2 mV awake |
 | xsleep1, xsleep2 | vcm_divider | 0.42/0.15 and 0.84/0.5, 0.42/0.15 and 0.84/0.15 | | input buffer for xheader |
 
 The header sits between vdd and the replica's source because a PMOS between the replica and its resistors would not pass the 0.7 V of the replica node at ss_cold. With the header open the 441 kohm chain pulls vbias, and through the closed gate reset the preamplifier gates, to within 20 mV of vss. The PMOS that are off through the whole of sleep are 0.5 um long, because at l 0.15 each leaks about 0.15 uA at ff_hot.
@@ -304,14 +304,14 @@ The changes leave the comparator as it was. Before and after, with nominal devic
 
 | Figure | Before | After |
 |---|---|---|
-| preamp_gain at ff_hot, 125 C | 4.6200 | 4.6143 |
-| preamp_gain at ff_hot, 125 C, 1.62 V | 4.0910 | 4.0854 |
-| comparator noise at ff_hot, 125 C (mV rms) | 0.30001 | 0.30034 |
-| tail Vsd at tt, -40 C (V) | 0.2465 | 0.2477 |
-| hysteresis at tt (mV) | 0.01286 | 0.01288 |
+| preamp_gain at ff_hot, 125 C | 4.6200 | 4.6174 |
+| preamp_gain at ff_hot, 125 C, 1.62 V | 4.0910 | 4.0885 |
+| comparator noise at ff_hot, 125 C (mV rms) | 0.30001 | 0.30013 |
+| tail Vsd at tt, -40 C (V) | 0.2465 | 0.2476 |
+| hysteresis at tt (mV) | 0.01286 | 0.01287 |
 | conversion at tt | 8 codes exact, 0.137 mW | 8 codes exact, 0.1366 mW, 11.4 s per us |
 
-The gain falls by 0.13 % because the header lowers vbias by about 2 mV and the foot switch takes up to 0.3 % of the reference current. The noise and gain rows came from `signoff sim signoff/skybisar.toml comparator_noise --corner tt,ff_hot` and the hysteresis from `signoff sim signoff/skybisar.toml preamp_hysteresis --corner tt --samples 0`, on this revision and on a copy of the commit before it. With samples the hysteresis row reads 0.0117 to 0.0136 mV at tt, but its mismatch draws moved, because the new devices in vcm_divider come before the preamplifier in netlist order. The conversion ran on a copy with the new cells and the logic before its sleep ports (power_down tied to sleep), because the merged logic holds valid low through the fill after trim_load and the conversion bench still expects codes during it.
+The gain falls by 0.06 %, through the foot switch's drop: with a 2 um foot it fell by 0.13 %, with a 40 um foot by 0.03 %, and a header ten times wider changed nothing. The noise and gain rows came from `signoff sim signoff/skybisar.toml comparator_noise --corner tt,ff_hot` and the hysteresis from `signoff sim signoff/skybisar.toml preamp_hysteresis --corner tt --samples 0`, on this revision and on a copy of the commit before it. With samples the hysteresis row reads 0.0117 to 0.0136 mV at tt, but its mismatch draws moved, because the new devices in vcm_divider come before the preamplifier in netlist order. The conversion ran on a copy with the new cells and the logic before its sleep ports (power_down tied to sleep), because the merged logic holds valid low through the fill after trim_load and the conversion bench still expects codes during it.
 
 ### Wake count
 
@@ -340,7 +340,7 @@ vcm and vlsb only move the common mode of the top plates and the level of the P 
 
 Sample 2 carries an offset of -5.0 mV (1.4 sigma), sample 1 +3.5 mV, and the shift grows with the part of the offset that depends on the common mode. Scaled from sample 2 to a 4 sigma offset, 16 cycles move the trip point by up to 0.1 LSB at ff_hot and 32 cycles by 0.04 LSB. The gates also start the first conversion that much lower, and the gate floor on the extracted array at ss_cold has only 5 mV to spare.
 
-We recommend WAKE_CYCLES = 48 (3 us). vbias is then within 1.1 mV of its level at every corner, the trip point moves by about 0.02 LSB at a 4 sigma offset, and the gate floor keeps its margin. The first code after the wake was exact with 16 cycles at all three corners, so 16 is enough for the planted input of the sleep bench but not for the margins above.
+We recommend WAKE_CYCLES = 48 (3 us). vbias is then within 1.1 mV of its level at every corner, the trip point moves by about 0.02 LSB at a 4 sigma offset, and the gate floor keeps its margin. The first code after the wake was exact with 16 cycles at all three corners, so 16 is enough for the planted input of the sleep bench but not for the margins above. A copy of the project with WAKE_CYCLES at 48 ran the sleep bench at ss_cold (with the 2 um foot switch of an earlier cut): the first code was exact after 67 cycles, with vbias 1.09 mV below and vcm 5.6 mV above their levels before sleep, in 216 s of CPU.
 
 ## Idle while tracking
 
