@@ -290,15 +290,15 @@ The transient starts settled as the trim bench does (0.51 us of reset), loads th
 
 | Corner | vdd in sleep (uA) | Code before sleep | Rule with the words | Zero words | First code after wake | Error (LSB) | Wake cycles | CPU (s) | s per us |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.0170 | 513 | 513 | 511 | 513 | 0 | 35 | 200 | 12.8 |
-| ss_cold | 0.0063 | 513 | 513 | 511 | 513 | 0 | 35 | 209 | 13.4 |
-| ff_hot | 9.39 | 518 | 518 | 516 | 518 | 0 | 35 | 211 | 13.5 |
+| tt | 0.0170 | 513 | 513 | 511 | 513 | 0 | 35 | 183 | 11.7 |
+| ss_cold | 0.0063 | 513 | 513 | 511 | 513 | 0 | 35 | 231 | 14.7 |
+| ff_hot | 9.39 | 518 | 518 | 516 | 518 | 0 | 35 | 188 | 12.0 |
 
-The command was `signoff sim signoff/skybisar.toml sleep --corner C`, one corner a call, with the logic's WAKE_CYCLES at 16. The input is +2.55 mV at tt and ss_cold and +14.16 mV at ff_hot, 0.27 to 0.34 LSB from the nearest transition of any prediction. 35 cycles are 2 synchroniser edges, the power_down flop, 16 cycles of tracking and one conversion. The rows sleep_current (0.5 uA at tt and ss_cold), sleep_current_hot (10 uA at ff_hot) and wake_code (1 LSB at all three) read this bench.
+The command was `signoff sim signoff/skybisar.toml sleep --corner C`, one corner a call, with the logic's WAKE_CYCLES at 16, on a machine that other runs shared (the ss_cold run beside the fault check). The input is +2.55 mV at tt and ss_cold and +14.16 mV at ff_hot, 0.27 to 0.34 LSB from the nearest transition of any prediction. 35 cycles are 2 synchroniser edges, the power_down flop, 16 cycles of tracking and one conversion. The rows sleep_current (0.5 uA at tt and ss_cold), sleep_current_hot (10 uA at ff_hot) and wake_code (1 LSB at all three) read this bench.
 
 At ff_hot the 9.39 uA is leakage of devices that are off in sleep, mostly short PMOS. Block decks in the sleep state at ff_hot put 5.6 uA in the 28 sampling switches (their input inverters' pull-ups and the well switches to vdd, 0.7 uA of which flows out through the input pins), 2.9 uA in the 36 drivers, 0.15 uA in top_switch and 1.1 uA in the preamplifier, the divider and the latch together. The row keeps 6 % of margin there, so a later change to the switches or drivers must watch it.
 
-The planted fault reference_left_on ties the gate of xfoot to vdd, so the reference resistor stays on in sleep and draws its current from vdd through xpark. Applied to a copy of the project, the sleep bench at tt read 14.96 uA against 0.5 uA, and the codes were still exact.
+The planted fault reference_left_on ties the gate of xfoot to vdd, so the reference resistor stays on in sleep and draws its current from vdd through xpark. Applied to a copy of the project, the sleep bench at tt read 14.99 uA against 0.5 uA, and the codes were still exact.
 
 The changes leave the comparator as it was. Before and after, with nominal devices:
 
@@ -309,7 +309,7 @@ The changes leave the comparator as it was. Before and after, with nominal devic
 | comparator noise at ff_hot, 125 C (mV rms) | 0.30001 | 0.30013 |
 | tail Vsd at tt, -40 C (V) | 0.2465 | 0.2476 |
 | hysteresis at tt (mV) | 0.01286 | 0.01287 |
-| conversion at tt | 8 codes exact, 0.137 mW | 8 codes exact, 0.1366 mW, 11.4 s per us |
+| conversion at tt | 8 codes exact, 0.137 mW | 8 codes exact, 0.1369 mW, 13.5 s per us |
 
 The gain falls by 0.06 %, through the foot switch's drop: with a 2 um foot it fell by 0.13 %, with a 40 um foot by 0.03 %, and a header ten times wider changed nothing. The noise and gain rows came from `signoff sim signoff/skybisar.toml comparator_noise --corner tt,ff_hot` and the hysteresis from `signoff sim signoff/skybisar.toml preamp_hysteresis --corner tt --samples 0`, on this revision and on a copy of the commit before it. With samples the hysteresis row reads 0.0117 to 0.0136 mV at tt, but its mismatch draws moved, because the new devices in vcm_divider come before the preamplifier in netlist order. The conversion ran on a copy with the new cells and the logic before its sleep ports (power_down tied to sleep), because the merged logic holds valid low through the fill after trim_load and the conversion bench still expects codes during it.
 
