@@ -315,7 +315,7 @@ The gain falls by 0.06 %, through the foot switch's drop: with a 2 um foot it fe
 
 ### Wake count
 
-At wake the mirror gate of the tail comes back first. It starts at vdd and is within 0.1 mV of its level two cycles after power_down falls, so the tail current is back by then at every corner. vbias, and with it the gates and the tail node, climbs from near vss through the replica chain. The gates then push 2 x 0.5 pF times vbias into vcm through the coupling capacitors and the closed top switch, which lifts vcm by 60 to 115 mV, and vcm returns with the divider's time constant of about 1 us. vbias follows vcm back through the same capacitors, so it settles at that pace too. The table gives each node's distance from its settled level at the sampling instant of the first conversion, W cycles after power_down falls (a block deck of vcm_divider, preamp, latch and top_switch with 1.2 pF of array on each top plate, nominal devices):
+At wake the mirror gate of the tail comes back first. It starts at vdd and is within 0.1 mV of its level two cycles after power_down falls, so the tail current is back by then at every corner. vbias, and with it the gates and the tail node, climbs from near vss through the replica chain. The gates then push 2 x 0.5 pF times vbias into vcm through the coupling capacitors and the closed top switch, which lifts vcm by 60 to 115 mV, and vcm returns with the divider's time constant of about 1 us. vbias follows vcm back through the same capacitors, so it settles at that pace too. The table gives each node's distance from its settled level at the sampling instant of the first conversion, W cycles after power_down falls (a block deck of vcm_divider, preamp, latch and top_switch with 1.2 pF of array on each top plate, nominal devices, run on the first cut of the sleep switches with a 4 um header at l 0.15):
 
 | W | vbias, tt / ss_cold / ff_hot (mV) | vcm, tt / ss_cold / ff_hot (mV) |
 |---|---|---|
