@@ -91,3 +91,13 @@ Each entry is a failure met while designing, with its cause and the fix that sta
 ## Trim
 
 **Trim search clipped at 5 sigma of comparator offset.** The search covers 0 to 15.5 LSB about a fixed pedestal of 8 LSB, so an offset of 8.7 LSB (the 64-sample mean less 5 sigma) and a 2 LSB difference overran its top. With the offset planted on the preamplifier pair (−18.55 mV at the top plates) and 2 LSB on P7, P7 read +0.5 LSB against +1.88 LSB in the netlist. A first test conversion now measures the offset and the differences are searched about a pedestal of 0, 8 or 16 LSB, whichever leaves the least offset. The same case reads +2.0 LSB, and the row trim_offset_known_answer holds it (Behavioural model, "Centred trim pedestal").
+
+## Sleep
+
+**A block deck read 26 to 98 uA in sleep.** The preamplifier, divider and latch alone drew the preamplifier's running current at ff_hot with everything off. The latch's NOR pair sat balanced in the operating point with comp_clk low, and nothing in the transient moved it. The deck now fires the latch once before sleep, and it reads 1.1 uA at ff_hot. The whole-circuit bench leaves the latch as the last conversion set it.
+
+**Leakage of the sleep switches at ff_hot.** The whole circuit first read 9.86 uA in sleep at ff_hot against 10 uA. The replica header (4 um at l 0.15) and the two sleep inverters' PMOS, all off through sleep, leaked 0.47 uA of it. They are now l 0.5 (the header 14 um wide, for the same drop).
+
+**Sleep edges lost past 10 us.** The bench's PWL writer prints four digits, so beyond 10 us a 0.2 ns edge became two points at the same time and the edge time moved by up to 0.5 ns. The sleep source is written with seven digits. The other sources still use the four-digit writer.
+
+**Input load maxima read zero.** In the input load deck an `if` or a `gt` between two vectors read false in every pass of a loop that calls `reset`, so the largest capacitance stayed at its starting 0. The deck keeps its maxima with abs(), as the comparator decision deck already did.
