@@ -11,6 +11,9 @@ FIRST_RISE = 62.5e-9  # clock rising edges at FIRST_RISE + k * CLOCK_PERIOD
 # their power-up charge (time constant about 0.9 us) before the first sample.
 RESET_LOW = (2e-9, 3.01e-6)
 TRIM_LOAD = (2.9e-6, 3.4e-6)
+# The logic rebuilds its assembly table from the words after trim_load and flags no conversion valid
+# that begins before the table is complete.
+FILL_CYCLES = 131
 INPUT_SOURCE_OHM = 100
 REFERENCE_SOURCE_OHM = 50
 CLOCK_SOURCE_OHM = 50

@@ -10,7 +10,6 @@ from skybisar import array_netlist, bench, codes, conversion, spice, trim, trim_
 ARRAY_COPY = spice.ROOT / "tests" / "cases" / "cdac_array_planted.spice"
 MARGIN_LSB = 0.3  # inputs sit this far either side of a transition
 TRANSITIONS = 4  # transitions moved by the words, the largest moves first
-FILL_CONVERSIONS = 9  # conversions during the table fill after trim_load
 GRID = 64  # steps per LSB when the transitions are located
 
 
@@ -136,11 +135,8 @@ def main():
     misses = {}
     model_differences = {}
     for label, words in (("words", word_list), ("zero", zero)):
-        # The logic rebuilds its assembly table from the words during the first conversions
-        fill = [inputs[0]] * FILL_CONVERSIONS
-        results, run_log, _, run_cpu, _ = conversion.convert(fill + inputs, words, folder, f"conversion_{label}",
+        results, run_log, _, run_cpu, _ = conversion.convert(inputs, words, folder, f"conversion_{label}",
                                                              netlist, capacitance_prints(array))
-        results = results[FILL_CONVERSIONS:]
         cpu += run_cpu
         run_weights = weights(trim_bench.reference(run_log, array))
         if not np.allclose(run_weights, component_weights, rtol=0, atol=1e-6):
