@@ -81,6 +81,8 @@ module tb_sar_logic;
   int          ref_target = 0, test_target = 0;
 
   int          mismatches = 0, checks = 0;
+  int          sleeps = 0, wake_codes = 0;
+  bit          wake_pending = 0;
 
   function automatic bit test_keep(input logic [17:0] plates);
     test_keep = test_value(plates) - test_value(ref_a) <= ref_target;
@@ -251,6 +253,10 @@ module tb_sar_logic;
              {want_track, !want_track, want_sample, want_comp_clk, want_valid, asleep});
       bad = 1;
     end
+    if (wake_pending && !ref_test && want_valid && !second_half) begin
+      wake_pending = 0;
+      if (ref_code_known) wake_codes++;
+    end
     if (ref_code_known && code !== ref_code) begin
       report("code", code, ref_code);
       bad = 1;
@@ -332,8 +338,25 @@ module tb_sar_logic;
     end
   endtask
 
+  // sleep rises just after the given cycle begins and falls hold_cycles
+  // later. A second sleep may follow during the wake count.
+  task automatic sleep_phase(input bit test, input int at_cycle, input int hold_cycles, input int again_after = 0);
+    wait_cycle(test, at_cycle);
+    sleep = 1'b1;
+    repeat (hold_cycles) @(cycle_start);
+    sleep = 1'b0;
+    if (again_after > 0) begin
+      repeat (again_after) @(cycle_start);
+      sleep = 1'b1;
+      repeat (2) @(cycle_start);
+      sleep = 1'b0;
+    end
+    sleeps++;
+    wake_pending = 1;
+  endtask
+
   // Mode changes land on the edges around the sampling instant or in mid-trial
-  task automatic test_phase(input int enter_cycle, input int leave_cycle);
+  task automatic test_phase(input int enter_cycle, input int leave_cycle, input bit with_sleep = 0);
     wait_cycle(0, enter_cycle);
     test_mode = 1'b1;
     test_a = 18'h00010;
@@ -344,6 +367,13 @@ module tb_sar_logic;
     test_conversions++;
 
     run_test_conversions(18'h00010, 18'h00020, 18'h003f0, 40, 2);
+    if (with_sleep) begin
+      sleep_phase(1, 5, 30);
+      wait_cycle(1, 0);
+      sleep_phase(1, 8, 1);
+      wait_cycle(1, 0);
+      test_conversions += 2;
+    end
     run_test_conversions(18'h20000, 18'h00000, 18'h003ff, 300, 2);
     run_test_conversions(18'h00000, 18'h20001, 18'h00021, 5, 2);
     run_test_conversions(18'h1ffff, 18'h0000f, 18'h3fc00, 0, 2);
@@ -380,6 +410,11 @@ module tb_sar_logic;
         trim_pending = 0;
         conversion_checked = 0;
         apply_trim();
+        if (conversions >= 3000 && conversions < 4096) begin
+          // Sleep during the fill: the fill begins again after the wake
+          repeat (3) wait_cycle(0, 0);
+          sleep_phase(0, 6, 20);
+        end
         repeat (FILL_CONVERSIONS) wait_cycle(0, 0);
         finding_set = words[0] == 1 && words[7] == -2 && words[11] == 1 && words[12] == -2;
         for (int i = 0; i < 13; i++) finding_words[i] = words[i];
@@ -392,13 +427,27 @@ module tb_sar_logic;
       conversion_checked = 1;
       conversions++;
 
+      // Sleep at several points of a checked conversion, which is then run
+      // again after the wake
+      if (conversions > 64 && conversions % 256 == 100 && sleeps < 12) begin
+        case (sleeps % 6)
+          0: sleep_phase(0, 7, 40);
+          1: sleep_phase(0, 2, 5);
+          2: sleep_phase(0, 13, 1);
+          3: sleep_phase(0, 14, 24);
+          4: sleep_phase(0, 0, 8, 6);
+          5: sleep_phase(0, 11, 3, 17);
+        endcase
+        wait_cycle(0, 0);
+      end
+
       // Test phases after the first two sets, on conversions that are not checked
       if (conversions == 1024 || conversions == 2048) begin
         wait_cycle(0, 0);
         conversion_checked = 0;
         conversion_input = 10'h155;
         if (conversions == 1024) test_phase(3, 1);
-        else                     test_phase(9, 6);
+        else                     test_phase(9, 6, 1);
       end
     end
 
@@ -409,6 +458,8 @@ module tb_sar_logic;
     $display("conversions = %0d", conversions);
     $display("test_conversions = %0d", test_conversions);
     $display("checks = %0d", checks);
+    $display("sleeps = %0d", sleeps);
+    $display("first_valid_codes_after_wake = %0d", wake_codes);
     $display("finding9_worst_error_sixteenths = %0d", finding_worst);
     $display("mismatches = %0d", mismatches);
     $finish;

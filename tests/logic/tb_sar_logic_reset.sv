@@ -57,6 +57,14 @@ module tb_sar_logic_reset;
     #90ns rst_n = 1'b1;
     watch_after_release();
 
+    // Third reset with sleep held high through it, then the wake
+    sleep = 1'b1;
+    #13.9ns rst_n = 1'b0;
+    #120ns rst_n = 1'b1;
+    watch_after_release();
+    sleep = 1'b0;
+    watch_after_release();
+
     $display("unknown_outputs = %0d", $countones(unknown));
     $finish;
   end
