@@ -24,16 +24,11 @@ module sar_logic #(
 );
 
   localparam int LEVEL_WIDTH = 11;   // sum of two words
-  localparam int OPTION_WIDTH = 12;  // sum of three words
-  localparam int PAIR_WIDTH = 13;    // sum of two options
   localparam int RUNNING_WIDTH = 14; // sum of all 13 words
+  localparam int ENTRY_WIDTH = 6;    // site flags of one table entry
 
   function automatic logic [LEVEL_WIDTH-1:0] widen_word(input logic [9:0] value);
     return {{(LEVEL_WIDTH - 10){value[9]}}, value};
-  endfunction
-
-  function automatic logic [OPTION_WIDTH-1:0] widen_level(input logic [LEVEL_WIDTH-1:0] value);
-    return {{(OPTION_WIDTH - LEVEL_WIDTH){value[LEVEL_WIDTH-1]}}, value};
   endfunction
 
   function automatic logic [9:0] highest_set(input logic [9:0] bits);
@@ -78,7 +73,8 @@ module sar_logic #(
   // The words are read straight from the trim pins, and only while the
   // assembly table is filled after a trim_load pulse. trim must therefore hold
   // still from trim_load until the fill ends. The SDC takes the pins out of
-  // timing for the same reason.
+  // timing for the same reason, and nothing that reads them switches while
+  // conversions run.
   logic [2:0]                  load_sync;
   logic                        fill_request;
   logic [12:0][9:0]            word;              // P3, P4, S0, P5, S1, ..., P9, S5
@@ -100,32 +96,6 @@ module sar_logic #(
       primary_word[j]   = word[2*j-1];
       secondary_word[j] = word[2*j];
       level_value[j]    = widen_word(word[2*j-1]) + widen_word(word[2*j]);
-    end
-  end
-
-  // PAIR ORDER
-  // |r + a| <= |r + b| exactly when (a - b) * (2r + a + b) <= 0. The sign and
-  // zero of a - b are fixed by the words. Every stage rebuilds the option
-  // values and pair sums after its own mux, so the words are carried to the
-  // stages instead of three options and three pair sums for every level.
-  logic [6:1][2:0] pair_below, pair_equal;
-
-  always @* begin
-    for (int j = 1; j <= 6; j++) begin
-      logic [OPTION_WIDTH-1:0] primary, secondary, below;
-      logic [OPTION_WIDTH-1:0] both_minus_primary, both_minus_secondary, primary_minus_secondary;
-
-      primary   = widen_level(widen_word(primary_word[j]));
-      secondary = widen_level(widen_word(secondary_word[j]));
-      below     = widen_level(level_value[j-1]);
-
-      both_minus_primary      = secondary - below;
-      both_minus_secondary    = primary - below;
-      primary_minus_secondary = primary - secondary;
-
-      pair_below[j] = {primary_minus_secondary[OPTION_WIDTH-1], both_minus_secondary[OPTION_WIDTH-1],
-                       both_minus_primary[OPTION_WIDTH-1]};
-      pair_equal[j] = {primary_minus_secondary == '0, both_minus_secondary == '0, both_minus_primary == '0};
     end
   end
 
@@ -241,181 +211,133 @@ module sar_logic #(
       remaining    <= remaining & ~trial_bit;
       test_decided <= trial_bit;
     end
-
   // ASSEMBLY TABLE
   // The assembly of a trial code depends on code[9:3] and the words alone, so
-  // the site decisions of all 128 values are worked out once after each load
-  // and read twice a cycle. During conversions the compare-select stages hold
-  // still and only the read ports switch. An entry holds a primary and a
-  // secondary flag for each of the three stages, and both flags low take both
-  // components, which is every decision of zero words and the reset value.
-  localparam int ENTRIES = 128;
-
-  logic [6*ENTRIES-1:0] decisions;          // entry k in bits 6k to 6k+5
-  logic [1:0][9:0]      candidate_code;     // 1: current trial bit kept, 0: cleared
-  logic [1:0][17:0]     candidate_plates;
+  // the entries of all 128 values are worked out once after each load and
+  // held in latches. The two candidates of the trials of bits 9 to 5 have
+  // code[4:3] = 00 and are read from those 32 entries. From the trial of bit 4
+  // on, code[9:6] is decided and both candidates lie in the row of 8 entries
+  // that it selects, so the row read only moves when a decision lands.
+  logic [1:0][9:0]             candidate_code;    // 1: current trial bit kept, 0: cleared
+  logic [1:0][ENTRY_WIDTH-1:0] picked;
+  logic [1:0][17:0]            candidate_plates;
+  logic                        table_filled, entry_done;
+  logic [6:0]                  fill_msb;
+  logic [ENTRY_WIDTH-1:0]      fill_entry, finished_entry;
 
   assign candidate_code[1] = known | trial_bit | lead[10:1];
   assign candidate_code[0] = known | lead[10:1];
 
+  logic [4:0] early_code, in_flight;
+  logic [3:0] early_index;
+
+  assign early_code = known[9:5] | lead[10:6];
+  assign in_flight  = trial_bit[9:5];
+
+  always @* begin
+    logic passed;
+    passed = 1'b0;
+    for (int i = 0; i < 4; i++) begin
+      passed         = passed | in_flight[i];
+      early_index[i] = passed ? early_code[i+1] : early_code[i];
+    end
+  end
+
+  sar_assembly_table #(.WIDTH(ENTRY_WIDTH)) assembly (
+    .write_clk(fill_clk), .write_enable(entry_done), .write_index(fill_msb), .write_data(finished_entry),
+    .filled(table_filled), .row(known[9:6]), .late(cycle >= 4'd9),
+    .early_index(early_index),
+    .column({candidate_code[1][5:3], candidate_code[0][5:3]}),
+    .entry(picked)
+  );
+
   for (genvar x = 0; x < 2; x++) begin : candidate
-    logic [5:0]  picked;
     logic [12:0] plates;
 
-    assign picked = decisions[6*candidate_code[x][9:3] +: 6];
-
     sar_plates build (
-      .msb(candidate_code[x][9:3]), .primary(picked[2:0]), .secondary(picked[5:3]), .plates(plates)
+      .msb(candidate_code[x][9:3]), .primary(picked[x][2:0]), .secondary(picked[x][5:3]), .plates(plates)
     );
 
     assign candidate_plates[x] = {1'b0, plates, candidate_code[x][2:0], 1'b0};
   end
 
   // TABLE FILL
-  // Two stages, one entry a cycle: the first decides the site of the highest
-  // level, the second the sites below it and writes the entry. A new load
-  // restarts the fill from entry 0.
-  // Sleep stops a fill, and the fill begins again from entry 0 at the edge
-  // that sees asleep low. fill_wanted stays high from trim_load until the
-  // last entry is written.
-  logic                     fill_wanted, fill_begin, filling, writing;
-  logic [6:0]               fill_msb, write_msb;
-  logic [RUNNING_WIDTH-1:0] fill_running, write_running;
-  logic                     fill_primary, fill_secondary, write_primary, write_secondary;
-  logic [5:0]               write_decisions;
+  // One entry every ten cycles through one site datapath: seven steps add up
+  // the levels that are fixed, then one step for each of the three sites
+  // from the highest down. The last step hands the finished entry to the
+  // table at the edge that ends it. Sleep stops a fill, and the fill begins
+  // again from entry 0 at the edge that sees asleep low. fill_wanted stays
+  // high from trim_load until the last entry is written.
+  localparam int FILL_STEPS = 10;
 
-  assign fill_begin = !asleep && (fill_request || (fill_wanted && !filling && !writing));
+  logic                     fill_wanted, fill_begin, filling, fill_last;
+  logic [3:0]               fill_step;      // 0 to 6: fixed levels, 7 to 9: sites
+  logic [6:0]               fixed_levels, select_level;
+  logic [2:0][6:0]          stage_level;
+  logic [RUNNING_WIDTH-1:0] fill_running, select_running, both_running, next_running;
+  logic                     primary_win, secondary_win;
+
+  assign fill_begin = !asleep && (fill_request || (fill_wanted && !filling));
+  assign entry_done = filling && fill_step == 4'(FILL_STEPS - 1);
+  assign fill_last  = entry_done && fill_msb == 7'd127;
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
-      fill_wanted <= 1'b0;
-      filling     <= 1'b0;
-      writing     <= 1'b0;
+      fill_wanted  <= 1'b0;
+      filling      <= 1'b0;
+      table_filled <= 1'b0;
     end else begin
-      fill_wanted <= fill_request || (fill_wanted && !(writing && write_msb == 7'd127));
-      filling     <= !asleep && (fill_begin || (filling && fill_msb != 7'd127));
-      writing     <= !asleep && filling && !fill_begin;
+      fill_wanted  <= fill_request || (fill_wanted && !fill_last);
+      filling      <= !asleep && (fill_begin || (filling && !fill_last));
+      table_filled <= table_filled || fill_last;
     end
 
   sar_clock_gate fill_gate (
-    .clk(clk), .enable(fill_begin || filling || writing), .gated_clk(fill_clk)
+    .clk(clk), .enable(fill_begin || filling), .gated_clk(fill_clk)
   );
 
   always_ff @(posedge fill_clk or negedge reset_n)
     if (!reset_n) begin
-      fill_msb        <= '0;
-      write_msb       <= '0;
-      write_running   <= '0;
-      write_primary   <= 1'b0;
-      write_secondary <= 1'b0;
+      fill_msb  <= '0;
+      fill_step <= '0;
+    end else if (fill_begin) begin
+      fill_msb  <= '0;
+      fill_step <= '0;
+    end else if (entry_done) begin
+      fill_msb  <= fill_msb + 7'd1;
+      fill_step <= '0;
     end else begin
-      fill_msb        <= fill_begin ? 7'd0 : fill_msb + 7'd1;
-      write_msb       <= fill_msb;
-      write_running   <= fill_running;
-      write_primary   <= fill_primary;
-      write_secondary <= fill_secondary;
+      fill_step <= fill_step + 4'd1;
     end
 
-  // First stage
-  if (1) begin : first_stage
-    logic [2:0][6:0]              stage_level;
-    logic [RUNNING_WIDTH-1:0]     fixed_sum;
-    logic [2:0][OPTION_WIDTH-1:0] option;
-    logic [2:0][PAIR_WIDTH-1:0]   pair;
-    logic [2:0]                   below, equal;
-
-    sar_site_decode decode (
-      .msb(fill_msb), .level_value(level_value),
-      .site(), .fixed(), .stage_level(stage_level), .fixed_sum(fixed_sum)
-    );
-
-    sar_site_words words (
-      .level(stage_level[0]), .primary_word(primary_word), .secondary_word(secondary_word),
-      .level_value(level_value), .pair_below(pair_below), .pair_equal(pair_equal),
-      .option(option), .pair(pair), .below(below), .equal(equal)
-    );
-
-    sar_compare_select select (
-      .running(fixed_sum), .option(option), .pair(pair), .below(below), .equal(equal),
-      .option_running(), .next_running(fill_running),
-      .primary_win(fill_primary), .secondary_win(fill_secondary)
-    );
+  always_ff @(posedge fill_clk) begin
+    fill_running <= fill_step <= 4'd6 ? both_running : next_running;
+    if (fill_step == 4'd7) {fill_entry[3], fill_entry[0]} <= {secondary_win, primary_win};
+    if (fill_step == 4'd8) {fill_entry[4], fill_entry[1]} <= {secondary_win, primary_win};
   end
 
-  // Second stage
-  if (1) begin : second_stage
-    logic [2:0][6:0]                   stage_level;
-    logic [2:0][RUNNING_WIDTH-1:0]     second_running;     // after both, primary, secondary
-    logic [2:0][OPTION_WIDTH-1:0]      second_option, third_option;
-    logic [2:0][PAIR_WIDTH-1:0]        second_pair, third_pair;
-    logic [2:0]                        second_below, second_equal, third_below, third_equal;
-    logic                              second_primary, second_secondary;
-    logic [2:0]                        third_primaries, third_secondaries;
-    logic                              third_primary, third_secondary;
+  assign finished_entry = {secondary_win, fill_entry[4:3], primary_win, fill_entry[1:0]};
 
-    sar_site_decode decode (
-      .msb(write_msb), .level_value(level_value),
-      .site(), .fixed(), .stage_level(stage_level), .fixed_sum()
-    );
+  sar_site_decode decode (
+    .msb(fill_msb), .site(), .fixed(fixed_levels), .stage_level(stage_level)
+  );
 
-    sar_site_words second_words (
-      .level(stage_level[1]), .primary_word(primary_word), .secondary_word(secondary_word),
-      .level_value(level_value), .pair_below(pair_below), .pair_equal(pair_equal),
-      .option(second_option), .pair(second_pair), .below(second_below), .equal(second_equal)
-    );
-
-    sar_compare_select second_site (
-      .running(write_running), .option(second_option), .pair(second_pair),
-      .below(second_below), .equal(second_equal),
-      .option_running(second_running), .next_running(),
-      .primary_win(second_primary), .secondary_win(second_secondary)
-    );
-
-    // The third site is decided for all three outcomes of the second and the
-    // outcome then picks one, which keeps the stage to two compares deep.
-    sar_site_words third_words (
-      .level(stage_level[2]), .primary_word(primary_word), .secondary_word(secondary_word),
-      .level_value(level_value), .pair_below(pair_below), .pair_equal(pair_equal),
-      .option(third_option), .pair(third_pair), .below(third_below), .equal(third_equal)
-    );
-
-    for (genvar option = 0; option < 3; option++) begin : third_site
-      sar_compare_select select (
-        .running(second_running[option]), .option(third_option), .pair(third_pair),
-        .below(third_below), .equal(third_equal),
-        .option_running(), .next_running(),
-        .primary_win(third_primaries[option]), .secondary_win(third_secondaries[option])
-      );
-    end
-
-    assign third_primary   = second_primary   ? third_primaries[1]
-                           : second_secondary ? third_primaries[2] : third_primaries[0];
-    assign third_secondary = second_primary   ? third_secondaries[1]
-                           : second_secondary ? third_secondaries[2] : third_secondaries[0];
-
-    assign write_decisions = {third_secondary, second_secondary, write_secondary,
-                              third_primary, second_primary, write_primary};
+  always @* begin
+    select_running = fill_step == 4'd0 ? '0 : fill_running;
+    case (fill_step)
+      4'd7:    select_level = stage_level[0];
+      4'd8:    select_level = stage_level[1];
+      4'd9:    select_level = stage_level[2];
+      default: select_level = fixed_levels & (7'd1 << fill_step[2:0]);
+    endcase
   end
 
-  // Entries
-  // Each entry has its own clock gate under the fill clock, so an entry's
-  // flops see one edge per fill and none while conversions run.
-  for (genvar k = 0; k < ENTRIES; k++) begin : table_entry
-    localparam logic [6:0] MSB = k;
-
-    logic       entry_clk;
-    logic [5:0] picked;
-
-    sar_clock_gate gate (
-      .clk(fill_clk), .enable(writing && write_msb == MSB), .gated_clk(entry_clk)
-    );
-
-    always_ff @(posedge entry_clk or negedge reset_n)
-      if (!reset_n) picked <= '0;
-      else          picked <= write_decisions;
-
-    assign decisions[6*k +: 6] = picked;
-  end
+  sar_site_select select (
+    .running(select_running), .level(select_level),
+    .primary_word(primary_word), .secondary_word(secondary_word), .level_value(level_value),
+    .both_running(both_running), .next_running(next_running),
+    .primary_win(primary_win), .secondary_win(secondary_win)
+  );
 
   // PLATES
   // Normal cycles 0 to 4 show the plates of code 0, all at vss on P.
@@ -531,24 +453,112 @@ module sar_logic #(
 
 endmodule
 
-// Sites, fixed levels and fixed-level sum of one trial code
-module sar_site_decode #(
-  parameter int LEVEL_WIDTH = 11,
-  parameter int RUNNING_WIDTH = 14
+// Latched assembly entries, written a row at a time and read through two ports
+module sar_assembly_table #(
+  parameter int WIDTH = 6
 ) (
-  input  logic [6:0]                  msb,
-  input  logic [6:0][LEVEL_WIDTH-1:0] level_value,
-  output logic [6:0]                  site,
-  output logic [6:0]                  fixed,
-  output logic [2:0][6:0]             stage_level,
-  output logic [RUNNING_WIDTH-1:0]    fixed_sum
+  input  logic                  write_clk,
+  input  logic                  write_enable,  // write_data holds the finished entry write_index
+  input  logic [6:0]            write_index,
+  input  logic [WIDTH-1:0]      write_data,
+  input  logic                  filled,        // entries read as zero until the first fill ends
+  input  logic [3:0]            row,           // decided code[9:6]
+  input  logic                  late,          // read from the row
+  input  logic [3:0]            early_index,   // code[9:5] of the candidates without the bit in flight
+  input  logic [1:0][2:0]       column,        // code[5:3] of each candidate
+  output logic [1:0][WIDTH-1:0] entry
 );
 
-  logic [6:0][RUNNING_WIDTH-1:0] fixed_term;
+  localparam int ROWS = 16;
+  localparam int ROW_WIDTH = 8 * WIDTH;
 
-  function automatic logic [RUNNING_WIDTH-1:0] widen(input logic [LEVEL_WIDTH-1:0] value);
-    return {{(RUNNING_WIDTH - LEVEL_WIDTH){value[LEVEL_WIDTH-1]}}, value};
-  endfunction
+  logic                       staging_clk;
+  logic [ROW_WIDTH-1:0]       staging;          // last eight finished entries, the newest on top
+  logic [ROWS*ROW_WIDTH-1:0]  stored;           // entry k in bits WIDTH*k and up
+  logic [ROW_WIDTH-1:0]       row_entries;
+
+  // Rows
+  // Finished entries shift into a staging row, and the eighth of a row opens
+  // that row's clock gate, so its latches take the staging row in the first
+  // half of the next cycle. A row sees one pulse per fill and none while
+  // conversions run. The latches have no reset. Reset clears filled instead,
+  // which reads every entry as zero, the assembly of zero words.
+  sar_clock_gate staging_gate (
+    .clk(write_clk), .enable(write_enable), .gated_clk(staging_clk)
+  );
+
+  always_ff @(posedge staging_clk)
+    staging <= {write_data, staging[ROW_WIDTH-1:WIDTH]};
+
+  for (genvar r = 0; r < ROWS; r++) begin : slot
+    localparam logic [3:0] INDEX = r;
+
+    logic                 row_clk;
+    logic [ROW_WIDTH-1:0] value;
+
+    sar_clock_gate gate (
+      .clk(write_clk), .enable(write_enable && write_index == {INDEX, 3'd7}), .gated_clk(row_clk)
+    );
+
+    always_latch
+      if (row_clk) value = staging;
+
+    assign stored[ROW_WIDTH*r +: ROW_WIDTH] = value;
+  end
+
+  // Early reads
+  // The candidates of the trials of bits 9 to 5 differ only in the bit in
+  // flight, and without it they are the trial code, which is 0000 for the
+  // first trial and otherwise a prefix, a one and zeros. Each port therefore
+  // needs 16 of the entries with code[4:3] = 00, placed by that index.
+  logic [1:0][16*WIDTH-1:0] early_entries;
+
+  for (genvar x = 0; x < 2; x++) begin : early_port
+    for (genvar index = 0; index < 16; index++) begin : early_slot
+      localparam int LOWEST = index == 0 ? 0 : $clog2(index & -index);
+      localparam logic [4:0] MSB_HIGH = index == 0 ? 5'b10000
+                                      : 5'(((index >> (LOWEST + 1)) << (LOWEST + 2)) | (x << (LOWEST + 1)) | (1 << LOWEST));
+      assign early_entries[x][WIDTH*index +: WIDTH] = stored[WIDTH*4*MSB_HIGH +: WIDTH];
+    end
+  end
+
+  // Read ports
+  // The row and early reads are AND-OR trees on decoded selects, which take
+  // less area than mux trees here.
+  logic [ROWS-1:0] row_select;
+  logic [15:0]     early_select;
+
+  assign row_select   = ROWS'(1) << row;
+  assign early_select = 16'(1) << early_index;
+
+  always @* begin
+    row_entries = '0;
+    for (int r = 0; r < ROWS; r++)
+      row_entries |= {ROW_WIDTH{row_select[r]}} & stored[ROW_WIDTH*r +: ROW_WIDTH];
+  end
+
+  for (genvar x = 0; x < 2; x++) begin : port
+    logic [WIDTH-1:0] early, late_entry;
+
+    always @* begin
+      early = '0;
+      for (int index = 0; index < 16; index++)
+        early |= {WIDTH{early_select[index]}} & early_entries[x][WIDTH*index +: WIDTH];
+    end
+
+    assign late_entry = row_entries[WIDTH*column[x] +: WIDTH];
+    assign entry[x]   = filled ? (late ? late_entry : early) : '0;
+  end
+
+endmodule
+
+// Sites and fixed levels of one trial code, and the site of each stage
+module sar_site_decode (
+  input  logic [6:0]      msb,
+  output logic [6:0]      site,
+  output logic [6:0]      fixed,
+  output logic [2:0][6:0] stage_level     // one-hot, highest site first, zero when there is none
+);
 
   function automatic logic [6:0] highest_level(input logic [6:0] levels);
     logic found;
@@ -570,65 +580,63 @@ module sar_site_decode #(
     stage_level[0] = highest_level(site);
     stage_level[1] = highest_level(site & ~stage_level[0]) & 7'b0011110;
     stage_level[2] = highest_level(site & ~stage_level[0] & ~stage_level[1]) & 7'b0000110;
-
-    for (int j = 0; j <= 6; j++)
-      fixed_term[j] = {RUNNING_WIDTH{fixed[j]}} & widen(level_value[j]);
   end
-
-  assign fixed_sum = fixed_term[0] + fixed_term[1] + fixed_term[2] + fixed_term[3]
-                   + fixed_term[4] + fixed_term[5] + fixed_term[6];
 
 endmodule
 
-// Option values and pair sums of the site at one level, built from its words
-module sar_site_words #(
+// One site: the option with the least |running + option|, ties to both then
+// primary. Level 0 takes part only in the sum of the fixed levels, through
+// both_running.
+module sar_site_select #(
   parameter int LEVEL_WIDTH = 11,
-  parameter int OPTION_WIDTH = 12,
-  parameter int PAIR_WIDTH = 13
+  parameter int RUNNING_WIDTH = 14
 ) (
-  input  logic [6:0]                     level,       // one-hot, zero when there is no site
-  input  logic [6:1][9:0]                primary_word, secondary_word,
-  input  logic [6:0][LEVEL_WIDTH-1:0]    level_value,
-  input  logic [6:1][2:0]                pair_below, pair_equal,
-  output logic [2:0][OPTION_WIDTH-1:0]   option,      // both, primary, secondary
-  output logic [2:0][PAIR_WIDTH-1:0]     pair,        // both-primary, both-secondary, primary-secondary
-  output logic [2:0]                     below,
-  output logic [2:0]                     equal
+  input  logic [RUNNING_WIDTH-1:0]    running,
+  input  logic [6:0]                  level,          // one-hot, zero when there is none
+  input  logic [6:1][9:0]             primary_word, secondary_word,
+  input  logic [6:0][LEVEL_WIDTH-1:0] level_value,
+  output logic [RUNNING_WIDTH-1:0]    both_running,
+  output logic [RUNNING_WIDTH-1:0]    next_running,
+  output logic                        primary_win,
+  output logic                        secondary_win
 );
 
-  logic [9:0]              primary, secondary;
-  logic [LEVEL_WIDTH-1:0]  lower;
-  logic [OPTION_WIDTH-1:0] primary_wide, secondary_wide, lower_wide;
+  logic [9:0]                         primary, secondary;
+  logic [LEVEL_WIDTH-1:0]             pair, lower;
+  logic signed [RUNNING_WIDTH-1:0]    both_error, shared, primary_error, secondary_error;
+  logic [RUNNING_WIDTH-1:0]           both_size, primary_size, secondary_size;
+  logic                               both_win;
 
   // Words of the site
   always @* begin
     primary   = '0;
     secondary = '0;
+    pair      = {LEVEL_WIDTH{level[0]}} & level_value[0];
     lower     = '0;
-    below     = '0;
-    equal     = '0;
     for (int j = 1; j <= 6; j++) begin
       primary   |= {10{level[j]}} & primary_word[j];
       secondary |= {10{level[j]}} & secondary_word[j];
+      pair      |= {LEVEL_WIDTH{level[j]}} & level_value[j];
       lower     |= {LEVEL_WIDTH{level[j]}} & level_value[j-1];
-      below     |= {3{level[j]}} & pair_below[j];
-      equal     |= {3{level[j]}} & pair_equal[j];
     end
   end
 
-  assign primary_wide   = {{(OPTION_WIDTH - 10){primary[9]}}, primary};
-  assign secondary_wide = {{(OPTION_WIDTH - 10){secondary[9]}}, secondary};
-  assign lower_wide     = {{(OPTION_WIDTH - LEVEL_WIDTH){lower[LEVEL_WIDTH-1]}}, lower};
+  // Errors of the three options and their sizes
+  assign both_error      = $signed(running) + $signed(pair);
+  assign shared          = $signed(running) + $signed(lower);
+  assign primary_error   = shared + $signed(primary);
+  assign secondary_error = shared + $signed(secondary);
 
-  assign option[0] = primary_wide + secondary_wide;
-  assign option[1] = primary_wide + lower_wide;
-  assign option[2] = secondary_wide + lower_wide;
+  assign both_size      = both_error[RUNNING_WIDTH-1] ? -both_error : both_error;
+  assign primary_size   = primary_error[RUNNING_WIDTH-1] ? -primary_error : primary_error;
+  assign secondary_size = secondary_error[RUNNING_WIDTH-1] ? -secondary_error : secondary_error;
 
-  for (genvar k = 0; k < 3; k++) begin : pair_sum
-    localparam int A = k == 2 ? 1 : 0;
-    localparam int B = k == 0 ? 1 : 2;
-    assign pair[k] = {option[A][OPTION_WIDTH-1], option[A]} + {option[B][OPTION_WIDTH-1], option[B]};
-  end
+  assign both_win      = both_size <= primary_size && both_size <= secondary_size;
+  assign primary_win   = !both_win && primary_size <= secondary_size;
+  assign secondary_win = !both_win && !primary_win;
+
+  assign both_running = both_error;
+  assign next_running = both_win ? both_error : primary_win ? primary_error : secondary_error;
 
 endmodule
 
@@ -644,8 +652,7 @@ module sar_plates (
   logic [2:0][6:0] stage_level;
 
   sar_site_decode decode (
-    .msb(msb), .level_value('0),
-    .site(site), .fixed(fixed), .stage_level(stage_level), .fixed_sum()
+    .msb(msb), .site(site), .fixed(fixed), .stage_level(stage_level)
   );
 
   always @* begin
@@ -665,48 +672,6 @@ module sar_plates (
       plates[2*j]   = fixed[j] | borrowed[j] | (site[j] & ~primary_pick[j]);
     end
   end
-
-endmodule
-
-// One compare-select stage: the option with the smallest |r + option| at one site
-module sar_compare_select #(
-  parameter int OPTION_WIDTH = 12,
-  parameter int PAIR_WIDTH = 13,
-  parameter int RUNNING_WIDTH = 14,
-  parameter int SUM_WIDTH = 15
-) (
-  input  logic [RUNNING_WIDTH-1:0]      running,
-  input  logic [2:0][OPTION_WIDTH-1:0]  option,          // both, primary, secondary
-  input  logic [2:0][PAIR_WIDTH-1:0]    pair,            // both-primary, both-secondary, primary-secondary
-  input  logic [2:0]                    below,
-  input  logic [2:0]                    equal,
-  output logic [2:0][RUNNING_WIDTH-1:0] option_running,  // after both, primary, secondary
-  output logic [RUNNING_WIDTH-1:0]      next_running,
-  output logic                          primary_win,
-  output logic                          secondary_win
-);
-
-  logic [SUM_WIDTH-1:0]      twice;
-  logic [2:0][SUM_WIDTH-1:0] test;
-  logic [2:0]                first_closer;
-  logic                      both_win;
-
-  // Comparisons, ties to both then primary
-  assign twice = {running, 1'b0};
-
-  for (genvar k = 0; k < 3; k++) begin : pair_test
-    assign test[k]           = twice + {{(SUM_WIDTH - PAIR_WIDTH){pair[k][PAIR_WIDTH-1]}}, pair[k]};
-    assign first_closer[k]   = equal[k] | (test[k] == '0) | (below[k] ^ test[k][SUM_WIDTH-1]);
-    assign option_running[k] = running + {{(RUNNING_WIDTH - OPTION_WIDTH){option[k][OPTION_WIDTH-1]}}, option[k]};
-  end
-
-  assign both_win      = first_closer[0] & first_closer[1];
-  assign primary_win   = ~both_win & first_closer[2];
-  assign secondary_win = ~both_win & ~primary_win;
-
-  assign next_running = ({RUNNING_WIDTH{both_win}} & option_running[0])
-                      | ({RUNNING_WIDTH{primary_win}} & option_running[1])
-                      | ({RUNNING_WIDTH{secondary_win}} & option_running[2]);
 
 endmodule
 

@@ -3,8 +3,8 @@ module tb_sar_logic;
 
   localparam realtime HALF_PERIOD = 31.25ns;
   localparam int      ERROR_PRINTS = 20;
-  localparam int      FILL_CONVERSIONS = 9;
-  localparam int      FILL_EDGES = 129;       // from the edge that begins a fill to the one that writes its last entry
+  localparam int      FILL_CONVERSIONS = 81;
+  localparam int      FILL_EDGES = 1280;      // from the edge that begins a fill to the one that writes its last entry
   localparam int      WAKE_CYCLES = 16;
 
   // PINS
