@@ -23,12 +23,24 @@ module sar_logic #(
   output logic         power_down
 );
 
-  localparam int LEVEL_WIDTH = 11;   // sum of two words
   localparam int RUNNING_WIDTH = 14; // sum of all 13 words
-  localparam int ENTRY_WIDTH = 6;    // site flags of one table entry
+  localparam int ENTRY_WIDTH = 5;    // three site choices, base 3
 
-  function automatic logic [LEVEL_WIDTH-1:0] widen_word(input logic [9:0] value);
-    return {{(LEVEL_WIDTH - 10){value[9]}}, value};
+  // An entry holds the choice at each stage (0 both, 1 primary, 2 secondary)
+  // as digits of a base-3 number, stage 0 lowest. This returns the primary
+  // flags in bits 2:0 and the secondary flags in bits 5:3.
+  function automatic logic [5:0] entry_flags(input int value);
+    for (int stage = 0; stage < 3; stage++) begin
+      entry_flags[stage]     = value % 3 == 1;
+      entry_flags[stage + 3] = value % 3 == 2;
+      value = value / 3;
+    end
+  endfunction
+
+  function automatic logic [5:0] decode_entry(input logic [ENTRY_WIDTH-1:0] value);
+    decode_entry = '0;
+    for (int code = 0; code < 27; code++)
+      if (value == ENTRY_WIDTH'(code)) decode_entry = entry_flags(code);
   endfunction
 
   function automatic logic [9:0] highest_set(input logic [9:0] bits);
@@ -78,8 +90,8 @@ module sar_logic #(
   logic [2:0]                  load_sync;
   logic                        fill_request;
   logic [12:0][9:0]            word;              // P3, P4, S0, P5, S1, ..., P9, S5
-  logic [6:1][9:0]             primary_word, secondary_word;
-  logic [6:0][LEVEL_WIDTH-1:0] level_value;
+  logic [6:0][9:0]             primary_word;      // P3 at level 0
+  logic [6:1][9:0]             secondary_word;
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) load_sync <= '0;
@@ -91,11 +103,10 @@ module sar_logic #(
   // Combinational blocks use always @* because Icarus 13 prints a warning for
   // every constant select inside always_comb.
   always @* begin
-    level_value[0] = widen_word(word[0]);
+    primary_word[0] = word[0];
     for (int j = 1; j <= 6; j++) begin
       primary_word[j]   = word[2*j-1];
       secondary_word[j] = word[2*j];
-      level_value[j]    = widen_word(word[2*j-1]) + widen_word(word[2*j]);
     end
   end
 
@@ -253,9 +264,12 @@ module sar_logic #(
 
   for (genvar x = 0; x < 2; x++) begin : candidate
     logic [12:0] plates;
+    logic [5:0]  flags;
+
+    assign flags = decode_entry(picked[x]);
 
     sar_plates build (
-      .msb(candidate_code[x][9:3]), .primary(picked[x][2:0]), .secondary(picked[x][5:3]), .plates(plates)
+      .msb(candidate_code[x][9:3]), .primary(flags[2:0]), .secondary(flags[5:3]), .plates(plates)
     );
 
     assign candidate_plates[x] = {1'b0, plates, candidate_code[x][2:0], 1'b0};
@@ -312,11 +326,11 @@ module sar_logic #(
 
   always_ff @(posedge fill_clk) begin
     fill_running <= fill_step <= 4'd6 ? both_running : next_running;
-    if (fill_step == 4'd7) {fill_entry[3], fill_entry[0]} <= {secondary_win, primary_win};
-    if (fill_step == 4'd8) {fill_entry[4], fill_entry[1]} <= {secondary_win, primary_win};
+    if (fill_step == 4'd7) fill_entry <= ENTRY_WIDTH'({secondary_win, primary_win});
+    if (fill_step == 4'd8) fill_entry <= fill_entry + ENTRY_WIDTH'(3 * {secondary_win, primary_win});
   end
 
-  assign finished_entry = {secondary_win, fill_entry[4:3], primary_win, fill_entry[1:0]};
+  assign finished_entry = fill_entry + ENTRY_WIDTH'(9 * {secondary_win, primary_win});
 
   sar_site_decode decode (
     .msb(fill_msb), .site(), .fixed(fixed_levels), .stage_level(stage_level)
@@ -334,7 +348,7 @@ module sar_logic #(
 
   sar_site_select select (
     .running(select_running), .level(select_level),
-    .primary_word(primary_word), .secondary_word(secondary_word), .level_value(level_value),
+    .primary_word(primary_word), .secondary_word(secondary_word),
     .both_running(both_running), .next_running(next_running),
     .primary_win(primary_win), .secondary_win(secondary_win)
   );
@@ -412,31 +426,21 @@ module sar_logic #(
 
   // CODE AND VALID
   // The last search decision of a test conversion reaches code straight from
-  // the decision flop during t9 and is folded into code_held at the next edge,
-  // so comp never has a second flop.
+  // the decision flop during t9, where test_decided holds the bit it decides,
+  // and is folded into code_held at the next edge, so comp never has a
+  // second flop.
   // whole is set when a normal conversion begins with the table complete and
   // cleared by test mode, sleep or a fill, so no code from a mixed table, a
   // test or an abandoned conversion is flagged. code holds through sleep.
-  logic [9:0] code_held, code_pending;
-  logic       whole;
+  logic [9:0] code_held;
+  logic       whole, search_ended;
 
   always_ff @(posedge code_clk or negedge reset_n)
-    if (!reset_n) begin
-      code_held    <= '0;
-      code_pending <= '0;
-    end else if (asleep) begin
-      code_held    <= code;
-      code_pending <= '0;
-    end else if (!test_active && cycle == 4'd15) begin
-      code_held    <= known;
-      code_pending <= '0;
-    end else if (test_active && test_request && cycle == 4'd8) begin
-      code_held    <= known;
-      code_pending <= trial_bit;
-    end else begin
-      code_held    <= code;
-      code_pending <= '0;
-    end
+    if (!reset_n)                                           code_held <= '0;
+    else if (asleep)                                        code_held <= code;
+    else if (!test_active && cycle == 4'd15)                code_held <= known;
+    else if (test_active && test_request && cycle == 4'd8)  code_held <= known;
+    else                                                    code_held <= code;
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
@@ -449,7 +453,8 @@ module sar_logic #(
       valid <= !asleep && !resting && !test_request && !test_active && cycle == 4'd15 && whole;
     end
 
-  assign code = code_held | (decision ? code_pending : 10'd0);
+  assign search_ended = test_active && cycle == 4'd9 && decision;
+  assign code         = code_held | (search_ended ? test_decided : 10'd0);
 
 endmodule
 
@@ -591,39 +596,43 @@ module sar_site_select #(
   parameter int LEVEL_WIDTH = 11,
   parameter int RUNNING_WIDTH = 14
 ) (
-  input  logic [RUNNING_WIDTH-1:0]    running,
-  input  logic [6:0]                  level,          // one-hot, zero when there is none
-  input  logic [6:1][9:0]             primary_word, secondary_word,
-  input  logic [6:0][LEVEL_WIDTH-1:0] level_value,
-  output logic [RUNNING_WIDTH-1:0]    both_running,
-  output logic [RUNNING_WIDTH-1:0]    next_running,
-  output logic                        primary_win,
-  output logic                        secondary_win
+  input  logic [RUNNING_WIDTH-1:0] running,
+  input  logic [6:0]               level,          // one-hot, zero when there is none
+  input  logic [6:0][9:0]          primary_word,   // P3 at level 0
+  input  logic [6:1][9:0]          secondary_word,
+  output logic [RUNNING_WIDTH-1:0] both_running,
+  output logic [RUNNING_WIDTH-1:0] next_running,
+  output logic                     primary_win,
+  output logic                     secondary_win
 );
 
-  logic [9:0]                         primary, secondary;
-  logic [LEVEL_WIDTH-1:0]             pair, lower;
-  logic signed [RUNNING_WIDTH-1:0]    both_error, shared, primary_error, secondary_error;
-  logic [RUNNING_WIDTH-1:0]           both_size, primary_size, secondary_size;
-  logic                               both_win;
+  logic [9:0]                      primary, secondary, lower_primary, lower_secondary;
+  logic signed [LEVEL_WIDTH-1:0]   pair, lower;
+  logic signed [RUNNING_WIDTH-1:0] both_error, shared, primary_error, secondary_error;
+  logic [RUNNING_WIDTH-1:0]        both_size, primary_size, secondary_size;
+  logic                            both_win;
 
-  // Words of the site
+  // Words of the site and of the level below
   always @* begin
-    primary   = '0;
-    secondary = '0;
-    pair      = {LEVEL_WIDTH{level[0]}} & level_value[0];
-    lower     = '0;
+    primary         = {10{level[0]}} & primary_word[0];
+    secondary       = '0;
+    lower_primary   = '0;
+    lower_secondary = '0;
     for (int j = 1; j <= 6; j++) begin
-      primary   |= {10{level[j]}} & primary_word[j];
-      secondary |= {10{level[j]}} & secondary_word[j];
-      pair      |= {LEVEL_WIDTH{level[j]}} & level_value[j];
-      lower     |= {LEVEL_WIDTH{level[j]}} & level_value[j-1];
+      primary       |= {10{level[j]}} & primary_word[j];
+      secondary     |= {10{level[j]}} & secondary_word[j];
+      lower_primary |= {10{level[j]}} & primary_word[j-1];
     end
+    for (int j = 2; j <= 6; j++)
+      lower_secondary |= {10{level[j]}} & secondary_word[j-1];
   end
 
+  assign pair  = $signed(primary) + $signed(secondary);
+  assign lower = $signed(lower_primary) + $signed(lower_secondary);
+
   // Errors of the three options and their sizes
-  assign both_error      = $signed(running) + $signed(pair);
-  assign shared          = $signed(running) + $signed(lower);
+  assign both_error      = $signed(running) + pair;
+  assign shared          = $signed(running) + lower;
   assign primary_error   = shared + $signed(primary);
   assign secondary_error = shared + $signed(secondary);
 
