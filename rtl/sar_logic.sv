@@ -132,23 +132,17 @@ module sar_logic #(
       test_request <= 1'b0;
       test_active  <= 1'b0;
       cycle        <= 4'd15;
-      resting      <= 1'b0;
-      wake_count   <= '0;
-      power_down   <= 1'b0;
     end else begin
       test_request <= test_mode;
       test_active  <= test_request;
       cycle        <= next_cycle;
-      resting      <= asleep || (resting && !restart);
-      wake_count   <= asleep ? WAKE_WIDTH'(WAKE_CYCLES) : wake_count == '0 ? '0 : wake_count - 1'b1;
-      power_down   <= asleep;
     end
 
   // CLOCK GATES
   // Registers that hold through most of a normal conversion take a gated
   // clock. Each enable covers every cycle in which the register could change,
   // so the gating leaves every output as it was.
-  logic assembly_clk, test_clk, code_clk, fill_clk;
+  logic assembly_clk, test_clk, code_clk, fill_clk, control_clk;
 
   sar_clock_gate assembly_gate (
     .clk(clk), .enable(test_request || test_active || restart || (cycle >= 4'd4 && !resting)), .gated_clk(assembly_clk)
@@ -232,7 +226,8 @@ module sar_logic #(
   logic [1:0][9:0]             candidate_code;    // 1: current trial bit kept, 0: cleared
   logic [1:0][ENTRY_WIDTH-1:0] picked;
   logic [1:0][17:0]            candidate_plates;
-  logic                        table_filled, entry_done;
+  logic                        table_filled, entry_done, row_write;
+  logic [3:0]                  written_row;
   logic [6:0]                  fill_msb;
   logic [ENTRY_WIDTH-1:0]      fill_entry, finished_entry;
 
@@ -255,7 +250,8 @@ module sar_logic #(
   end
 
   sar_assembly_table #(.WIDTH(ENTRY_WIDTH)) assembly (
-    .write_clk(fill_clk), .write_enable(entry_done), .write_index(fill_msb), .write_data(finished_entry),
+    .write_clk(fill_clk), .shift(entry_done), .write_data(finished_entry),
+    .row_write(row_write), .written_row(written_row),
     .filled(table_filled), .row(known[9:6]), .late(cycle >= 4'd9),
     .early_index(early_index),
     .column({candidate_code[1][5:3], candidate_code[0][5:3]}),
@@ -295,20 +291,41 @@ module sar_logic #(
   assign entry_done = filling && fill_step == 4'(FILL_STEPS - 1);
   assign fill_last  = entry_done && fill_msb == 7'd127;
 
-  always_ff @(posedge clk or negedge reset_n)
+  // The sleep and fill controls change only around a sleep or a fill, so
+  // they share a clock gate.
+  sar_clock_gate control_gate (
+    .clk(clk), .enable(asleep || resting || power_down || fill_request || fill_wanted || filling),
+    .gated_clk(control_clk)
+  );
+
+  always_ff @(posedge control_clk or negedge reset_n)
     if (!reset_n) begin
+      resting      <= 1'b0;
+      wake_count   <= '0;
+      power_down   <= 1'b0;
       fill_wanted  <= 1'b0;
       filling      <= 1'b0;
       table_filled <= 1'b0;
     end else begin
+      resting      <= asleep || (resting && !restart);
+      wake_count   <= asleep ? WAKE_WIDTH'(WAKE_CYCLES) : wake_count == '0 ? '0 : wake_count - 1'b1;
+      power_down   <= asleep;
       fill_wanted  <= fill_request || (fill_wanted && !fill_last);
       filling      <= !asleep && (fill_begin || (filling && !fill_last));
       table_filled <= table_filled || fill_last;
     end
 
   sar_clock_gate fill_gate (
-    .clk(clk), .enable(fill_begin || filling), .gated_clk(fill_clk)
+    .clk(clk), .enable(fill_begin || filling || row_write), .gated_clk(fill_clk)
   );
+
+  // A row is written in the cycle after its eighth entry shifts in, so the
+  // staging row holds still while the row's latches are open.
+  always_ff @(posedge fill_clk or negedge reset_n)
+    if (!reset_n) row_write <= 1'b0;
+    else          row_write <= entry_done && fill_msb[2:0] == 3'd7;
+
+  assign written_row = fill_msb[6:3] - 4'd1;
 
   always_ff @(posedge fill_clk or negedge reset_n)
     if (!reset_n) begin
@@ -463,9 +480,10 @@ module sar_assembly_table #(
   parameter int WIDTH = 6
 ) (
   input  logic                  write_clk,
-  input  logic                  write_enable,  // write_data holds the finished entry write_index
-  input  logic [6:0]            write_index,
+  input  logic                  shift,         // write_data holds a finished entry
   input  logic [WIDTH-1:0]      write_data,
+  input  logic                  row_write,     // the staging row goes to written_row
+  input  logic [3:0]            written_row,
   input  logic                  filled,        // entries read as zero until the first fill ends
   input  logic [3:0]            row,           // decided code[9:6]
   input  logic                  late,          // read from the row
@@ -483,13 +501,13 @@ module sar_assembly_table #(
   logic [ROW_WIDTH-1:0]       row_entries;
 
   // Rows
-  // Finished entries shift into a staging row, and the eighth of a row opens
-  // that row's clock gate, so its latches take the staging row in the first
-  // half of the next cycle. A row sees one pulse per fill and none while
-  // conversions run. The latches have no reset. Reset clears filled instead,
-  // which reads every entry as zero, the assembly of zero words.
+  // Finished entries shift into a staging row, and a row's latches take the
+  // staging row in the first half of the cycle after row_write. A row sees
+  // one pulse per fill and none while conversions run. The latches have no
+  // reset. Reset clears filled instead, which reads every entry as zero, the
+  // assembly of zero words.
   sar_clock_gate staging_gate (
-    .clk(write_clk), .enable(write_enable), .gated_clk(staging_clk)
+    .clk(write_clk), .enable(shift), .gated_clk(staging_clk)
   );
 
   always_ff @(posedge staging_clk)
@@ -502,7 +520,7 @@ module sar_assembly_table #(
     logic [ROW_WIDTH-1:0] value;
 
     sar_clock_gate gate (
-      .clk(write_clk), .enable(write_enable && write_index == {INDEX, 3'd7}), .gated_clk(row_clk)
+      .clk(write_clk), .enable(row_write && written_row == INDEX), .gated_clk(row_clk)
     );
 
     always_latch

@@ -5,7 +5,7 @@ module tb_sar_logic;
   localparam int      ERROR_PRINTS = 20;
   localparam int      FILL_CONVERSIONS = 81;
   localparam int      FILL_EDGES = 1280;      // from the edge that begins a fill to the one that writes its last entry
-  localparam int      WAKE_CYCLES = 16;
+  localparam int      WAKE_CYCLES = 16;       // the default of sar_logic, which the routed netlist keeps
 
   // PINS
   logic         clk = 1'b0, rst_n = 1'b1, comp = 1'b0, trim_load = 1'b0, test_mode = 1'b0, sleep = 1'b0;
@@ -15,7 +15,7 @@ module tb_sar_logic;
   logic         valid, track, drive, sample_top, comp_clk, power_down;
   logic [17:0]  dp, dn;
 
-  sar_logic #(.WAKE_CYCLES(WAKE_CYCLES)) dut (
+  sar_logic dut (
     .clk(clk), .rst_n(rst_n), .comp(comp), .trim(trim), .trim_load(trim_load),
     .test_mode(test_mode), .test_a(test_a), .test_b(test_b), .test_search(test_search), .sleep(sleep),
     .code(code), .valid(valid), .dp(dp), .dn(dn), .track(track), .drive(drive),
