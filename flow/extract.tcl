@@ -13,6 +13,7 @@ set block [ord::get_db_block]
 set units [[$block getDataBase] getDbuPerMicron]
 set cells 0
 set flops 0
+set latches 0
 set area 0.0
 foreach inst [$block getInsts] {
   set master [$inst getMaster]
@@ -20,8 +21,10 @@ foreach inst [$block getInsts] {
   if {[regexp {__(tapvpwrvgnd|fill|decap|diode)} $name]} continue
   incr cells
   if {[regexp {__(s?e?df)} $name]} { incr flops }
+  if {[regexp {__dl[xr]} $name]} { incr latches }
   set area [expr {$area + double([$master getWidth]) * [$master getHeight] / ($units * $units)}]
 }
 puts "cells = $cells"
 puts "flops = $flops"
+puts "latches = $latches"
 puts [format "area_um2 = %.1f" $area]

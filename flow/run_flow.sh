@@ -43,7 +43,7 @@ PYTHON
 RESULTS_DIR=$design RCX_RULES=$FLOW_HOME/platforms/sky130hd/rcx_patterns.rules \
   openroad -no_init -no_splash -exit "$root/flow/extract.tcl" > "$run/extract.log" 2>&1 \
   || fail "extraction failed, see $run/extract.log"
-grep -E '^(cells|flops|area_um2) = ' "$run/extract.log" >> "$figures" || true
+grep -E '^(cells|flops|latches|area_um2) = ' "$run/extract.log" >> "$figures" || true
 
 # ACTIVITY OF CONVERSIONS
 # The routed netlist runs 64 checked conversions of the logic testbench (one
@@ -84,7 +84,7 @@ rm -f "$run/activity.vcd"
 # Every figure once, as a number
 number='-?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?'
 for name in route_violations setup_slack_slow_ns hold_slack_slow_ns setup_slack_fast_ns hold_slack_fast_ns \
-            logic_power_mw cells flops area_um2; do
+            dp_arrival_slow_ns logic_power_mw cells flops latches area_um2; do
   line=$(grep -E "^$name = $number\$" "$figures") || fail "$name was not reported"
   [ "$(printf '%s\n' "$line" | wc -l)" -eq 1 ] || fail "$name was reported more than once"
   echo "$line"
