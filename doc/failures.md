@@ -87,3 +87,9 @@ Each entry is a failure met while designing, with its cause and the fix that sta
 **Logic power judged on a vectorless estimate.** The flow first read the logic's power with OpenSTA's vectorless activity, comp at 0.5 transitions a cycle and the clock-gate enables at their duty. Everything else was propagated from those two, so the cycle count and the trial and known bits that it drives had almost no activity, and the routed logic read 0.192 mW. A gate-level simulation of the same routed netlist over 64 conversions gave 0.715 mW, most of it in the lookahead's adders, which recomputed every cycle. The flow now takes its activity from that simulation, and the logic keeps the site decisions of every code in a table filled once after trim_load, so its adders stand still during conversions (doc/logic_flow.md).
 
 **Icarus accepted a broken elaboration.** A genvar used in a port expression of an instance inside a generate loop was later refused in an indexed part-select of the same block, with 256 errors, and iverilog still exited with 0. The RTL now passes a localparam copy of the genvar to the port. Every Icarus build (the cosimulation image, the logic bench and the flow's gate-level run) goes through tools/icarus.sh, which reads the log for errors as well as the exit code.
+
+**The first latched table was larger than the flops it replaced were meant to be.** With one clock gate per entry, mux-tree reads and a fill of four cycles an entry, the stock synthesis gave 44,047 um2 before placement, against 40,000 um2 for the routed logic. The entries are now written a row at a time from a staging row, the reads are AND-OR trees on decoded selects, the fill runs one site datapath over ten steps an entry, an entry holds its three site choices as one base-3 number in 5 bits, and the ports take no buffers.
+
+**Global routing stopped on congestion at 45 % utilization.** With met1 at an adjustment of 0.6 and the other layers at 0.2, GRT-0116 reported 49 overflows, mostly on met2 and met3. met2 to met5 now have 0.1. met1 at 0.4 instead routed globally but left about 4,300 violations after the first detailed-route pass, 1,950 of them met1 shorts, so met1 stays at 0.6.
+
+**Hundreds of hold buffers on quasi-static inputs.** The inputs had a minimum input delay of 0 against a propagated clock about 1.7 ns late, so repair put 441 hold buffers on the test masks, trim_load and the reset. sleep, trim_load and rst_n each pass two flops and are now false paths, and the test masks have their hold checked against the edge before the one that reads them. About 200 hold buffers remain, on paths from the free-running clock into the gated domains, which -no_insertion_delay leaves unbalanced.

@@ -1,51 +1,86 @@
-# SAR logic power and flow
+# SAR logic
 
-The SAR logic (rtl/sar_logic.sv) runs the conversion sequence and picks, for every trial code, the assembly whose trim words add up closest to zero. That assembly depends only on code[9:3] and the words, and the words hold still between loads. The logic therefore works out the site decisions of all 128 values of code[9:3] once after each trim_load and keeps them in a table. During conversions it reads the table twice a cycle, for the two candidates of the next trial, and builds their plates from the code and the stored flags. The compare-select stages only switch while the table is filled.
+The SAR logic (rtl/sar_logic.sv) runs the conversion sequence and picks, for every trial code, the assembly whose trim words add up closest to zero, by the rule of the architecture's "Assembly selection". That assembly depends only on code[9:3] and the words, and the words change only at trim_load. The logic therefore works out the assemblies of all 128 values of code[9:3] once after each load, keeps them in a table of latches, and during a conversion reads only the entries that its trials can reach. Nothing that reads the trim pins switches while conversions run.
+
+## Ports
+
+| Port | Dir | Width | Use |
+|------|-----|-------|-----|
+| clk | in | 1 | 16 MHz conversion clock |
+| rst_n | in | 1 | asynchronous reset, released through two flops |
+| comp | in | 1 | latch decision, registered by the decision flop alone |
+| trim | in | 130 | 13 words, Q6.4, read only while the table is filled |
+| trim_load | in | 1 | starts a fill, passes two flops |
+| test_mode | in | 1 | test conversions t0 to t9 instead of normal ones |
+| test_a, test_b, test_search | in | 18 each | test masks, read at the edge that begins t0 |
+| sleep | in | 1 | asynchronous, passes two flops |
+| code | out | 10 | last code, normal or test |
+| valid | out | 1 | high for one cycle after a normal conversion that may be used |
+| dp, dn | out | 18 each | P and N plate states, dn the complement of dp with T and U at vss |
+| track, drive | out | 1 each | sampling switches closed, drivers on |
+| sample_top | out | 1 | top plates at vcm; its fall is the sampling instant |
+| comp_clk | out | 1 | fires the latch at the falling edge |
+| power_down | out | 1 | bias off while the synchronised sleep is high |
+
+In rtl/sar_logic_cosim.sv the inputs travel as one 190-bit vector {clk, rst_n, comp, trim, trim_load, test_mode, test_a, test_b, test_search, sleep} and the outputs as one 52-bit vector {code, valid, dp, dn, track, drive, sample_top, comp_clk, power_down}, in 32-bit slices.
+
+## Reads during a conversion
+
+Each cycle the logic registers the plates of both candidates of the next trial, the one that keeps the bit now in flight and the one that clears it, and the decision flop picks one through a 2:1 mux at the next rising edge. The path to dp is therefore that flop and that mux alone.
+
+The candidates of the trials of bits 9 to 5 all have code[4:3] = 00. Without the bit in flight they are the trial code itself, which is 0000 for the first trial and otherwise a prefix, a one and zeros, so each candidate is one of 16 entries chosen by the same 4-bit index. From the trial of bit 4 on, code[9:6] is decided and both candidates lie in the row of 8 entries that it selects.
+
+| Cycle | Prepares the trial of | Read |
+|-------|-----------------------|------|
+| 4 | bit 9 | early index 0000 |
+| 5 to 8 | bits 8 to 5 | early index from the decided bits and the next trial bit |
+| 9 to 14 | bits 4 to 0 and the final plates | row of the decided code[9:6], column code[5:3] of each candidate |
+
+The early and row selects change only when a decision lands or the trial moves on, and every select is an AND-OR tree on a decoded index.
 
 ## Assembly table
 
 | Part | Contents |
 |------|----------|
-| Table | 128 entries of 6 flags, a primary and a secondary flag for each of up to three sites, highest site first. Both flags low take both components. |
-| Reset | every flag low, which is the assembly of zero words at every site |
-| Fill | two stages, one entry a cycle: the first decides the highest site from the fixed-level sum, the second the two sites below it, and writes the entry |
-| Entry clocks | one clock gate per entry under the fill's own clock gate, so the 768 table flops see no clock edge while conversions run |
-| Read ports | a 128-to-1 mux of the six flags on each candidate's code[9:3], then the plates built from the code and the flags |
+| Entries | 128, each the choice at up to three sites (both, primary, secondary) as one base-3 number, stage 0 lowest, in 5 bits |
+| Storage | 640 latches in 16 rows of 8 entries, no reset |
+| Write | finished entries shift into a staging row of 8 entries, and a row's latches take it through that row's clock gate in the cycle after its eighth entry |
+| Reset | rst_n clears table_filled, and until a fill ends every read returns 0, the assembly of zero words |
+| Early read | one 16-entry select for each candidate, shared 4-bit index |
+| Row read | one 16-row select, then an 8-entry column select for each candidate |
 
-The fill starts at the second rising edge after the first one that samples trim_load high and writes entry k at the (k + 4)th, so the table is complete 131 cycles after that edge. The words must stay on the trim pins until then, and the conversions made meanwhile use a mixture of old and new entries. The logic testbench waits 9 conversions after each load before it checks again.
+The storage and both reads take the entry width as a parameter of sar_assembly_table. Only the fill and the decode in front of the plate build know the 5-bit encoding.
 
-We also tried reading the table through one-hot select lines, which moves two select lines per new code instead of the mux tree's select nets. It cut the combinational power of the synthesized netlist from 0.069 to 0.023 mW (simulated activity, no wires), but the routed netlist drew more, 0.290 against 0.255 mW. In both the power is in the wires of the read, which reach every entry of a table spread over the die. The 25 nets with the most switching power in the routed one-hot design each carry 0.17 to 0.33 pF of wire and toggle in about one cycle in five.
+## Fill
 
-Other changes since the lookahead design:
+The fill runs one site datapath over ten steps an entry. Steps 0 to 6 add up the words of the fixed levels, and steps 7 to 9 decide the sites from the highest down, each from the errors of the three options and their sizes. The fill begins at the second rising edge after the first one that samples trim_load high, writes its last entry 1,280 edges later, and so ends at the 1,282nd edge after that first sampling edge. The trim pins must be set before trim_load rises and stay steady until then.
 
-- The decided bit of a normal conversion is the trial bit of the cycle before, decoded from the cycle count like the trial bit. Test conversions keep it in a register under the test clock gate.
-- The four lookahead copies, their 64 flops and the per-cycle sums are gone. The trial path is now the candidate code, the read mux and the plate build.
+valid is low for every conversion that began before a fill ended, so no code from a mixed table is flagged. With trim_load raised at the start of a conversion, the 81 conversions that follow are not flagged, and the logic bench waits for them before it checks again.
 
-## Power measurement
+## Sleep
 
-The flow's power comes from OpenSTA at tt_025C_1v80 with the activity of a gate-level simulation of the routed netlist. The testbench of the logic bench runs 64 conversions (the second trim set of the logic bench's vectors, every 16th code) on the kit's Verilog models of the cells. The flow fails unless the routed netlist matches the model on every check of those conversions and every pin gets its activity from the simulation. The combinational cells have zero delay, so glitches are not counted. The flops have a unit delay so that the zero-delay clock tree cannot race them.
+| Event | Logic |
+|-------|-------|
+| sleep rises | two flops later power_down rises, the sequencer parks in track (track 1, drive 0, sample_top 1, comp_clk 0, plates of code 0) and valid is low; a conversion under way is dropped |
+| asleep | code holds, the table holds, a fill stops |
+| sleep falls | two flops later power_down falls, the logic tracks for WAKE_CYCLES cycles, then begins cycle 0, or t0 in test mode |
+| fill cut by sleep | begins again from entry 0 at the edge where power_down falls, with valid low until it ends |
 
-The figures before this change were vectorless. OpenSTA had comp at 0.5 transitions a cycle and the gate enables at their duty, and it propagated the rest. That left the cycle count, and so the trial and known bits and every sum that they drive, at almost no activity. The routed netlist of commit 39c8658 reads 0.192 mW that way and 0.715 mW with its simulated activity, 0.554 mW of it in the combinational logic.
+WAKE_CYCLES is a parameter of sar_logic, 16 cycles (1 us) for now. The first conversion after a wake is flagged valid when it completes, unless a fill is still running.
 
-## Power and size
+## Logic bench
 
-Power is from the flow's OpenSTA at tt with simulated activity. Cells, flops and area are those of the routed database and include the clock tree and the hold buffers.
+`make logic` runs tests/logic/run_logic.sh, which writes the vectors from model/selection.py and runs both Icarus benches.
 
-| Design | Cells | Flops | Area (um2) | Power (mW) | Sequential | Combinational | Clock |
-|--------|-------|-------|------------|------------|------------|---------------|-------|
-| Commit 39c8658: lookahead with registered running sums, balanced clock tree | 9,914 | 186 | 88,633 | 0.715 | 0.084 | 0.554 | 0.078 |
-| Lookahead keeps only its win flags, no latency balancing | 9,840 | 130 | 86,454 | 0.623 | 0.050 | 0.536 | 0.037 |
-| Table with a mux-tree read | 8,102 | 850 | 81,074 | 0.255 | 0.047 | 0.179 | 0.029 |
-| Table with a one-hot read, decided bit decoded | 8,484 | 922 | 86,388 | 0.290 | 0.042 | 0.218 | 0.030 |
-| Table with a mux-tree read, decided bit decoded (current) | 8,333 | 922 | 83,627 | 0.258 | 0.042 | 0.188 | 0.028 |
-
-The first two rows are the attempts within the lookahead design. Dropping the 56 running-sum flops and the latency balancing took 0.034 mW off the flops and 0.041 mW off the clock tree, but the trial path then rebuilt the running sum every cycle and the combinational power stayed. The table removes the per-cycle sums.
-
-The earlier synthesis-only figures (plain Yosys and vectorless OpenSTA, no wires and no clock tree) are kept for the record: 10,548 cells, 425 flops and 0.298 mW for commit 73349b5, and 9,465 cells, 186 flops and 0.095 mW for commit 39c8658. The one-hot read gave 6,678 cells, 62,993 um2 and 0.072 mW on the same synthesis with simulated activity, and the mux-tree read 7,340 cells, 65,497 um2 and 0.124 mW (with the decided bit still in a register).
+| Check | Result |
+|-------|--------|
+| assemblies, codes, valid and every control output against the model and the sequence | 0 mismatches over 10,300 conversions and 28 test conversions, 406,550 checks |
+| sleep mid-conversion at six points, a one-cycle pulse, a second sleep while waking, in test mode and during a fill | 13 sleeps; the first valid code after each of the 12 normal wakes exact |
+| unknown output bits after three resets, one with sleep held high through it | 0 |
 
 ## Flow
 
-flow/run_flow.sh runs the stock OpenROAD-flow-scripts under $FLOW_HOME on sky130hd up to detailed routing, with every file written under the run folder given as its argument. The folder may lie outside the repository or under its build/ folder, as signoff passes it, and never under /opt or the repository's other folders.
+flow/run_flow.sh runs the stock OpenROAD-flow-scripts under $FLOW_HOME on sky130hd up to detailed routing, with every file written under the run folder given as its argument, then extracts the routed netlist, simulates its activity and times it at three corners.
 
 ```
 bash flow/run_flow.sh /tmp/flow_run
@@ -53,72 +88,100 @@ bash flow/run_flow.sh /tmp/flow_run
 
 | File | Contents |
 |------|----------|
-| flow/config.mk | design, slang front end, CORNERS = slow fast (ss_n40C_1v60, ff_n40C_1v95), floorplan, pin edges, routing and clock tree options, NUM_CORES = 2 |
-| flow/fastroute.tcl | global routing layers, with met1 at an adjustment of 0.6 |
-| flow/sar_logic.sdc | 62.5 ns clock, 5% early and late derates, port delays, the trim exception |
-| flow/post_cts.tcl | reads the SDC again with the tree built and repairs setup and hold (SKIP_CTS_REPAIR_TIMING = 1) |
-| flow/extract.tcl | OpenRCX parasitics, the routed netlist, and the cell, flop and area counts |
+| flow/config.mk | design, slang front end, ABC area script, CORNERS = slow fast, floorplan, padding, pin edges, routing and clock tree options, NUM_CORES = 2 |
+| flow/fastroute.tcl | global routing layer adjustments |
+| flow/sar_logic.sdc | clock, derates, port constraints and exceptions |
+| flow/post_cts.tcl | reads the SDC again with the tree built and repairs setup and hold |
+| flow/extract.tcl | OpenRCX parasitics, the routed netlist, and the cell, flop, latch and area counts |
 | flow/activity_dump.sv | VCD dump of the routed netlist from the first checked conversion on |
-| flow/corner.tcl | worst setup and hold slack with one Liberty corner loaded, or the typical power with the simulated activity |
+| flow/corner.tcl | worst setup and hold slack and the dp arrival with one Liberty corner loaded, or the typical power with the simulated activity |
 
-The script prints the figures below, once each, and stops with a message if any step fails or any figure is missing. cells and area_um2 leave out taps, fillers, decaps and antenna diodes.
+The script prints each figure once and stops with a message if any step fails or any figure is missing. cells and area_um2 leave out taps, fillers, decaps and antenna diodes.
 
 | Figure | Source |
 |--------|--------|
 | route_violations | detailedroute__route__drc_errors in 5_2_route.json |
-| setup_slack_slow_ns, hold_slack_slow_ns | OpenSTA, ss_n40C_1v60 alone, routed netlist and SPEF |
+| setup_slack_slow_ns, hold_slack_slow_ns, dp_arrival_slow_ns | OpenSTA, ss_n40C_1v60 alone, routed netlist and SPEF |
 | setup_slack_fast_ns, hold_slack_fast_ns | OpenSTA, ff_n40C_1v95 alone, routed netlist and SPEF |
 | logic_power_mw | OpenSTA, tt_025C_1v80, routed netlist and SPEF, activity of 64 simulated conversions |
-| cells, flops, area_um2 | the routed database |
+| cells, flops, latches, area_um2 | the routed database |
 
 ### Constraints
 
 | Port | Constraint | Reason |
 |------|------------|--------|
-| comp | input delay 1 to 10 ns after the falling edge | the latch fires on comp_clk at the falling edge and its SR stage settles within 10 ns at the slow corner |
-| rst_n, trim_load, test_mode, test_a, test_b, test_search | input delay 0 to 5 ns | driven from the rising edge outside the block |
-| trim | false path | only the table fill reads the words, and they hold still from before trim_load until the fill ends |
-| every output | output delay 0 to 22.5 ns | the plate drivers and the array need 22.5 ns before the latch fires, which leaves 40 ns from the clock edge |
+| dp, dn, track, drive | output delay 22.5 ns before the falling edge, 0 ns minimum | the plates change at the rising edge, the latch fires at the falling edge 31.25 ns later and the drivers need 22.5 ns, which leaves 8.75 ns |
+| comp_clk, sample_top | path delay of 5 ns from the clock edge | each edge comes from one flop on either clock edge; comp's input delay counts from the falling edge and so includes comp_clk |
+| code, valid, power_down | output delay 22.5 ns before the next rising edge, 0 ns minimum | sampled by logic outside at the next rising edge |
+| comp | input delay 1 to 10 ns after the falling edge | the latch fires at the falling edge and its SR stage settles within 10 ns at the slow corner |
+| test_mode | input delay 0 to 5 ns | driven from the rising edge outside the block |
+| test_a, test_b, test_search | input delay up to 31.25 ns, hold checked against the edge before | read only at the edge that begins t0, steady from half a cycle before it to the end of the conversion |
+| rst_n, sleep, trim_load | false path | asynchronous, each passes two flops |
+| trim | false path | read only by the fill, steady from before trim_load until the fill ends |
 
-The fill stages are timed as normal single-cycle paths. The worst setup paths are the half-cycle ones from the falling-edge flops to comp_clk and sample_top.
+The latches' data paths are timed from the staging row, which holds still a whole cycle before a row's latches open.
 
 ### Flow settings
 
-- Global routing gives met1 an adjustment of 0.6 instead of the platform's 0.2. Pin access and the rails leave little of met1 for signals, and with 0.2 the router put as much wire on met1 as on met2 and left met1 shorts that detailed routing could not clear.
-- Pins are placed on the top and bottom edges only (PLACE_PINS_ARGS). Trim pins on the right edge sat on met3 next to the grid's via stacks, and 18 met3 spacing violations stayed through the later passes.
-- SKIP_INCREMENTAL_REPAIR = 1 and SKIP_ANTENNA_REPAIR_POST_DRT = 1 save a repair pass after global routing and a second detailed routing. The setup slack after CTS leaves room for the wire, and antenna repair is not one of this flow's figures.
-- HOLD_SLACK_MARGIN = 0.3. The margin of 0.1 left -0.134 ns of fast-corner hold after CTS.
-- CTS_BUF_LIST keeps the clock tree to clkbuf_2 and clkbuf_4. The default list chose 34 clkbuf_16 cells, and the clock network then took 0.101 mW of the 0.207 mW total (vectorless figures).
-- CTS_ARGS adds -no_insertion_delay to the stock arguments. Without it CTS put 20 clkbuf_4 delay buffers on the clock root to balance the free-running flops against the gated ones, and they took 0.019 mW. The skew left over is repaired as hold after the tree and shows in the slacks.
+- CORE_UTILIZATION = 45 with PLACE_DENSITY = 0.65 and one site of padding beside every cell in global and detailed placement. Without the padding the first detailed-route pass left about 3,000 violations, most of them met1 shorts at the latch array.
+- Global routing gives met1 an adjustment of 0.6 and met2 to met5 0.1. With 0.2 on met2 to met5 global routing stopped on congestion, and with 0.4 on met1 detailed routing began with about 4,300 violations.
+- ABC_AREA = 1, and SYNTH_OPERATIONS_ARGS = -booth, which replaces the stock Kogge-Stone adder map so the fill's adders stay ripple-carry. The design has no multiplier for -booth to act on.
+- DONT_BUFFER_PORTS = 1. The port buffers were 232 cells and about 2,300 um2, most of them on the trim pins.
+- Pins on the top and bottom edges only (PLACE_PINS_ARGS), as before, because met3 pins beside the grid's via stacks on the right edge broke met3 spacing.
+- SKIP_INCREMENTAL_REPAIR = 1 and SKIP_ANTENNA_REPAIR_POST_DRT = 1.
+- HOLD_SLACK_MARGIN = 0.2.
+- CTS_BUF_LIST keeps the clock tree to clkbuf_2 and clkbuf_4, and CTS_ARGS adds -no_insertion_delay and -dont_use_dummy_load to the stock arguments. The first leaves out the delay buffers that would balance the free-running flops against the gated ones, and the second the 58 load cells, 4.6 uW, that CTS hung on the free-running tree. The skew left over is repaired as hold after the tree.
 
 ### Results
 
-We ran the bench on the current RTL and settings with `/usr/bin/time -v bash flow/run_flow.sh RUN_FOLDER` on a copy of the tree. It printed the figures below in 40.2 CPU min and 21.9 min of wall time, with NUM_CORES = 2, while other runs shared the machine.
+We ran the bench on the committed RTL and settings with `/usr/bin/time -v bash flow/run_flow.sh /tmp/flow_runs/run6`. It printed the figures below in 36.3 CPU min (2,047 s user and 133 s system) and 19.6 min of wall time, with NUM_CORES = 2, while other runs shared the machine.
 
 | Figure | Value |
 |--------|-------|
 | route_violations | 0 |
-| setup_slack_slow_ns | 5.329 |
-| hold_slack_slow_ns | 1.179 |
-| setup_slack_fast_ns | 7.406 |
-| hold_slack_fast_ns | 0.285 |
-| logic_power_mw | 0.2576 |
-| cells | 8,333 |
-| flops | 922 |
-| area_um2 | 83,626.5 |
+| setup_slack_slow_ns | 0.000 |
+| hold_slack_slow_ns | 1.092 |
+| setup_slack_fast_ns | 0.000 |
+| hold_slack_fast_ns | 0.198 |
+| dp_arrival_slow_ns | 5.824 |
+| logic_power_mw | 0.1362 |
+| cells | 4,986 |
+| flops | 195 |
+| latches | 640 |
+| area_um2 | 37,352.1 |
 
-The clean-clone CI runs of the README (commits 4022c46 and 6b701d6) printed the same figures. The routed netlist matched the model on all 64 simulated conversions, and all 29,019 pins took their activity from the simulation. The stage logs give the CPU time by step:
+The routed netlist matched the model on all 64 simulated conversions, and every pin took its activity from the simulation.
+
+Both setup figures are zero because OpenSTA gives a latch that borrows time a slack of exactly zero. The staging row is launched at the same rising edge that opens a row's latches as far as the tool can tell, although the fill never does both at one edge, so every table latch borrows, 1.81 ns of the 30.42 ns allowed at ss_n40C_1v60. We read the other endpoints of the same routed netlist and SPEF with the flow's SDC in OpenSTA by hand: the worst is sample_top, at +0.982 ns against its 5 ns path delay at ss_n40C_1v60 and +3.730 ns at ff_n40C_1v95. The clock network delay at the slow corner is about 3.5 ns, and it is counted in the dp arrival and in the path delays of comp_clk and sample_top.
+
+At tt the power splits into 0.041 mW in the flops and latches, 0.023 mW in the clock network and 0.073 mW in the rest of the logic. In the run before the control gate and without -dont_use_dummy_load, whose split was 0.047, 0.035 and 0.079 mW, the largest single parts were the four leaf buffers of the free-running tree and the four of the gated tree that clocks the plates and the decided bits (about 3 uW each), the repair buffers on the decoded selects and candidate bits (25 uW in all), the hold buffers on paths from the cycle count into the gated domains (10 uW) and about 0.65 uW for each flop clocked every cycle.
+
+The stage logs give the CPU time by step:
 
 | Step | CPU (min) |
 |------|-----------|
-| Synthesis | 0.3 |
-| Floorplan and placement | 1.6 |
-| CTS and repair | 0.5 |
-| Global routing | 4.7 |
-| Detailed routing | 32.4 |
-| Activity run and OpenSTA | 0.5 |
+| Synthesis | 0.2 |
+| Floorplan and placement | 0.9 |
+| CTS and repair | 6.8 |
+| Global routing | 2.5 |
+| Detailed routing | 25.3 |
+| Extraction, activity run and OpenSTA | 0.6 |
 
-At tt the power splits into 0.042 mW in the flops, 0.028 mW in the clock network and 0.188 mW in the rest of the logic. Of the combinational power, most is the switching of wires that the table read spreads over the die.
+The design area grows from 33,351 um2 after synthesis to 37,352 um2 routed, with the clock tree, 206 hold buffers and the repair buffers of placement.
+
+## Power and size
+
+Power is from the flow's OpenSTA at tt with simulated activity. Cells, flops and area are those of the routed database and include the clock tree and the hold buffers. The activity comes from a gate-level simulation of the routed netlist with zero-delay gates and unit-delay flops, so glitches are not counted.
+
+| Design | Cells | Flops | Latches | Area (um2) | Power (mW) | Sequential | Combinational | Clock |
+|--------|-------|-------|---------|------------|------------|------------|---------------|-------|
+| Table of 768 flops with a mux-tree read, commit 81aca3a | 8,333 | 922 | 0 | 83,627 | 0.258 | 0.042 | 0.188 | 0.028 |
+| Latched table, 5-bit entries, ports unbuffered, hold margin 0.3 (run5) | 5,126 | 194 | 640 | 38,802 | 0.161 | 0.047 | 0.079 | 0.035 |
+| The same with the sleep and fill controls gated, the row write a cycle after its last entry, no CTS dummy loads, hold margin 0.2 (current, run6) | 4,986 | 195 | 640 | 37,352 | 0.136 | 0.041 | 0.073 | 0.023 |
+
+Sequential power includes the latches. The run5 figures come from its own database and SPEF. Its gate-level run stopped on a testbench that set WAKE_CYCLES, a parameter the routed netlist no longer has, so we ran the activity simulation and the three OpenSTA corners of flow/run_flow.sh by hand on its outputs after the testbench was fixed. It took 33.1 CPU min to detailed routing. Its setup figures were also zero from the latches, with hold at +1.354 and +0.300 ns and dp at 6.351 ns.
+
+The earlier designs of the latched table did not reach a routed figure. With 6-bit entries, port buffers and a hold margin of 0.3, placement and the tree took the design from 37,137 um2 after synthesis to 46,278 um2 (taps included) at global routing, and those runs were stopped in detailed routing (see below). The first cut, with a clock gate for every entry, mux-tree reads and four fill cycles an entry, gave 44,047 um2 after synthesis alone.
 
 ## Attempts that failed
 
@@ -132,12 +195,19 @@ At tt the power splits into 0.042 mW in the flops, 0.028 mW in the clock network
 | Words to every stage, pins on all four edges | 18 violations that stayed through four passes, run stopped | met3 trim pins beside the grid's via stacks on the right edge |
 | CTS with `-delay_buffer_derate 0` in CTS_ARGS | still 16 delay buffers on the clock root (20 in the last run before -no_insertion_delay), run stopped after CTS | the option does not stop the latency balancing between gated and ungated sinks; -no_insertion_delay does |
 | Table with the one-hot read, 35% utilisation, PLACE_DENSITY 0.50 | global routing still looping through its extra iterations after about 25 of them, run stopped | congestion; global routing dropped the routing rules of table entries' clock nets to relieve it |
+| Latched table, first cut: a clock gate for every entry, mux-tree reads, four fill cycles an entry | 44,047 um2 after synthesis, not placed | over the 40,000 um2 of the routed logic before any buffer or clock tree |
+| Latched table with 6-bit entries, 45%, PLACE_DENSITY 0.60, met1 0.6 and met2 to met5 0.2 | global routing stopped with GRT-0116, 49 overflows on met2 and met3 | congestion at the latch array |
+| The same with met1 0.4 and met2 to met5 0.1 | 4,285 violations after the first detailed-route pass (1,950 met1 shorts) and 2,305 after the second, run stopped | met1 too crowded for pin access |
+| met1 0.6, met2 to met5 0.1, PLACE_DENSITY 0.50 | 2,930 and then 1,369 violations, run stopped | slow convergence |
+| The same with one site of padding and PLACE_DENSITY 0.65 | 2,570 and then 1,023 violations, run stopped; 46,278 um2 with taps at global routing | over the area limit: 232 port buffers, 441 hold buffers |
 
-The first two rows are runs of an earlier flow script. The others were run with `make -C $FLOW_HOME DESIGN_CONFIG=CONFIG WORK_HOME=RUN/orfs route`, where CONFIG includes flow/config.mk and overrides the setting in question, except the last, which ran flow/run_flow.sh on a copy with the two settings changed. The 0.237 mW of the fifth row is a vectorless figure.
+The first eight rows are runs of the earlier designs. The last five are the latched table's runs of flow/run_flow.sh on the state of that moment, and the synthesis figure comes from `make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk WORK_HOME=RUN/orfs synth`.
 
 ## Open items
 
-- logic_power_mw is 0.258 against the row's 0.15 mW, and the row is listed in signoff/pending. The flops and the clock network take 0.070 mW, so the read of the table must come down to about 0.08 mW. A read that broadcasts every code to all 128 entries cannot, because the entries sit all over the die. The next step is to read whole rows of the table (the 8 entries that share code[9:6]) into a small register once code[9:6] is decided, and to keep the entries with code[5:3] = 0 and 4, which the first four trials read, in a table of their own.
-- The flow takes about 40 CPU min, 32 of them in detailed routing, against a target of about 15.
-- Trim must hold still on the pins from before trim_load until the table is complete, and the 9 conversions after a load are to be discarded. This is in the datasheet's trim procedure.
+- logic_power_mw is 0.136 against the row's 0.15 mW and far from the 0.05 mW aim. The clock network and the flops clocked every cycle take about 0.064 mW. What is left in the logic is mostly the repair buffers on the decoded selects and candidate bits and the hold buffers between the free-running and the gated clocks. A clock tree with smaller leaf buffers and a sequencer with fewer free-running flops are the next steps.
+- The flow takes 36.3 CPU min against a target of 15, most of it in detailed routing, which needs seven passes to clear the latch array (2,045 violations after the first).
+- area_um2 is 37,352 against the 40,000 um2 of the row and the 20,000 um2 aim. The 640 latches alone take 9,610 um2 and their reads about 4,000 um2. The least-mismatch mode's 13-bit entries would take about 25,000 um2 of latches.
+- The fill now takes 1,280 cycles instead of 131. The trim pins must stay steady for 1,282 cycles after the first edge that samples trim_load, and up to 81 conversions after the pulse are not flagged valid. The datasheet's trim procedure still gives the old counts.
+- WAKE_CYCLES stays at 16 until the bias settling after power_down falls is measured.
 - The pins were moved to the top and bottom edges for routing only, and the block's pin placement at the top level may want otherwise.
