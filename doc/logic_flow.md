@@ -26,7 +26,7 @@ In rtl/sar_logic_cosim.sv the inputs travel as one 190-bit vector {clk, rst_n, c
 
 ## Reads during a conversion
 
-Each cycle the logic registers the plates of both candidates of the next trial, the one that keeps the bit now in flight and the one that clears it, and the decision flop picks one through a 2:1 mux at the next rising edge. The path to dp is therefore that flop and that mux alone.
+Each cycle the logic registers the plates of both candidates of the next trial, the one that keeps the bit now in flight and the one that clears it, and the decision flop picks one through a 2:1 mux at the next rising edge. In the RTL the path to dp is therefore that flop and that mux alone. The routed netlist adds repair buffers and a hold delay cell on it (see Results).
 
 The candidates of the trials of bits 9 to 5 all have code[4:3] = 00. Without the bit in flight they are the trial code itself, which is 0000 for the first trial and otherwise a prefix, a one and zeros, so each candidate is one of 16 entries chosen by the same 4-bit index. From the trial of bit 4 on, code[9:6] is decided and both candidates lie in the row of 8 entries that it selects.
 
@@ -152,7 +152,9 @@ We ran the bench on the committed RTL and settings with `/usr/bin/time -v bash f
 
 The routed netlist matched the model on all 64 simulated conversions, and every pin took its activity from the simulation.
 
-Both setup figures are zero because OpenSTA gives a latch that borrows time a slack of exactly zero. The staging row is launched at the same rising edge that opens a row's latches as far as the tool can tell, although the fill never does both at one edge, so every table latch borrows, 1.81 ns of the 30.42 ns allowed at ss_n40C_1v60. We read the other endpoints of the same routed netlist and SPEF with the flow's SDC in OpenSTA by hand: the worst is sample_top, at +0.982 ns against its 5 ns path delay at ss_n40C_1v60 and +3.730 ns at ff_n40C_1v95. The clock network delay at the slow corner is about 3.5 ns, and it is counted in the dp arrival and in the path delays of comp_clk and sample_top.
+Both setup figures are zero because OpenSTA gives a latch that borrows time a slack of exactly zero. The staging row is launched at the same rising edge that opens a row's latches as far as the tool can tell, although the fill never does both at one edge, so every table latch borrows, 1.81 ns of the 30.42 ns allowed at ss_n40C_1v60. We read the other endpoints of the same routed netlist and SPEF with the flow's SDC in OpenSTA by hand: the worst is sample_top, at +0.982 ns against its 5 ns path delay at ss_n40C_1v60 and +3.730 ns at ff_n40C_1v95. The clock network delay at the slow corner is up to about 3.5 ns, and it is counted in the dp arrival and in the path delays of comp_clk and sample_top.
+
+The latest dp bit, dp[12], arrives at 5.82 ns at ss_n40C_1v60: 1.00 ns of clock network to the decision flop, 1.03 ns in the flop, then a dlygate4sd3_1 of 1.19 ns, the mux as an inverter, or2_2, o21ai_1 and inverter, and two buf_4 repair buffers. Hold repair put the delay cell on the decision flop's output, which also feeds the decided bits in the gated domains, so it sits on the dp path as well. The path still meets its 8.5 ns, with the 0.25 ns uncertainty taken off the 8.75 ns.
 
 At tt the power splits into 0.041 mW in the flops and latches, 0.023 mW in the clock network and 0.073 mW in the rest of the logic. In the run before the control gate and without -dont_use_dummy_load, whose split was 0.047, 0.035 and 0.079 mW, the largest single parts were the four leaf buffers of the free-running tree and the four of the gated tree that clocks the plates and the decided bits (about 3 uW each), the repair buffers on the decoded selects and candidate bits (25 uW in all), the hold buffers on paths from the cycle count into the gated domains (10 uW) and about 0.65 uW for each flop clocked every cycle.
 
@@ -206,6 +208,7 @@ The first eight rows are runs of the earlier designs. The last five are the latc
 ## Open items
 
 - logic_power_mw is 0.136 against the row's 0.15 mW and far from the 0.05 mW aim. The clock network and the flops clocked every cycle take about 0.064 mW. What is left in the logic is mostly the repair buffers on the decoded selects and candidate bits and the hold buffers between the free-running and the gated clocks. A clock tree with smaller leaf buffers and a sequencer with fewer free-running flops are the next steps.
+- The decision flop's output carries a hold delay cell that also lies on the dp path (1.19 ns at the slow corner). Feeding the gated domains from their own copy of the decision would keep the dp path to the flop, the mux and its buffers.
 - The flow takes 36.3 CPU min against a target of 15, most of it in detailed routing, which needs seven passes to clear the latch array (2,045 violations after the first).
 - area_um2 is 37,352 against the 40,000 um2 of the row and the 20,000 um2 aim. The 640 latches alone take 9,610 um2 and their reads about 4,000 um2. The least-mismatch mode's 13-bit entries would take about 25,000 um2 of latches.
 - The fill now takes 1,280 cycles instead of 131. The trim pins must stay steady for 1,282 cycles after the first edge that samples trim_load, and up to 81 conversions after the pulse are not flagged valid. The datasheet's trim procedure still gives the old counts.
