@@ -36,7 +36,7 @@ The candidates of the trials of bits 9 to 5 all have code[4:3] = 00. Without the
 | 5 to 8 | bits 8 to 5 | early index from the decided bits and the next trial bit |
 | 9 to 14 | bits 4 to 0 and the final plates | row of the decided code[9:6], column code[5:3] of each candidate |
 
-The early and row selects change only when a decision lands or the trial moves on, and every select is an AND-OR tree on a decoded index.
+The early and row selects change only when a decision lands or the trial moves on, and both are AND-OR trees on a decoded index. The column selects are plain muxes on code[5:3].
 
 ## Assembly table
 
@@ -55,7 +55,7 @@ The storage and both reads take the entry width as a parameter of sar_assembly_t
 
 The fill runs one site datapath over ten steps an entry. Steps 0 to 6 add up the words of the fixed levels, and steps 7 to 9 decide the sites from the highest down, each from the errors of the three options and their sizes. The fill begins at the second rising edge after the first one that samples trim_load high, writes its last entry 1,280 edges later, and so ends at the 1,282nd edge after that first sampling edge. The trim pins must be set before trim_load rises and stay steady until then.
 
-valid is low for every conversion that began before a fill ended, so no code from a mixed table is flagged. With trim_load raised at the start of a conversion, the 81 conversions that follow are not flagged, and the logic bench waits for them before it checks again.
+valid is low for every conversion that began before a fill ended, so no code from a mixed table is flagged. With trim_load raised at the start of a conversion, that conversion and the 80 after it are not flagged, and the logic bench waits for them before it checks again. A fill that sleep cuts short costs the same 81 conversions after the wake.
 
 ## Sleep
 
@@ -75,7 +75,7 @@ WAKE_CYCLES is a parameter of sar_logic, 16 cycles (1 us) for now. The first con
 | Check | Result |
 |-------|--------|
 | assemblies, codes, valid and every control output against the model and the sequence | 0 mismatches over 10,300 conversions and 28 test conversions, 406,550 checks |
-| sleep mid-conversion at six points, a one-cycle pulse, a second sleep while waking, in test mode and during a fill | 13 sleeps; the first valid code after each of the 12 normal wakes exact |
+| sleep mid-conversion at six points, a one-cycle pulse, a second sleep while waking, in test mode and during a fill | 13 sleeps, two of them in test mode and one during a fill; the first valid code after a wake checked 12 times, exact every time |
 | unknown output bits after three resets, one with sleep held high through it | 0 |
 
 ## Flow
@@ -119,7 +119,7 @@ The script prints each figure once and stops with a message if any step fails or
 | rst_n, sleep, trim_load | false path | asynchronous, each passes two flops |
 | trim | false path | read only by the fill, steady from before trim_load until the fill ends |
 
-The latches' data paths are timed from the staging row, which holds still a whole cycle before a row's latches open.
+No exception covers the table's latches. The staging row holds still for a whole cycle before a row's latches open, but the tool sees a possible launch and opening at every edge, so the latches borrow time (see Results).
 
 ### Flow settings
 
@@ -129,12 +129,12 @@ The latches' data paths are timed from the staging row, which holds still a whol
 - DONT_BUFFER_PORTS = 1. The port buffers were 232 cells and about 2,300 um2, most of them on the trim pins.
 - Pins on the top and bottom edges only (PLACE_PINS_ARGS), as before, because met3 pins beside the grid's via stacks on the right edge broke met3 spacing.
 - SKIP_INCREMENTAL_REPAIR = 1 and SKIP_ANTENNA_REPAIR_POST_DRT = 1.
-- HOLD_SLACK_MARGIN = 0.2.
+- HOLD_SLACK_MARGIN = 0.2, down from 0.3, which saves hold buffers. The fast-corner hold slack after routing came out at +0.198 ns.
 - CTS_BUF_LIST keeps the clock tree to clkbuf_2 and clkbuf_4, and CTS_ARGS adds -no_insertion_delay and -dont_use_dummy_load to the stock arguments. The first leaves out the delay buffers that would balance the free-running flops against the gated ones, and the second the 58 load cells, 4.6 uW, that CTS hung on the free-running tree. The skew left over is repaired as hold after the tree.
 
 ### Results
 
-We ran the bench on the committed RTL and settings with `/usr/bin/time -v bash flow/run_flow.sh /tmp/flow_runs/run6`. It printed the figures below in 36.3 CPU min (2,047 s user and 133 s system) and 19.6 min of wall time, with NUM_CORES = 2, while other runs shared the machine.
+We ran the bench on the committed RTL and settings with `/usr/bin/time -v bash flow/run_flow.sh /tmp/flow_runs/run6`. It printed the figures below in 36.3 CPU min (2,047 s user and 133 s system) and 19.6 min of wall time, with NUM_CORES = 2, on a machine shared with other work.
 
 | Figure | Value |
 |--------|-------|
