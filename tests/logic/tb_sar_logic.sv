@@ -404,7 +404,7 @@ module tb_sar_logic;
 
       wait_cycle(0, 0);
 
-      // The logic rebuilds its assembly table in the 131 cycles after the
+      // The logic rebuilds its assembly table in the 1,282 cycles after the
       // first edge that samples trim_load, and those conversions are not checked.
       if (trim_pending) begin
         trim_pending = 0;
