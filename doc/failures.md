@@ -88,6 +88,12 @@ Each entry is a failure met while designing, with its cause and the fix that sta
 
 **Icarus accepted a broken elaboration.** A genvar used in a port expression of an instance inside a generate loop was later refused in an indexed part-select of the same block, with 256 errors, and iverilog still exited with 0. The RTL now passes a localparam copy of the genvar to the port. Every Icarus build (the cosimulation image, the logic bench and the flow's gate-level run) goes through tools/icarus.sh, which reads the log for errors as well as the exit code.
 
+**The first latched table was larger than the flops it replaced were meant to be.** With one clock gate per entry, mux-tree reads and a fill of four cycles an entry, the stock synthesis gave 44,047 um2 before placement, against 40,000 um2 for the routed logic. The entries are now written a row at a time from a staging row, the reads are AND-OR trees on decoded selects, the fill runs one site datapath over ten steps an entry, an entry holds its three site choices as one base-3 number in 5 bits, and the ports take no buffers.
+
+**Global routing stopped on congestion at 45 % utilization.** With met1 at an adjustment of 0.6 and the other layers at 0.2, GRT-0116 reported 49 overflows, mostly on met2 and met3. met2 to met5 now have 0.1. met1 at 0.4 instead routed globally but left about 4,300 violations after the first detailed-route pass, 1,950 of them met1 shorts, so met1 stays at 0.6.
+
+**Hundreds of hold buffers on quasi-static inputs.** The inputs had a minimum input delay of 0 against a propagated clock about 1.7 ns late, so repair put 441 hold buffers on the test masks, trim_load and the reset. sleep, trim_load and rst_n each pass two flops and are now false paths, and the test masks have their hold checked against the edge before the one that reads them. About 200 hold buffers remain, on paths from the free-running clock into the gated domains, which -no_insertion_delay leaves unbalanced.
+
 ## Trim
 
 **Trim search clipped at 5 sigma of comparator offset.** The search covers 0 to 15.5 LSB about a fixed pedestal of 8 LSB, so an offset of 8.7 LSB (the 64-sample mean less 5 sigma) and a 2 LSB difference overran its top. With the offset planted on the preamplifier pair (−18.55 mV at the top plates) and 2 LSB on P7, P7 read +0.5 LSB against +1.88 LSB in the netlist. A first test conversion now measures the offset and the differences are searched about a pedestal of 0, 8 or 16 LSB, whichever leaves the least offset. The same case reads +2.0 LSB, and the row trim_offset_known_answer holds it (Behavioural model, "Centred trim pedestal").
