@@ -1,6 +1,6 @@
 // SAR sequencer and trim-aware assembly selection of the skybisar ADC.
 module sar_logic #(
-  parameter int WAKE_CYCLES = 16  // cycles of tracking after power_down falls
+  parameter int WAKE_CYCLES = 48  // cycles of tracking after power_down falls
 ) (
   input  logic         clk,
   input  logic         rst_n,
@@ -229,7 +229,7 @@ module sar_logic #(
   logic                        table_filled, entry_done, row_write;
   logic [3:0]                  written_row;
   logic [6:0]                  fill_msb;
-  logic [ENTRY_WIDTH-1:0]      fill_entry, finished_entry;
+  logic [ENTRY_WIDTH-1:0]      finished_entry;
 
   assign candidate_code[1] = known | trial_bit | lead[10:1];
   assign candidate_code[0] = known | lead[10:1];
@@ -272,23 +272,22 @@ module sar_logic #(
   end
 
   // TABLE FILL
-  // One entry every ten cycles through one site datapath: seven steps add up
-  // the levels that are fixed, then one step for each of the three sites
-  // from the highest down. The last step hands the finished entry to the
-  // table at the edge that ends it. Sleep stops a fill, and the fill begins
-  // again from entry 0 at the edge that sees asleep low. fill_wanted stays
-  // high from trim_load until the last entry is written.
-  localparam int FILL_STEPS = 10;
-
-  logic                     fill_wanted, fill_begin, filling, fill_last;
-  logic [3:0]               fill_step;      // 0 to 6: fixed levels, 7 to 9: sites
-  logic [6:0]               fixed_levels, select_level;
-  logic [2:0][6:0]          stage_level;
-  logic [RUNNING_WIDTH-1:0] fill_running, select_running, both_running, next_running;
-  logic                     primary_win, secondary_win;
+  // One entry a cycle: the sum of the fixed levels and the three sites from
+  // the highest down settle in one cycle, and the entry shifts into the
+  // staging row at the edge that ends it. The fill stalls for one cycle after
+  // every eighth entry while that row is written, so a fill takes 143 edges.
+  // Sleep stops a fill, and the fill begins again from entry 0 at the edge
+  // that sees asleep low. fill_wanted stays high from trim_load until the
+  // last entry is written.
+  logic                          fill_wanted, fill_begin, filling, fill_last;
+  logic [6:0]                    fixed_levels;
+  logic [2:0][6:0]               stage_level;
+  logic [RUNNING_WIDTH-1:0]      fixed_sum;
+  logic [3:0][RUNNING_WIDTH-1:0] site_running;
+  logic [2:0]                    primary_win, secondary_win;
 
   assign fill_begin = !asleep && (fill_request || (fill_wanted && !filling));
-  assign entry_done = filling && fill_step == 4'(FILL_STEPS - 1);
+  assign entry_done = filling && !row_write;
   assign fill_last  = entry_done && fill_msb == 7'd127;
 
   // The sleep and fill controls change only around a sleep or a fill, so
@@ -328,47 +327,38 @@ module sar_logic #(
   assign written_row = fill_msb[6:3] - 4'd1;
 
   always_ff @(posedge fill_clk or negedge reset_n)
-    if (!reset_n) begin
-      fill_msb  <= '0;
-      fill_step <= '0;
-    end else if (fill_begin) begin
-      fill_msb  <= '0;
-      fill_step <= '0;
-    end else if (entry_done) begin
-      fill_msb  <= fill_msb + 7'd1;
-      fill_step <= '0;
-    end else begin
-      fill_step <= fill_step + 4'd1;
-    end
-
-  always_ff @(posedge fill_clk) begin
-    fill_running <= fill_step <= 4'd6 ? both_running : next_running;
-    if (fill_step == 4'd7) fill_entry <= ENTRY_WIDTH'({secondary_win, primary_win});
-    if (fill_step == 4'd8) fill_entry <= fill_entry + ENTRY_WIDTH'(3 * {secondary_win, primary_win});
-  end
-
-  assign finished_entry = fill_entry + ENTRY_WIDTH'(9 * {secondary_win, primary_win});
+    if (!reset_n)        fill_msb <= '0;
+    else if (fill_begin) fill_msb <= '0;
+    else if (entry_done) fill_msb <= fill_msb + 7'd1;
 
   sar_site_decode decode (
     .msb(fill_msb), .site(), .fixed(fixed_levels), .stage_level(stage_level)
   );
 
+  // Fixed levels
   always @* begin
-    select_running = fill_step == 4'd0 ? '0 : fill_running;
-    case (fill_step)
-      4'd7:    select_level = stage_level[0];
-      4'd8:    select_level = stage_level[1];
-      4'd9:    select_level = stage_level[2];
-      default: select_level = fixed_levels & (7'd1 << fill_step[2:0]);
-    endcase
+    fixed_sum = '0;
+    for (int j = 0; j <= 6; j++)
+      if (fixed_levels[j])
+        fixed_sum = fixed_sum + RUNNING_WIDTH'($signed(primary_word[j]))
+                  + (j > 0 ? RUNNING_WIDTH'($signed(secondary_word[j])) : '0);
   end
 
-  sar_site_select select (
-    .running(select_running), .level(select_level),
-    .primary_word(primary_word), .secondary_word(secondary_word),
-    .both_running(both_running), .next_running(next_running),
-    .primary_win(primary_win), .secondary_win(secondary_win)
-  );
+  // Sites, highest first
+  assign site_running[0] = fixed_sum;
+
+  for (genvar stage = 0; stage < 3; stage++) begin : site
+    sar_site_select select (
+      .running(site_running[stage]), .level(stage_level[stage]),
+      .primary_word(primary_word), .secondary_word(secondary_word),
+      .next_running(site_running[stage + 1]),
+      .primary_win(primary_win[stage]), .secondary_win(secondary_win[stage])
+    );
+  end
+
+  assign finished_entry = ENTRY_WIDTH'({secondary_win[0], primary_win[0]})
+                        + ENTRY_WIDTH'(3 * {secondary_win[1], primary_win[1]})
+                        + ENTRY_WIDTH'(9 * {secondary_win[2], primary_win[2]});
 
   // PLATES
   // Normal cycles 0 to 4 show the plates of code 0, all at vss on P.
@@ -608,8 +598,7 @@ module sar_site_decode (
 endmodule
 
 // One site: the option with the least |running + option|, ties to both then
-// primary. Level 0 takes part only in the sum of the fixed levels, through
-// both_running.
+// primary
 module sar_site_select #(
   parameter int LEVEL_WIDTH = 11,
   parameter int RUNNING_WIDTH = 14
@@ -618,7 +607,6 @@ module sar_site_select #(
   input  logic [6:0]               level,          // one-hot, zero when there is none
   input  logic [6:0][9:0]          primary_word,   // P3 at level 0
   input  logic [6:1][9:0]          secondary_word,
-  output logic [RUNNING_WIDTH-1:0] both_running,
   output logic [RUNNING_WIDTH-1:0] next_running,
   output logic                     primary_win,
   output logic                     secondary_win
@@ -632,7 +620,7 @@ module sar_site_select #(
 
   // Words of the site and of the level below
   always @* begin
-    primary         = {10{level[0]}} & primary_word[0];
+    primary         = '0;
     secondary       = '0;
     lower_primary   = '0;
     lower_secondary = '0;
@@ -662,7 +650,6 @@ module sar_site_select #(
   assign primary_win   = !both_win && primary_size <= secondary_size;
   assign secondary_win = !both_win && !primary_win;
 
-  assign both_running = both_error;
   assign next_running = both_win ? both_error : primary_win ? primary_error : secondary_error;
 
 endmodule

@@ -3,9 +3,9 @@ module tb_sar_logic;
 
   localparam realtime HALF_PERIOD = 31.25ns;
   localparam int      ERROR_PRINTS = 20;
-  localparam int      FILL_CONVERSIONS = 81;
-  localparam int      FILL_EDGES = 1280;      // from the edge that begins a fill to the one that writes its last entry
-  localparam int      WAKE_CYCLES = 16;       // the default of sar_logic, which the routed netlist keeps
+  localparam int      FILL_CONVERSIONS = 10;
+  localparam int      FILL_EDGES = 143;       // from the edge that begins a fill to the one that writes its last entry
+  localparam int      WAKE_CYCLES = 48;       // the default of sar_logic, which the routed netlist keeps
 
   // PINS
   logic         clk = 1'b0, rst_n = 1'b1, comp = 1'b0, trim_load = 1'b0, test_mode = 1'b0, sleep = 1'b0;
@@ -404,7 +404,7 @@ module tb_sar_logic;
 
       wait_cycle(0, 0);
 
-      // The logic rebuilds its assembly table in the 131 cycles after the
+      // The logic rebuilds its assembly table in the 143 cycles after the
       // first edge that samples trim_load, and those conversions are not checked.
       if (trim_pending) begin
         trim_pending = 0;
