@@ -13,7 +13,7 @@ RESET_LOW = (2e-9, 3.01e-6)
 TRIM_LOAD = (2.9e-6, 3.4e-6)
 # The logic rebuilds its assembly table from the words after trim_load and flags no conversion valid
 # that begins before the table is complete.
-FILL_CYCLES = 131
+FILL_CYCLES = 143
 INPUT_SOURCE_OHM = 100
 REFERENCE_SOURCE_OHM = 50
 CLOCK_SOURCE_OHM = 50

@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from model import converter
-from skybisar import array_netlist, bench, codes, planted, spice, trim, trim_bench
+from skybisar import array_netlist, bench, codes, conversion, planted, spice, trim, trim_bench
 
 ARRAY_COPY = planted.ARRAY_COPY
 RTL = spice.ROOT / "rtl" / "sar_logic.sv"
@@ -15,9 +15,9 @@ RTL = spice.ROOT / "rtl" / "sar_logic.sv"
 RESET_LOW = trim_bench.RESET_LOW
 TRIM_LOAD = (0.40e-6, 0.90e-6)
 FIRST_FRAME_CYCLE = bench.edges_before_release(RESET_LOW) + 2
-# valid stays low for every conversion that begins before the 131-cycle fill ends, which is
-# frame 8 here. Frame 9 is the first whole conversion and its code is flagged in frame 10.
-FIRST_WHOLE_FRAME = 9
+# valid stays low for every conversion that begins before the fill ends. The fill begins two edges
+# after the first cycle 0, as in the conversion bench, so the same frame is the first whole one.
+FIRST_WHOLE_FRAME = conversion.FILL_FRAMES
 SLEEP_HIGH = 2.5e-6  # power_down follows three edges later, so it is high for about 2.5 us
 SYNC_EDGES = 3  # sleep to power_down: two synchroniser flops and the power_down flop
 MARGIN_LIMIT_LSB = 0.25  # least distance from the chosen input to a transition of any prediction
