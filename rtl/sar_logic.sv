@@ -92,6 +92,7 @@ module sar_logic #(
   logic [12:0][9:0]            word;              // P3, P4, S0, P5, S1, ..., P9, S5
   logic [6:0][9:0]             primary_word;      // P3 at level 0
   logic [6:1][9:0]             secondary_word;
+  logic [6:0][10:0]            level_value;       // both members of a level, P3 alone at level 0
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) load_sync <= '0;
@@ -104,9 +105,11 @@ module sar_logic #(
   // every constant select inside always_comb.
   always @* begin
     primary_word[0] = word[0];
+    level_value[0]  = 11'($signed(word[0]));
     for (int j = 1; j <= 6; j++) begin
       primary_word[j]   = word[2*j-1];
       secondary_word[j] = word[2*j];
+      level_value[j]    = 11'($signed(word[2*j-1])) + 11'($signed(word[2*j]));
     end
   end
 
@@ -272,22 +275,25 @@ module sar_logic #(
   end
 
   // TABLE FILL
-  // One entry a cycle: the sum of the fixed levels and the three sites from
-  // the highest down settle in one cycle, and the entry shifts into the
-  // staging row at the edge that ends it. The fill stalls for one cycle after
-  // every eighth entry while that row is written, so a fill takes 143 edges.
-  // Sleep stops a fill, and the fill begins again from entry 0 at the edge
-  // that sees asleep low. fill_wanted stays high from trim_load until the
-  // last entry is written.
-  logic                          fill_wanted, fill_begin, filling, fill_last;
-  logic [6:0]                    fixed_levels;
-  logic [2:0][6:0]               stage_level;
-  logic [RUNNING_WIDTH-1:0]      fixed_sum;
-  logic [3:0][RUNNING_WIDTH-1:0] site_running;
-  logic [2:0]                    primary_win, secondary_win;
+  // One site a cycle through one site datapath. The first cycle of an entry
+  // starts from the sum of its fixed levels, and an entry with no site takes
+  // one cycle too. The entry shifts into the staging row at the edge that
+  // ends its last site, and the fill stalls for one cycle after every eighth
+  // entry while that row is written, so a fill takes 215 edges. Sleep stops a
+  // fill, and the fill begins again from entry 0 at the edge that sees asleep
+  // low. fill_wanted stays high from trim_load until the last entry is
+  // written.
+  logic                     fill_wanted, fill_begin, filling, fill_last, last_site;
+  logic [1:0]               fill_stage;
+  logic [6:0]               fixed_levels, select_level;
+  logic [2:0][6:0]          stage_level;
+  logic [RUNNING_WIDTH-1:0] fixed_sum, fill_running, select_running, next_running;
+  logic [ENTRY_WIDTH-1:0]   fill_entry, stage_digit;
+  logic                     primary_win, secondary_win;
 
   assign fill_begin = !asleep && (fill_request || (fill_wanted && !filling));
-  assign entry_done = filling && !row_write;
+  assign last_site  = fill_stage == 2'd0 ? stage_level[1] == '0 : fill_stage == 2'd1 ? stage_level[2] == '0 : 1'b1;
+  assign entry_done = filling && !row_write && last_site;
   assign fill_last  = entry_done && fill_msb == 7'd127;
 
   // The sleep and fill controls change only around a sleep or a fill, so
@@ -327,9 +333,23 @@ module sar_logic #(
   assign written_row = fill_msb[6:3] - 4'd1;
 
   always_ff @(posedge fill_clk or negedge reset_n)
-    if (!reset_n)        fill_msb <= '0;
-    else if (fill_begin) fill_msb <= '0;
-    else if (entry_done) fill_msb <= fill_msb + 7'd1;
+    if (!reset_n) begin
+      fill_msb   <= '0;
+      fill_stage <= '0;
+    end else if (fill_begin) begin
+      fill_msb   <= '0;
+      fill_stage <= '0;
+    end else if (entry_done) begin
+      fill_msb   <= fill_msb + 7'd1;
+      fill_stage <= '0;
+    end else if (filling && !row_write) begin
+      fill_stage <= fill_stage + 2'd1;
+    end
+
+  always_ff @(posedge fill_clk) begin
+    fill_running <= next_running;
+    fill_entry   <= fill_stage == 2'd0 ? stage_digit : fill_entry + stage_digit;
+  end
 
   sar_site_decode decode (
     .msb(fill_msb), .site(), .fixed(fixed_levels), .stage_level(stage_level)
@@ -339,26 +359,27 @@ module sar_logic #(
   always @* begin
     fixed_sum = '0;
     for (int j = 0; j <= 6; j++)
-      if (fixed_levels[j])
-        fixed_sum = fixed_sum + RUNNING_WIDTH'($signed(primary_word[j]))
-                  + (j > 0 ? RUNNING_WIDTH'($signed(secondary_word[j])) : '0);
+      if (fixed_levels[j]) fixed_sum = fixed_sum + RUNNING_WIDTH'($signed(level_value[j]));
   end
 
-  // Sites, highest first
-  assign site_running[0] = fixed_sum;
+  assign select_running = fill_stage == 2'd0 ? fixed_sum : fill_running;
+  assign select_level   = stage_level[fill_stage];
 
-  for (genvar stage = 0; stage < 3; stage++) begin : site
-    sar_site_select select (
-      .running(site_running[stage]), .level(stage_level[stage]),
-      .primary_word(primary_word), .secondary_word(secondary_word),
-      .next_running(site_running[stage + 1]),
-      .primary_win(primary_win[stage]), .secondary_win(secondary_win[stage])
-    );
-  end
+  sar_site_select select (
+    .running(select_running), .level(select_level),
+    .primary_word(primary_word), .secondary_word(secondary_word), .level_value(level_value),
+    .next_running(next_running), .primary_win(primary_win), .secondary_win(secondary_win)
+  );
 
-  assign finished_entry = ENTRY_WIDTH'({secondary_win[0], primary_win[0]})
-                        + ENTRY_WIDTH'(3 * {secondary_win[1], primary_win[1]})
-                        + ENTRY_WIDTH'(9 * {secondary_win[2], primary_win[2]});
+  // Each stage is one base-3 digit of the entry, stage 0 lowest
+  always @*
+    case (fill_stage)
+      2'd0:    stage_digit = ENTRY_WIDTH'({secondary_win, primary_win});
+      2'd1:    stage_digit = ENTRY_WIDTH'(3 * {secondary_win, primary_win});
+      default: stage_digit = ENTRY_WIDTH'(9 * {secondary_win, primary_win});
+    endcase
+
+  assign finished_entry = fill_stage == 2'd0 ? stage_digit : fill_entry + stage_digit;
 
   // PLATES
   // Normal cycles 0 to 4 show the plates of code 0, all at vss on P.
@@ -607,12 +628,13 @@ module sar_site_select #(
   input  logic [6:0]               level,          // one-hot, zero when there is none
   input  logic [6:0][9:0]          primary_word,   // P3 at level 0
   input  logic [6:1][9:0]          secondary_word,
+  input  logic [6:0][10:0]         level_value,    // both members, P3 alone at level 0
   output logic [RUNNING_WIDTH-1:0] next_running,
   output logic                     primary_win,
   output logic                     secondary_win
 );
 
-  logic [9:0]                      primary, secondary, lower_primary, lower_secondary;
+  logic [9:0]                      primary, secondary;
   logic signed [LEVEL_WIDTH-1:0]   pair, lower;
   logic signed [RUNNING_WIDTH-1:0] both_error, shared, primary_error, secondary_error;
   logic [RUNNING_WIDTH-1:0]        both_size, primary_size, secondary_size;
@@ -620,21 +642,17 @@ module sar_site_select #(
 
   // Words of the site and of the level below
   always @* begin
-    primary         = '0;
-    secondary       = '0;
-    lower_primary   = '0;
-    lower_secondary = '0;
+    primary   = '0;
+    secondary = '0;
+    pair      = '0;
+    lower     = '0;
     for (int j = 1; j <= 6; j++) begin
-      primary       |= {10{level[j]}} & primary_word[j];
-      secondary     |= {10{level[j]}} & secondary_word[j];
-      lower_primary |= {10{level[j]}} & primary_word[j-1];
+      primary   |= {10{level[j]}} & primary_word[j];
+      secondary |= {10{level[j]}} & secondary_word[j];
+      pair      |= {LEVEL_WIDTH{level[j]}} & level_value[j];
+      lower     |= {LEVEL_WIDTH{level[j]}} & level_value[j-1];
     end
-    for (int j = 2; j <= 6; j++)
-      lower_secondary |= {10{level[j]}} & secondary_word[j-1];
   end
-
-  assign pair  = $signed(primary) + $signed(secondary);
-  assign lower = $signed(lower_primary) + $signed(lower_secondary);
 
   // Errors of the three options and their sizes
   assign both_error      = $signed(running) + pair;

@@ -3,8 +3,8 @@ module tb_sar_logic;
 
   localparam realtime HALF_PERIOD = 31.25ns;
   localparam int      ERROR_PRINTS = 20;
-  localparam int      FILL_CONVERSIONS = 10;
-  localparam int      FILL_EDGES = 143;       // from the edge that begins a fill to the one that writes its last entry
+  localparam int      FILL_CONVERSIONS = 14;
+  localparam int      FILL_EDGES = 215;       // from the edge that begins a fill to the one that writes its last entry
   localparam int      WAKE_CYCLES = 48;       // the default of sar_logic, which the routed netlist keeps
 
   // PINS
@@ -404,7 +404,7 @@ module tb_sar_logic;
 
       wait_cycle(0, 0);
 
-      // The logic rebuilds its assembly table in the 145 cycles after the
+      // The logic rebuilds its assembly table in the 217 cycles after the
       // first edge that samples trim_load, and those conversions are not checked.
       if (trim_pending) begin
         trim_pending = 0;
