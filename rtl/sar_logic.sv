@@ -64,6 +64,16 @@ module sar_logic #(
 
   assign reset_n = reset_sync[1];
 
+  // RUNNING CLOCK
+  // The registers that run every cycle take their clock through a gate that
+  // is always on, so their clock sees the same cell delay as the gated ones.
+  // Without it the skew between the two needed about 200 hold buffers.
+  logic run_clk;
+
+  sar_clock_gate run_gate (
+    .clk(clk), .enable(1'b1), .gated_clk(run_clk)
+  );
+
   // SLEEP
   // sleep is asynchronous to clk and passes two flops. These run on rst_n, so
   // that a sleep held through reset is seen at the first edge that moves the
@@ -75,7 +85,7 @@ module sar_logic #(
   logic                  resting;        // sequencer held in track, asleep or waking
   logic [WAKE_WIDTH-1:0] wake_count;
 
-  always_ff @(posedge clk or negedge rst_n)
+  always_ff @(posedge run_clk or negedge rst_n)
     if (!rst_n) sleep_sync <= '0;
     else        sleep_sync <= {sleep_sync[0], sleep};
 
@@ -94,7 +104,7 @@ module sar_logic #(
   logic [6:1][9:0]             secondary_word;
   logic [6:0][10:0]            level_value;       // both members of a level, P3 alone at level 0
 
-  always_ff @(posedge clk or negedge reset_n)
+  always_ff @(posedge run_clk or negedge reset_n)
     if (!reset_n) load_sync <= '0;
     else          load_sync <= {load_sync[1:0], trim_load};
 
@@ -130,7 +140,7 @@ module sar_logic #(
                                        : (test_request != test_active) | (test_active ? cycle == 4'd9 : cycle == 4'd15));
   assign next_cycle = restart ? 4'd0 : (asleep || resting) ? 4'd15 : cycle + 4'd1;
 
-  always_ff @(posedge clk or negedge reset_n)
+  always_ff @(posedge run_clk or negedge reset_n)
     if (!reset_n) begin
       test_request <= 1'b0;
       test_active  <= 1'b0;
@@ -197,7 +207,7 @@ module sar_logic #(
 
   // comp is sampled by this flop alone. The code bits and the plate mux both
   // read it, so a late decision cannot leave them disagreeing.
-  always_ff @(posedge clk or negedge reset_n)
+  always_ff @(posedge run_clk or negedge reset_n)
     if (!reset_n)        decision <= 1'b0;
     else if (|trial_bit) decision <= comp;
 
@@ -419,7 +429,7 @@ module sar_logic #(
 
   assign parked = asleep || (resting && !restart);
 
-  always_ff @(posedge clk or negedge reset_n)
+  always_ff @(posedge run_clk or negedge reset_n)
     if (!reset_n) begin
       track         <= 1'b1;
       sample_window <= 1'b1;
@@ -428,7 +438,7 @@ module sar_logic #(
       sample_window <= parked || (test_request ? (next_cycle <= 4'd2) : (next_cycle <= 4'd4));
     end
 
-  always_ff @(negedge clk or negedge reset_n)
+  always_ff @(negedge run_clk or negedge reset_n)
     if (!reset_n) sample_end <= 1'b0;
     else          sample_end <= !restart && !resting && (test_active ? cycle == 4'd2 : cycle == 4'd4);
 
@@ -442,11 +452,11 @@ module sar_logic #(
   // each of its edges comes from one flop and it cannot glitch.
   logic compare_fall, compare_rise;
 
-  always_ff @(negedge clk or negedge reset_n)
+  always_ff @(negedge run_clk or negedge reset_n)
     if (!reset_n)        compare_fall <= 1'b0;
     else if (|trial_bit) compare_fall <= ~compare_fall;
 
-  always_ff @(posedge clk or negedge reset_n)
+  always_ff @(posedge run_clk or negedge reset_n)
     if (!reset_n) compare_rise <= 1'b0;
     else          compare_rise <= compare_fall;
 
@@ -470,7 +480,7 @@ module sar_logic #(
     else if (test_active && test_request && cycle == 4'd8)  code_held <= known;
     else                                                    code_held <= code;
 
-  always_ff @(posedge clk or negedge reset_n)
+  always_ff @(posedge run_clk or negedge reset_n)
     if (!reset_n) begin
       whole <= 1'b0;
       valid <= 1'b0;
