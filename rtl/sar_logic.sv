@@ -98,7 +98,7 @@ module sar_logic #(
   // timing for the same reason, and nothing that reads them switches while
   // conversions run.
   logic [2:0]                  load_sync;
-  logic                        fill_request;
+  logic                        fill_request, fill_wanted;
   logic [12:0][9:0]            word;              // P3, P4, S0, P5, S1, ..., P9, S5
   logic [6:0][9:0]             primary_word;      // P3 at level 0
   logic [6:1][9:0]             secondary_word;
@@ -129,16 +129,19 @@ module sar_logic #(
   // rising edge after rst_n rises begins the first cycle 0. The first rising
   // edge that samples test_mode high sets test_request and the next one begins
   // the first t0; leaving test mode works the same way into cycle 0.
-  // The edge that sees asleep drops any conversion and parks the count at 15
-  // with resting set. WAKE_CYCLES edges after the one that sees asleep low,
-  // the sequencer begins cycle 0, or t0 in test mode.
+  // The edge that sees asleep, or a trim_load, drops any conversion and
+  // parks the count at 15 with resting set. The sequencer begins cycle 0, or
+  // t0 in test mode, WAKE_CYCLES edges after the one that sees asleep low and
+  // once the table fill has ended. Conversions during a fill could never be
+  // flagged valid, so none are made.
   logic       test_request, test_active;
   logic [3:0] cycle, next_cycle;
-  logic       restart;
+  logic       restart, stopping;
 
-  assign restart = !asleep && (resting ? wake_count == '0
-                                       : (test_request != test_active) | (test_active ? cycle == 4'd9 : cycle == 4'd15));
-  assign next_cycle = restart ? 4'd0 : (asleep || resting) ? 4'd15 : cycle + 4'd1;
+  assign stopping   = asleep || fill_request;
+  assign restart    = !stopping && (resting ? wake_count == '0 && !fill_wanted
+                                            : (test_request != test_active) | (test_active ? cycle == 4'd9 : cycle == 4'd15));
+  assign next_cycle = restart ? 4'd0 : (stopping || resting) ? 4'd15 : cycle + 4'd1;
 
   always_ff @(posedge run_clk or negedge reset_n)
     if (!reset_n) begin
@@ -293,7 +296,7 @@ module sar_logic #(
   // fill, and the fill begins again from entry 0 at the edge that sees asleep
   // low. fill_wanted stays high from trim_load until the last entry is
   // written.
-  logic                     fill_wanted, fill_begin, filling, fill_last, last_site;
+  logic                     fill_begin, filling, fill_last, last_site;
   logic [1:0]               fill_stage;
   logic [6:0]               fixed_levels, select_level;
   logic [2:0][6:0]          stage_level;
@@ -322,7 +325,7 @@ module sar_logic #(
       filling      <= 1'b0;
       table_filled <= 1'b0;
     end else begin
-      resting      <= asleep || (resting && !restart);
+      resting      <= stopping || (resting && !restart);
       wake_count   <= asleep ? WAKE_WIDTH'(WAKE_CYCLES) : wake_count == '0 ? '0 : wake_count - 1'b1;
       power_down   <= asleep;
       fill_wanted  <= fill_request || (fill_wanted && !fill_last);
@@ -396,13 +399,13 @@ module sar_logic #(
   logic [17:0] plates_keep, plates_clear;
   logic        assembling;
 
-  assign assembling = !restart && !asleep && !resting && cycle >= 4'd4;
+  assign assembling = !restart && !stopping && !resting && cycle >= 4'd4;
 
   always_ff @(posedge assembly_clk or negedge reset_n)
     if (!reset_n) begin
       plates_keep  <= '0;
       plates_clear <= '0;
-    end else if (asleep || (resting && !restart)) begin
+    end else if (stopping || (resting && !restart)) begin
       plates_keep  <= '0;
       plates_clear <= '0;
     end else if (!test_request) begin
@@ -423,11 +426,11 @@ module sar_logic #(
   // sample_top is the AND of a rising-edge window and a falling-edge flag, and
   // only one of them moves at each of its edges, so it cannot glitch. The flag
   // stays low before a mode change so that the new t0 or cycle 0 samples from
-  // its rising edge. While parked (asleep or counting the wake) the sequencer
+  // its rising edge. While parked (asleep, waking or filling) the sequencer
   // tracks.
   logic sample_window, sample_end, parked;
 
-  assign parked = asleep || (resting && !restart);
+  assign parked = stopping || (resting && !restart);
 
   always_ff @(posedge run_clk or negedge reset_n)
     if (!reset_n) begin
@@ -475,7 +478,7 @@ module sar_logic #(
 
   always_ff @(posedge code_clk or negedge reset_n)
     if (!reset_n)                                           code_held <= '0;
-    else if (asleep)                                        code_held <= code;
+    else if (stopping)                                      code_held <= code;
     else if (!test_active && cycle == 4'd15)                code_held <= known;
     else if (test_active && test_request && cycle == 4'd8)  code_held <= known;
     else                                                    code_held <= code;

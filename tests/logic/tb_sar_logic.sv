@@ -3,7 +3,6 @@ module tb_sar_logic;
 
   localparam realtime HALF_PERIOD = 31.25ns;
   localparam int      ERROR_PRINTS = 20;
-  localparam int      FILL_CONVERSIONS = 14;
   localparam int      FILL_EDGES = 215;       // from the edge that begins a fill to the one that writes its last entry
   localparam int      WAKE_CYCLES = 48;       // the default of sar_logic, which the routed netlist keeps
 
@@ -135,19 +134,21 @@ module tb_sar_logic;
       // Next cycle number and mode
       mode_edges = (test_mode != ref_test) ? mode_edges + 1 : 0;
       ref_valid = 0;
-      if (asleep) begin
+      if (asleep || fill_request) begin
+        // A sleep or a trim load parks the sequencer; a load leaves the wake count running
         resting = 1;
-        wake_left = WAKE_CYCLES;
+        if (asleep) wake_left = WAKE_CYCLES;
+        else if (wake_left > 0) wake_left--;
         whole_conversion = 0;
         ref_cycle = 15;
       end else if (resting) begin
-        if (wake_left == 0) begin
+        if (wake_left == 0 && !table_busy) begin
           resting = 0;
           ref_test = mode_before;
           ref_cycle = 0;
           mode_edges = (test_mode != ref_test) ? 1 : 0;
           whole_conversion = !ref_test && !table_busy;
-        end else begin
+        end else if (wake_left > 0) begin
           wake_left--;
         end
       end else if (mode_edges == 2) begin
@@ -306,13 +307,14 @@ module tb_sar_logic;
   bit          trim_pending = 0;
   int          conversions = 0, test_conversions = 0;
 
-  // A sequencer that never reaches the cycle stops the run after 64 cycles
+  // A sequencer that never reaches the cycle stops the run, after a table
+  // fill and 64 cycles
   task automatic wait_cycle(input bit test, input int number);
     int waited = 0;
     do begin
       @(cycle_start);
       waited++;
-      if (waited > 64) $fatal(1, "%s cycle %0d never came", test ? "test" : "normal", number);
+      if (waited > FILL_EDGES + 64) $fatal(1, "%s cycle %0d never came", test ? "test" : "normal", number);
     end while (!(started && !resting && ref_test == test && ref_cycle == number));
   endtask
 
@@ -404,18 +406,23 @@ module tb_sar_logic;
 
       wait_cycle(0, 0);
 
-      // The logic rebuilds its assembly table in the 217 cycles after the
-      // first edge that samples trim_load, and those conversions are not checked.
+      // The sequencer rests while the logic rebuilds its assembly table, in
+      // the 217 cycles after the first edge that samples trim_load, and the
+      // conversion that the load cut short is not checked.
       if (trim_pending) begin
         trim_pending = 0;
         conversion_checked = 0;
         apply_trim();
         if (conversions >= 3000 && conversions < 4096) begin
           // Sleep during the fill: the fill begins again after the wake
-          repeat (3) wait_cycle(0, 0);
-          sleep_phase(0, 6, 20);
+          repeat (40) @(cycle_start);
+          sleep = 1'b1;
+          repeat (20) @(cycle_start);
+          sleep = 1'b0;
+          sleeps++;
+          wake_pending = 1;
         end
-        repeat (FILL_CONVERSIONS) wait_cycle(0, 0);
+        wait_cycle(0, 0);
         finding_set = words[0] == 1 && words[7] == -2 && words[11] == 1 && words[12] == -2;
         for (int i = 0; i < 13; i++) finding_words[i] = words[i];
       end
