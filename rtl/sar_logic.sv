@@ -64,6 +64,16 @@ module sar_logic #(
 
   assign reset_n = reset_sync[1];
 
+  // RUNNING CLOCK
+  // The registers that run every cycle take their clock through a gate that
+  // is always on, so their clock sees the same cell delay as the gated ones.
+  // Without it the skew between the two needed about 200 hold buffers.
+  logic run_clk;
+
+  sar_clock_gate run_gate (
+    .clk(clk), .enable(1'b1), .gated_clk(run_clk)
+  );
+
   // SLEEP
   // sleep is asynchronous to clk and passes two flops. These run on rst_n, so
   // that a sleep held through reset is seen at the first edge that moves the
@@ -75,7 +85,7 @@ module sar_logic #(
   logic                  resting;        // sequencer held in track, asleep or waking
   logic [WAKE_WIDTH-1:0] wake_count;
 
-  always_ff @(posedge clk or negedge rst_n)
+  always_ff @(posedge run_clk or negedge rst_n)
     if (!rst_n) sleep_sync <= '0;
     else        sleep_sync <= {sleep_sync[0], sleep};
 
@@ -88,12 +98,13 @@ module sar_logic #(
   // timing for the same reason, and nothing that reads them switches while
   // conversions run.
   logic [2:0]                  load_sync;
-  logic                        fill_request;
+  logic                        fill_request, fill_wanted;
   logic [12:0][9:0]            word;              // P3, P4, S0, P5, S1, ..., P9, S5
   logic [6:0][9:0]             primary_word;      // P3 at level 0
   logic [6:1][9:0]             secondary_word;
+  logic [6:0][10:0]            level_value;       // both members of a level, P3 alone at level 0
 
-  always_ff @(posedge clk or negedge reset_n)
+  always_ff @(posedge run_clk or negedge reset_n)
     if (!reset_n) load_sync <= '0;
     else          load_sync <= {load_sync[1:0], trim_load};
 
@@ -104,9 +115,11 @@ module sar_logic #(
   // every constant select inside always_comb.
   always @* begin
     primary_word[0] = word[0];
+    level_value[0]  = 11'($signed(word[0]));
     for (int j = 1; j <= 6; j++) begin
       primary_word[j]   = word[2*j-1];
       secondary_word[j] = word[2*j];
+      level_value[j]    = 11'($signed(word[2*j-1])) + 11'($signed(word[2*j]));
     end
   end
 
@@ -116,18 +129,21 @@ module sar_logic #(
   // rising edge after rst_n rises begins the first cycle 0. The first rising
   // edge that samples test_mode high sets test_request and the next one begins
   // the first t0; leaving test mode works the same way into cycle 0.
-  // The edge that sees asleep drops any conversion and parks the count at 15
-  // with resting set. WAKE_CYCLES edges after the one that sees asleep low,
-  // the sequencer begins cycle 0, or t0 in test mode.
+  // The edge that sees asleep, or a trim_load, drops any conversion and
+  // parks the count at 15 with resting set. The sequencer begins cycle 0, or
+  // t0 in test mode, WAKE_CYCLES edges after the one that sees asleep low and
+  // once the table fill has ended. Conversions during a fill could never be
+  // flagged valid, so none are made.
   logic       test_request, test_active;
   logic [3:0] cycle, next_cycle;
-  logic       restart;
+  logic       restart, stopping;
 
-  assign restart = !asleep && (resting ? wake_count == '0
-                                       : (test_request != test_active) | (test_active ? cycle == 4'd9 : cycle == 4'd15));
-  assign next_cycle = restart ? 4'd0 : (asleep || resting) ? 4'd15 : cycle + 4'd1;
+  assign stopping   = asleep || fill_request;
+  assign restart    = !stopping && (resting ? wake_count == '0 && !fill_wanted
+                                            : (test_request != test_active) | (test_active ? cycle == 4'd9 : cycle == 4'd15));
+  assign next_cycle = restart ? 4'd0 : (stopping || resting) ? 4'd15 : cycle + 4'd1;
 
-  always_ff @(posedge clk or negedge reset_n)
+  always_ff @(posedge run_clk or negedge reset_n)
     if (!reset_n) begin
       test_request <= 1'b0;
       test_active  <= 1'b0;
@@ -194,7 +210,7 @@ module sar_logic #(
 
   // comp is sampled by this flop alone. The code bits and the plate mux both
   // read it, so a late decision cannot leave them disagreeing.
-  always_ff @(posedge clk or negedge reset_n)
+  always_ff @(posedge run_clk or negedge reset_n)
     if (!reset_n)        decision <= 1'b0;
     else if (|trial_bit) decision <= comp;
 
@@ -272,22 +288,25 @@ module sar_logic #(
   end
 
   // TABLE FILL
-  // One entry a cycle: the sum of the fixed levels and the three sites from
-  // the highest down settle in one cycle, and the entry shifts into the
-  // staging row at the edge that ends it. The fill stalls for one cycle after
-  // every eighth entry while that row is written, so a fill takes 143 edges.
-  // Sleep stops a fill, and the fill begins again from entry 0 at the edge
-  // that sees asleep low. fill_wanted stays high from trim_load until the
-  // last entry is written.
-  logic                          fill_wanted, fill_begin, filling, fill_last;
-  logic [6:0]                    fixed_levels;
-  logic [2:0][6:0]               stage_level;
-  logic [RUNNING_WIDTH-1:0]      fixed_sum;
-  logic [3:0][RUNNING_WIDTH-1:0] site_running;
-  logic [2:0]                    primary_win, secondary_win;
+  // One site a cycle through one site datapath. The first cycle of an entry
+  // starts from the sum of its fixed levels, and an entry with no site takes
+  // one cycle too. The entry shifts into the staging row at the edge that
+  // ends its last site, and the fill stalls for one cycle after every eighth
+  // entry while that row is written, so a fill takes 215 edges. Sleep stops a
+  // fill, and the fill begins again from entry 0 at the edge that sees asleep
+  // low. fill_wanted stays high from trim_load until the last entry is
+  // written.
+  logic                     fill_begin, filling, fill_last, last_site;
+  logic [1:0]               fill_stage;
+  logic [6:0]               fixed_levels, select_level;
+  logic [2:0][6:0]          stage_level;
+  logic [RUNNING_WIDTH-1:0] fixed_sum, fill_running, select_running, next_running;
+  logic [ENTRY_WIDTH-1:0]   fill_entry, stage_digit;
+  logic                     primary_win, secondary_win;
 
   assign fill_begin = !asleep && (fill_request || (fill_wanted && !filling));
-  assign entry_done = filling && !row_write;
+  assign last_site  = fill_stage == 2'd0 ? stage_level[1] == '0 : fill_stage == 2'd1 ? stage_level[2] == '0 : 1'b1;
+  assign entry_done = filling && !row_write && last_site;
   assign fill_last  = entry_done && fill_msb == 7'd127;
 
   // The sleep and fill controls change only around a sleep or a fill, so
@@ -306,7 +325,7 @@ module sar_logic #(
       filling      <= 1'b0;
       table_filled <= 1'b0;
     end else begin
-      resting      <= asleep || (resting && !restart);
+      resting      <= stopping || (resting && !restart);
       wake_count   <= asleep ? WAKE_WIDTH'(WAKE_CYCLES) : wake_count == '0 ? '0 : wake_count - 1'b1;
       power_down   <= asleep;
       fill_wanted  <= fill_request || (fill_wanted && !fill_last);
@@ -327,9 +346,23 @@ module sar_logic #(
   assign written_row = fill_msb[6:3] - 4'd1;
 
   always_ff @(posedge fill_clk or negedge reset_n)
-    if (!reset_n)        fill_msb <= '0;
-    else if (fill_begin) fill_msb <= '0;
-    else if (entry_done) fill_msb <= fill_msb + 7'd1;
+    if (!reset_n) begin
+      fill_msb   <= '0;
+      fill_stage <= '0;
+    end else if (fill_begin) begin
+      fill_msb   <= '0;
+      fill_stage <= '0;
+    end else if (entry_done) begin
+      fill_msb   <= fill_msb + 7'd1;
+      fill_stage <= '0;
+    end else if (filling && !row_write) begin
+      fill_stage <= fill_stage + 2'd1;
+    end
+
+  always_ff @(posedge fill_clk) begin
+    fill_running <= next_running;
+    fill_entry   <= fill_stage == 2'd0 ? stage_digit : fill_entry + stage_digit;
+  end
 
   sar_site_decode decode (
     .msb(fill_msb), .site(), .fixed(fixed_levels), .stage_level(stage_level)
@@ -339,39 +372,40 @@ module sar_logic #(
   always @* begin
     fixed_sum = '0;
     for (int j = 0; j <= 6; j++)
-      if (fixed_levels[j])
-        fixed_sum = fixed_sum + RUNNING_WIDTH'($signed(primary_word[j]))
-                  + (j > 0 ? RUNNING_WIDTH'($signed(secondary_word[j])) : '0);
+      if (fixed_levels[j]) fixed_sum = fixed_sum + RUNNING_WIDTH'($signed(level_value[j]));
   end
 
-  // Sites, highest first
-  assign site_running[0] = fixed_sum;
+  assign select_running = fill_stage == 2'd0 ? fixed_sum : fill_running;
+  assign select_level   = stage_level[fill_stage];
 
-  for (genvar stage = 0; stage < 3; stage++) begin : site
-    sar_site_select select (
-      .running(site_running[stage]), .level(stage_level[stage]),
-      .primary_word(primary_word), .secondary_word(secondary_word),
-      .next_running(site_running[stage + 1]),
-      .primary_win(primary_win[stage]), .secondary_win(secondary_win[stage])
-    );
-  end
+  sar_site_select select (
+    .running(select_running), .level(select_level),
+    .primary_word(primary_word), .secondary_word(secondary_word), .level_value(level_value),
+    .next_running(next_running), .primary_win(primary_win), .secondary_win(secondary_win)
+  );
 
-  assign finished_entry = ENTRY_WIDTH'({secondary_win[0], primary_win[0]})
-                        + ENTRY_WIDTH'(3 * {secondary_win[1], primary_win[1]})
-                        + ENTRY_WIDTH'(9 * {secondary_win[2], primary_win[2]});
+  // Each stage is one base-3 digit of the entry, stage 0 lowest
+  always @*
+    case (fill_stage)
+      2'd0:    stage_digit = ENTRY_WIDTH'({secondary_win, primary_win});
+      2'd1:    stage_digit = ENTRY_WIDTH'(3 * {secondary_win, primary_win});
+      default: stage_digit = ENTRY_WIDTH'(9 * {secondary_win, primary_win});
+    endcase
+
+  assign finished_entry = fill_stage == 2'd0 ? stage_digit : fill_entry + stage_digit;
 
   // PLATES
   // Normal cycles 0 to 4 show the plates of code 0, all at vss on P.
   logic [17:0] plates_keep, plates_clear;
   logic        assembling;
 
-  assign assembling = !restart && !asleep && !resting && cycle >= 4'd4;
+  assign assembling = !restart && !stopping && !resting && cycle >= 4'd4;
 
   always_ff @(posedge assembly_clk or negedge reset_n)
     if (!reset_n) begin
       plates_keep  <= '0;
       plates_clear <= '0;
-    end else if (asleep || (resting && !restart)) begin
+    end else if (stopping || (resting && !restart)) begin
       plates_keep  <= '0;
       plates_clear <= '0;
     end else if (!test_request) begin
@@ -392,13 +426,13 @@ module sar_logic #(
   // sample_top is the AND of a rising-edge window and a falling-edge flag, and
   // only one of them moves at each of its edges, so it cannot glitch. The flag
   // stays low before a mode change so that the new t0 or cycle 0 samples from
-  // its rising edge. While parked (asleep or counting the wake) the sequencer
+  // its rising edge. While parked (asleep, waking or filling) the sequencer
   // tracks.
   logic sample_window, sample_end, parked;
 
-  assign parked = asleep || (resting && !restart);
+  assign parked = stopping || (resting && !restart);
 
-  always_ff @(posedge clk or negedge reset_n)
+  always_ff @(posedge run_clk or negedge reset_n)
     if (!reset_n) begin
       track         <= 1'b1;
       sample_window <= 1'b1;
@@ -407,7 +441,7 @@ module sar_logic #(
       sample_window <= parked || (test_request ? (next_cycle <= 4'd2) : (next_cycle <= 4'd4));
     end
 
-  always_ff @(negedge clk or negedge reset_n)
+  always_ff @(negedge run_clk or negedge reset_n)
     if (!reset_n) sample_end <= 1'b0;
     else          sample_end <= !restart && !resting && (test_active ? cycle == 4'd2 : cycle == 4'd4);
 
@@ -421,11 +455,11 @@ module sar_logic #(
   // each of its edges comes from one flop and it cannot glitch.
   logic compare_fall, compare_rise;
 
-  always_ff @(negedge clk or negedge reset_n)
+  always_ff @(negedge run_clk or negedge reset_n)
     if (!reset_n)        compare_fall <= 1'b0;
     else if (|trial_bit) compare_fall <= ~compare_fall;
 
-  always_ff @(posedge clk or negedge reset_n)
+  always_ff @(posedge run_clk or negedge reset_n)
     if (!reset_n) compare_rise <= 1'b0;
     else          compare_rise <= compare_fall;
 
@@ -444,12 +478,12 @@ module sar_logic #(
 
   always_ff @(posedge code_clk or negedge reset_n)
     if (!reset_n)                                           code_held <= '0;
-    else if (asleep)                                        code_held <= code;
+    else if (stopping)                                      code_held <= code;
     else if (!test_active && cycle == 4'd15)                code_held <= known;
     else if (test_active && test_request && cycle == 4'd8)  code_held <= known;
     else                                                    code_held <= code;
 
-  always_ff @(posedge clk or negedge reset_n)
+  always_ff @(posedge run_clk or negedge reset_n)
     if (!reset_n) begin
       whole <= 1'b0;
       valid <= 1'b0;
@@ -607,12 +641,13 @@ module sar_site_select #(
   input  logic [6:0]               level,          // one-hot, zero when there is none
   input  logic [6:0][9:0]          primary_word,   // P3 at level 0
   input  logic [6:1][9:0]          secondary_word,
+  input  logic [6:0][10:0]         level_value,    // both members, P3 alone at level 0
   output logic [RUNNING_WIDTH-1:0] next_running,
   output logic                     primary_win,
   output logic                     secondary_win
 );
 
-  logic [9:0]                      primary, secondary, lower_primary, lower_secondary;
+  logic [9:0]                      primary, secondary;
   logic signed [LEVEL_WIDTH-1:0]   pair, lower;
   logic signed [RUNNING_WIDTH-1:0] both_error, shared, primary_error, secondary_error;
   logic [RUNNING_WIDTH-1:0]        both_size, primary_size, secondary_size;
@@ -620,21 +655,17 @@ module sar_site_select #(
 
   // Words of the site and of the level below
   always @* begin
-    primary         = '0;
-    secondary       = '0;
-    lower_primary   = '0;
-    lower_secondary = '0;
+    primary   = '0;
+    secondary = '0;
+    pair      = '0;
+    lower     = '0;
     for (int j = 1; j <= 6; j++) begin
-      primary       |= {10{level[j]}} & primary_word[j];
-      secondary     |= {10{level[j]}} & secondary_word[j];
-      lower_primary |= {10{level[j]}} & primary_word[j-1];
+      primary   |= {10{level[j]}} & primary_word[j];
+      secondary |= {10{level[j]}} & secondary_word[j];
+      pair      |= {LEVEL_WIDTH{level[j]}} & level_value[j];
+      lower     |= {LEVEL_WIDTH{level[j]}} & level_value[j-1];
     end
-    for (int j = 2; j <= 6; j++)
-      lower_secondary |= {10{level[j]}} & secondary_word[j-1];
   end
-
-  assign pair  = $signed(primary) + $signed(secondary);
-  assign lower = $signed(lower_primary) + $signed(lower_secondary);
 
   // Errors of the three options and their sizes
   assign both_error      = $signed(running) + pair;
