@@ -11,9 +11,8 @@ FIRST_RISE = 62.5e-9  # clock rising edges at FIRST_RISE + k * CLOCK_PERIOD
 # their power-up charge (time constant about 0.9 us) before the first sample.
 RESET_LOW = (2e-9, 3.01e-6)
 TRIM_LOAD = (2.9e-6, 3.4e-6)
-# The logic rebuilds its assembly table from the words after trim_load and flags no conversion valid
-# that begins before the table is complete.
-FILL_CYCLES = 143
+# The logic rebuilds its assembly table from the words after trim_load, with the sequencer at rest.
+FILL_CYCLES = 215
 INPUT_SOURCE_OHM = 100
 REFERENCE_SOURCE_OHM = 50
 CLOCK_SOURCE_OHM = 50
@@ -82,6 +81,15 @@ def sleep_pwl(intervals):
 
 def rise(cycle):
     return FIRST_RISE + cycle * CLOCK_PERIOD
+
+
+def first_whole_cycle(first_frame_cycle):
+    """Edge that begins the first conversion after the table fill.
+
+    A trim_load that straddles the release of rst_n stops the sequencer two edges after the first
+    cycle 0 and starts the fill there. Cycle 0 begins again at the edge after the last entry.
+    """
+    return first_frame_cycle + 2 + FILL_CYCLES + 1
 
 
 def edges_before_release(reset_low=RESET_LOW):

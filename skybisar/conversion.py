@@ -1,13 +1,10 @@
-import math
 import resource
 import sys
 
 from skybisar import bench, codes, spice
 
 FIRST_FRAME_CYCLE = bench.edges_before_release() + 2  # third rising edge after rst_n rises
-# Conversions during the table fill are never flagged valid, so the first input is held through
-# them. The fill begins three edges after the first cycle 0 and the margin covers its last write.
-FILL_FRAMES = math.ceil((bench.FILL_CYCLES + 5) / bench.CYCLES)
+FIRST_WHOLE_CYCLE = bench.first_whole_cycle(FIRST_FRAME_CYCLE)
 PROBES = {
     "top_p": "v(xsar.top_p)",
     "top_n": "v(xsar.top_n)",
@@ -19,7 +16,8 @@ PROBES = {
 
 
 def frame_start(frame):
-    return bench.rise(FIRST_FRAME_CYCLE + frame * bench.CYCLES)
+    """Start of a conversion, counted from the first one after the table fill."""
+    return bench.rise(FIRST_WHOLE_CYCLE + frame * bench.CYCLES)
 
 
 def input_sources(inputs):
@@ -58,13 +56,12 @@ def deck(inputs, word_list, logic_image, stop, table, netlist=None, after=()):
 def convert(inputs, word_list, folder, name="conversion", netlist=None, after=()):
     """Run the conversions after the table fill; return the codes, the log, the probe table, the CPU seconds and the stop time."""
     vdd = spice.corner_value("vdd")
-    applied = [inputs[0]] * FILL_FRAMES + list(inputs)
-    frames = [(frame_start(frame + 1), vdiff) for frame, vdiff in enumerate(applied)][FILL_FRAMES:]
-    stop = frame_start(len(applied)) + 2 * bench.CLOCK_PERIOD
+    frames = [(frame_start(frame + 1), vdiff) for frame, vdiff in enumerate(inputs)]
+    stop = frame_start(len(inputs)) + 2 * bench.CLOCK_PERIOD
     table = folder / f"{name}.table"
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = spice.run(deck(applied, word_list, spice.logic_image(), stop, table.name, netlist, after), folder, name,
+    log = spice.run(deck(inputs, word_list, spice.logic_image(), stop, table.name, netlist, after), folder, name,
                     timeout_s=3 * 3600)
     spice.require_logic(log)
     after_run = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -86,7 +83,7 @@ def main():
     for vdiff, code, expected in results:
         print(f"input {vdiff * 1e3:+9.3f} mV  code {code:4d}  ideal {expected:4d}  error {code - expected:+d}")
     errors = [code - expected for _, code, expected in results]
-    counted = (frame_start(FILL_FRAMES + 1), frame_start(FILL_FRAMES + len(inputs)))
+    counted = (frame_start(1), frame_start(len(inputs)))
     power = codes.average_power_mw(time, current, vdd, *counted)
 
     print(f"max_code_error_lsb = {max(abs(e) for e in errors)}")
@@ -97,7 +94,7 @@ def main():
     reference_ua = 1e6 * codes.mean_delivered_current(time, reference, *counted)
     print(f"reference_current_ua = {reference_ua:.3f}")
     # Extremes from the first cycle 0 on: before it the logic's outputs are still unknown.
-    running = time >= frame_start(0)
+    running = time >= bench.rise(FIRST_FRAME_CYCLE)
     for index, name in enumerate(PROBES):
         print(f"{name}_min_v = {probes[running, index].min():.4f}")
         print(f"{name}_max_v = {probes[running, index].max():.4f}")

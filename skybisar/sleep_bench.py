@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from model import converter
-from skybisar import array_netlist, bench, codes, conversion, planted, spice, trim, trim_bench
+from skybisar import array_netlist, bench, codes, planted, spice, trim, trim_bench
 
 ARRAY_COPY = planted.ARRAY_COPY
 RTL = spice.ROOT / "rtl" / "sar_logic.sv"
@@ -15,9 +15,7 @@ RTL = spice.ROOT / "rtl" / "sar_logic.sv"
 RESET_LOW = trim_bench.RESET_LOW
 TRIM_LOAD = (0.40e-6, 0.90e-6)
 FIRST_FRAME_CYCLE = bench.edges_before_release(RESET_LOW) + 2
-# valid stays low for every conversion that begins before the fill ends. The fill begins two edges
-# after the first cycle 0, as in the conversion bench, so the same frame is the first whole one.
-FIRST_WHOLE_FRAME = conversion.FILL_FRAMES
+FIRST_WHOLE_CYCLE = bench.first_whole_cycle(FIRST_FRAME_CYCLE)
 SLEEP_HIGH = 2.5e-6  # power_down follows three edges later, so it is high for about 2.5 us
 SYNC_EDGES = 3  # sleep to power_down: two synchroniser flops and the power_down flop
 MARGIN_LIMIT_LSB = 0.25  # least distance from the chosen input to a transition of any prediction
@@ -42,7 +40,8 @@ PROBES = {
 
 
 def frame_start(frame):
-    return bench.rise(FIRST_FRAME_CYCLE + frame * bench.CYCLES)
+    """Start of a conversion, counted from the first one after the table fill."""
+    return bench.rise(FIRST_WHOLE_CYCLE + frame * bench.CYCLES)
 
 
 def sampling_instant(frame):
@@ -58,7 +57,7 @@ def wake_cycles_parameter():
 
 
 def schedule():
-    sleep_rise = frame_start(FIRST_WHOLE_FRAME + 1) + 1.5 * bench.CLOCK_PERIOD
+    sleep_rise = frame_start(1) + 1.5 * bench.CLOCK_PERIOD
     sleep_fall = sleep_rise + SLEEP_HIGH
     # Wake: the synchroniser, WAKE_CYCLES of tracking, one conversion and its valid cycle
     cycles = SYNC_EDGES + wake_cycles_parameter() + bench.CYCLES + 3
@@ -205,7 +204,7 @@ def main():
 
     # CODES BEFORE AND AFTER
     instants, values = codes.valid_codes(time, valid, bits, vdd, bench.CLOCK_PERIOD)
-    earlier = [(t, c) for t, c in zip(instants, values) if frame_start(FIRST_WHOLE_FRAME + 1) <= t < sleep_rise]
+    earlier = [(t, c) for t, c in zip(instants, values) if frame_start(1) <= t < sleep_rise]
     later = [(t, c) for t, c in zip(instants, values) if t > asleep_to]
     if not earlier:
         raise codes.MeasurementError("no valid code between the end of the fill and sleep")
@@ -220,9 +219,9 @@ def main():
 
     # NODES WHILE ASLEEP AND AT THE SAMPLING INSTANTS
     asleep = (time >= asleep_from) & (time <= asleep_to)
-    running = time >= frame_start(0)
+    running = time >= bench.rise(FIRST_FRAME_CYCLE)
     wake_frame_start = bench.rise(int(round((valid_edge - bench.FIRST_RISE) / bench.CLOCK_PERIOD)) - bench.CYCLES)
-    reference_instant = sampling_instant(FIRST_WHOLE_FRAME)
+    reference_instant = sampling_instant(0)
     first_instant_after = wake_frame_start + 4.5 * bench.CLOCK_PERIOD
 
     print(f"note: {ARRAY_COPY.name} replaces cdac_array; words exact from the netlist capacitances")
