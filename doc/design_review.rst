@@ -198,3 +198,61 @@ Third review: the first circuit as built
      - flow bench's logic power with a gate-level simulation of 64 conversions; logic bench
      - partly: 0.258 mW on the routed logic with simulated activity against 0.15 mW, listed in
        signoff/pending
+
+Fourth review: lean logic, sleep, trim margin and the drawn comparator
+----------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 24 8
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - The assembly's timing budget counted to the wrong edge: the SDC put the drivers' 22.5 ns
+       against the next rising edge and allowed 40 ns, while the latch fires at the falling edge
+     - high
+     - dp and dn constrained with -clock_fall output delays, so they must be valid 8.75 ns after
+       the rising edge; only the decision flop and a 2:1 mux lie on that path in the RTL
+     - flow_setup_slow with the corrected SDC; the flow prints dp_arrival_slow_ns
+     - yes: LOGIC_DP_ARRIVAL
+   * - Sleep held as reset would wipe the trim, and a bench at tt with nominal devices could not
+       see it, because both assemblies weigh the same there
+     - high
+     - sleep holds the sequencer, track, comp_clk and valid only; rst_n alone clears the table;
+       a fill that sleep interrupts begins again at wake, and the sequencer rests until it ends
+     - sleep bench on the planted array with its exact words, at an input where zero words move
+       the code by two (row wake_code); logic bench with sleep in mid-conversion, in test mode and
+       during the fill
+     - yes: first code after the wake exact at tt, ss_cold and ff_hot; 0 mismatches in the logic
+       bench over 13 sleeps
+   * - A second search step cannot widen the trim search, which covered the offset's mean plus
+       4 sigma with 0.2 LSB to spare
+     - high
+     - an offset test conversion first, then the pedestal of 0, 8 or 16 LSB that leaves the least
+       offset (S1 or P5 for levels 1 and 2, U and P4 above)
+     - row trim_offset_known_answer: offset planted at the mean less 5 sigma (-18.55 mV at the
+       top plates) with 2 LSB on P7
+     - yes: 0.116 LSB with the centred pedestal, 1.384 LSB with the pedestal held at 8 LSB
+       (Behavioural model, "Centred trim pedestal")
+   * - Drawing the comparator breaks the benches and faults that read its device names and inner
+       nets
+     - high
+     - decks made independent of device names, probed nets labelled, faults on drawn blocks
+       patch the layout script and the schematic together
+     - every comparator and model row on the extraction; both faults still caught
+     - no: the comparator is not drawn yet
+   * - The read of a narrowing table still crosses the whole table in three of seven trials
+     - low
+     - the trials of bits 9 to 5 read 16 entries with code[4:3] = 00 for each candidate, and from
+       the bit-4 trial on the row that the decided code[9:6] selects
+     - flow's logic power with simulated activity (row logic_power)
+     - yes: LOGIC_POWER
+   * - The input's load is mostly the sampling switches, and the datasheet left them out
+     - medium
+     - the input_load bench measures each input's whole load while tracking and the charge it
+       takes back, and the datasheet states both
+     - input_load bench at tt, ss_cold and ff_hot (Corners and crossings, "Input load")
+     - yes: 4.30 to 4.92 pF over 0 to 1.2 V; up to 1.25 pC back into the source at the first trial

@@ -24,10 +24,10 @@ Its capacitor DAC carries a secondary set of components that overlaps the primar
 | Bottom-plate driver | `bottom_plate_driver` | vref, vss or off, break-before-make |
 | Capacitor array | `cdac_array` | both sides: 3-bit LSB section, bridge, 7·(6,1) MSB section, sampling unit U, dummies |
 | Top-plate reset | `top_switch` | top plates to vcm, P LSB node to vlsb, N LSB node to vref |
-| Bias taps | `vcm_divider` | vcm and vlsb from vref, vbias from a replica of the preamplifier pair |
-| Preamplifier | `preamp` | AC coupled through C_c, PMOS pair, diode loads with cross-coupled NMOS |
+| Bias taps | `vcm_divider` | vcm and vlsb from vref, vbias from a replica of the preamplifier pair, replica cut from vdd in sleep |
+| Preamplifier | `preamp` | AC coupled through C_c, PMOS pair, diode loads with cross-coupled NMOS, tail and reference off in sleep |
 | Latch | `strongarm_latch` | NMOS-input StrongARM with a set-reset latch |
-| Logic | `rtl/sar_logic.sv` | sequence, assembly selection, test mode |
+| Logic | `rtl/sar_logic.sv` | sequence, assembly table and selection, test mode, sleep and wake |
 | Top level | `cells/sar_adc.spice` | all of the above with the logic in d_cosim and estimated wire loads |
 
 ## Results
@@ -104,6 +104,7 @@ Other measured figures, each from the named run:
 | `preamp_load_widths` | diode and cross-coupled load widths exchanged, so the loads latch | preamp_hysteresis |
 | `coupling_tenth` | both coupling capacitors of the preamplifier typed at a tenth of their width | model_sndr |
 | `layout_p8_tie` | the P8 straps of both array halves tied by a jumper under the top-plate bus, which LVS does not see | array_dnl |
+| `reference_left_on` | the gate of the preamplifier's reference foot switch tied to vdd, so the 110 kOhm reference draws current through sleep | sleep_current |
 
 ## Use
 
@@ -111,7 +112,9 @@ Other measured figures, each from the named run:
 
 The benches hold rst_n low for 3 us after power-up. The vcm tap sees the top plates through 200 kOhm and recovers from their power-up charge with a time constant of about 0.9 us, so a system must hold reset as long before the first conversion.
 
-The logic reads trim[129:0] only while it rebuilds its assembly table after a trim_load pulse, one entry a cycle, which takes 131 cycles. The pins must be set before the pulse and stay steady until the table is complete, and the 9 conversions after the pulse are to be discarded.
+The logic reads trim[129:0] only while it rebuilds its assembly table after a trim_load pulse, one site of one entry a cycle, which takes 215 cycles. The sequencer rests in track meanwhile, and cycle 0 begins 218 rising edges after the first one that samples trim_load high. The pins must be set before the pulse and stay steady until then. No conversion is to be discarded.
+
+A high sleep pin turns off every static current from vdd and parks the converter in track with the trim kept. After sleep falls the converter tracks for 48 cycles while its bias settles, and the first valid code comes 67 rising edges after the fall. The clock must run through sleep.
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45 (d_cosim with Icarus), Icarus Verilog 13, Magic, Netgen, KLayout, OpenROAD with OpenSTA, Yosys, OpenROAD-flow-scripts under `FLOW_HOME` (default /opt/orfs/flow) and the SKY130 kit under `PDK_ROOT`. The Python packages are in requirements.txt (matplotlib only for the datasheet plots). `signoff run` ends with its verdict on the last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is listed in `signoff/pending` with its reason.
 

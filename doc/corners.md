@@ -342,6 +342,8 @@ Sample 2 carries an offset of -5.0 mV (1.4 sigma), sample 1 +3.5 mV, and the shi
 
 We recommend WAKE_CYCLES = 48 (3 us). vbias is then within 1.1 mV of its level at every corner, the trip point moves by about 0.02 LSB at a 4 sigma offset, and the gate floor keeps its margin. The first code after the wake was exact with 16 cycles at all three corners, so 16 is enough for the planted input of the sleep bench but not for the margins above. A copy of the project with WAKE_CYCLES at 48 ran the sleep bench at ss_cold (with the 2 um foot switch of an earlier cut): the first code was exact after 67 cycles, with vbias 1.09 mV below and vcm 5.6 mV above their levels before sleep, in 216 s of CPU.
 
+The logic now waits 48 cycles. With that count, the table fill at one site a cycle and the sequencer at rest through the fill, the sleep bench read at tt 0.01698 uA in sleep, the first valid code 67 edges after sleep fell and exact (513), in 157 s of CPU, and at ss_cold 0.00629 uA, 67 edges and exact, in 277 s while two flows shared the machine (`signoff sim signoff/skybisar.toml sleep --corner tt`, and `--corner ss_cold` on the cut before the rest through the fill).
+
 ## Idle while tracking
 
 The preamplifier's sleep pin could also turn it off during cycles 0 to 3 of every conversion and back on at the rising edge of cycle 4, 31 ns before the gate reset opens and 94 ns before the first decision. We measured this on copies of the comparator decision and comparator offset decks with the pin driven that way and compared them with the same decks and the pin low. The logic was not changed for it, and the two copies, run in ngspice on signoff's header of each corner as above, are not kept in the repository.

@@ -19,6 +19,7 @@ Full scale is ±1.2 V differential at a 0.6 V common mode, so 1 LSB is 2.34 mV. 
 | trim_load | input | load strobe for the trim words |
 | test_mode | input | selects test conversions, used by production trim |
 | test_a[17:0], test_b[17:0], test_search[17:0] | input | trim masks by component index |
+| sleep | input | active high, asynchronous: stops every static current from vdd and holds the converter in track |
 
 In the SPICE netlist (cells/sar_adc.spice) every bus is flattened to one pin a bit, bit 0 first (code0 to code9, trim0 to trim129).
 
@@ -38,6 +39,19 @@ The code of an input sampled in cycle 4 appears with valid in cycle 0 of the nex
 
 After power-up, rst_n must be held low for 3 µs. The vcm tap sees the top plates through about 200 kΩ and recovers from their power-up charge with a time constant of about 0.9 µs. The third rising edge after rst_n rises begins the first cycle 0.
 
+## Sleep
+
+Rail and thermal telemetry is read in bursts, so the converter can sleep between them. While sleep is high the preamplifier's tail and reference, the replica that sets the preamplifier's gate bias and every other static current from vdd are off, the latch rests in precharge and the plates track the inputs. The vcm and vlsb taps stay on, because they are fed from vref and keeping them on spares the 0.9 µs recovery of vcm. The trim words' assembly table is kept, and only rst_n clears it. The clock must keep running.
+
+| Event | Behaviour |
+|---|---|
+| sleep rises | two rising edges later the bias turns off and the sequencer parks in track; a conversion under way is dropped and never flagged valid |
+| sleep high | code holds, valid stays low, vdd draws leakage only |
+| sleep falls | two rising edges later the bias turns on, the converter tracks for 48 cycles (3 µs) while vbias settles, then cycle 0 begins |
+| first valid code | 67 rising edges after sleep falls: synchroniser, 48 cycles of tracking, one conversion |
+
+The 48 cycles leave vbias within 1.1 mV of its level at every corner, which moves the trip point by about 0.02 LSB at a 4 sigma comparator offset (Corners and crossings, "Wake count"). A sleep that interrupts the table fill after trim_load restarts the fill at wake, and conversions begin once it ends.
+
 ## Trim
 
 Trim measures each MSB-section component against its predecessors and turns the 12 differences into 13 words. The components are numbered as follows, and the same index selects a bit of each mask.
@@ -53,30 +67,31 @@ We run it as follows:
 
 1. Park both inputs at 0.6 V.
 2. Raise test_mode. The first rising edge that samples it high requests test mode and the next one begins the first test conversion (t0). A test conversion takes 10 cycles (t0 to t9).
-3. For each difference and polarity, apply the three masks that `skybisar.trim.test_masks(difference, polarity)` returns: test_a holds the plates high while sampling, test_b the plates high after sampling, and test_search the components that the search uses. The logic registers the masks at t0, so they must be steady half a cycle before it and through the conversion.
-4. Read code[9:0] after the search, from half a cycle after the rising edge of t9. Its set bits are the kept search components, at their own indices.
-5. Turn the codes into words with `skybisar.trim`. Production averages 16 repeats of each polarity, with the comparator noise as dither.
-6. Put the words on trim[129:0], pulse trim_load and lower test_mode. The rising edge after the one that samples test_mode low begins cycle 0.
-7. Discard the next 9 conversions. The logic rebuilds its assembly table from the new words in the 131 cycles after the first rising edge that samples trim_load high.
+3. Make one offset test conversion with the masks of `skybisar.trim.offset_masks()`. It samples U alone and searches with P3, so its code reads 8 LSB less the comparator offset. `trim.choose_pedestal(code)` picks the pedestal of 0, 8 or 16 LSB that leaves the least offset for the differences.
+4. For each difference and polarity, apply the three masks that `trim.test_masks(difference, polarity, pedestal)` returns: test_a holds the plates high while sampling, test_b the plates high after sampling, and test_search the components that the search uses. The logic registers the masks at t0, so they must be steady half a cycle before it and through the conversion.
+5. Read code[9:0] after the search, from half a cycle after the rising edge of t9. Its set bits are the kept search components, at their own indices.
+6. Average 64 repeats of each polarity (`trim.REPEATS`), with the comparator noise as dither, and turn the differences into words with `skybisar.trim`.
+7. Put the words on trim[129:0], pulse trim_load and lower test_mode. The logic rebuilds its assembly table from the words with the sequencer at rest, and cycle 0 begins 218 rising edges after the first one that samples trim_load high. No conversion from a partly rebuilt table is made, so none has to be discarded.
 
 ```python
 from skybisar import trim
 
+pedestal = trim.choose_pedestal(test_conversion(*trim.offset_masks()))
 measured = {}
 for difference in trim.differences():
-    plus = [test_conversion(*trim.test_masks(difference, 1)) for _ in range(16)]
-    minus = [test_conversion(*trim.test_masks(difference, -1)) for _ in range(16)]
+    plus = [test_conversion(*trim.test_masks(difference, 1, pedestal)) for _ in range(trim.REPEATS)]
+    minus = [test_conversion(*trim.test_masks(difference, -1, pedestal)) for _ in range(trim.REPEATS)]
     measured[difference.component] = sum(
-        trim.measured_difference(a, b, difference) for a, b in zip(plus, minus)) / 16
+        trim.measured_difference(a, b, difference) for a, b in zip(plus, minus)) / trim.REPEATS
 
 estimate, _ = trim.integrate(measured)
 words = trim.words(trim.remove_bias(estimate))  # P3, P4, S0, P5, S1, ..., P9, S5
 pins = trim.trim_bits(words)  # trim[0] first
 ```
 
-Here `test_conversion(test_a, test_b, test_search)` stands for the tester's own routine that applies the masks, runs one test conversion and returns code. The words are two's complement in sixteenths of an LSB, in component index order 4 to 16. The logic reads the words only while it fills its assembly table, which starts at the second rising edge after the one that first samples trim_load high and writes one entry a cycle. The pins must therefore be set before trim_load rises and stay steady until the table is complete, at the 131st rising edge after that first sampling edge. Until the first load the table holds the assemblies of zero words, in which every site takes both of its components.
+Here `test_conversion(test_a, test_b, test_search)` stands for the tester's own routine that applies the masks, runs one test conversion and returns code. The words are two's complement in sixteenths of an LSB, in component index order 4 to 16. `trim.words` and `trim.trim_bits` raise `TrimError` with the component's name for a missing or non-finite estimate and for a word outside -512 to 511. The logic reads the words only while it fills its assembly table, which starts at the second rising edge after the one that first samples trim_load high and takes 215 edges (one for each site of an entry, at least one an entry, and one after each row of eight). The pins must therefore be set before trim_load rises and stay steady until the table is complete. Until the first load the table holds the assemblies of zero words, in which every site takes both of its components.
 
-The search resolves 0 to 15.5 LSB about a pedestal of 8 LSB. The comparator offset plus the difference under test must therefore stay within about 7.25 LSB of the pedestal, which covers 4 sigma of the offset for natural differences with about 0.2 LSB to spare (doc/corners.md). Words found at typical with nominal devices are kept in trim/typical.txt (`make trim`).
+The search resolves 0 to 15.5 LSB about the pedestal. With the pedestal centred on the measured offset, the offset left over is at most 4 LSB, so a 2 LSB difference and one search step fit for comparator offsets up to about ±12 LSB at the input, 7 sigma of the 64-sample record. Production makes 64 repeats of each polarity, about 1 ms of test conversions at 16 MHz. Words found at typical with nominal devices are kept in trim/typical.txt (`make trim`, which runs one repeat of each polarity, because ngspice devices make no noise in a transient).
 
 ## Characteristics
 
@@ -99,7 +114,11 @@ Each figure names where it comes from. "Model" is the behavioural model of doc/m
 | Power of the analog blocks from vdd | 0.074 | 0.137 | 0.258 | mW | extraction, nominal devices | C |
 | Power of the logic, tt_025C_1v80, simulated activity of 64 conversions | | 0.258 | | mW | flow, routed netlist, OpenSTA | F |
 | Reference current, mean over eight conversions | 6.99 | 7.47 | 8.08 | µA | extraction, nominal devices | C |
-| Sampled input capacitance, each input | 1.142 | 1.363 | 1.619 | pF | extraction | M |
+| Input capacitance while tracking, each input, 0 to 1.2 V | 4.30 | 4.63 | 4.92 | pF | extraction, nominal devices | I |
+| Sampled capacitance (MIM of P3 to U and its couplings), each input | 1.142 | 1.363 | 1.619 | pF | extraction | M |
+| Charge back into the source when the plates leave the input, each input | 0.37 | 0.65 | 1.25 | pC | extraction, nominal devices | I |
+| vdd current in sleep | 0.0063 | 0.0170 | 9.39 | µA | extraction, nominal devices | S |
+| Rising edges from sleep falling to the first valid code | | 67 | | cycles | design, checked at tt and ss_cold | S |
 | Area of the drawn array, both sides | | 16245 | | µm² | extraction | L |
 
 The runs are:
@@ -110,6 +129,8 @@ The runs are:
 - O: `make offset` (doc/corners.md). Typ is the standard deviation, and the mean is -1.03 mV.
 - F: the bench `flow` of `signoff run signoff/skybisar.toml` (`bash flow/run_flow.sh RUN_FOLDER`), in the clean-clone CI run of the README. The activity comes from a gate-level simulation of the routed netlist, without glitches. The logic's row asks for 0.15 mW at most and is not met (doc/logic_flow.md). The logic runs in Icarus during the transistor runs, so the analog power above leaves it out.
 - L: `cdac_array.area_um2` of `signoff run signoff/cdac_array.toml`, 16244.7 µm².
+- I: `signoff sim signoff/skybisar.toml input_load --corner tt,ss_cold,ff_hot -j 2` (Corners and crossings, "Input load"). Typ is tt at 0.6 V, Min and Max are over the three corners and 0 to 1.2 V. The charge is what each input's 100 Ω source takes back in the 40 ns after track falls, when the sampling switches open and the plates take the first trial.
+- S: `signoff sim signoff/skybisar.toml sleep --corner C` at tt, ss_cold and ff_hot (Corners and crossings, "Sleep bench"). The current is the mean over the last microsecond of sleep. Min is ss_cold and Max ff_hot, where leakage of the short devices that are off in sleep dominates.
 
 Notes on the figures:
 
@@ -117,7 +138,8 @@ Notes on the figures:
 - The model's SNDR is computed after trim only. It applies the comparator noise, kT/C, the sampling switch's distortion and the comparator offset to a 4096-sample record.
 - Comparator noise is the comparator_noise deck's estimate at the top plates (0.169 to 0.302 mV rms, 0.221 mV at tt), divided by the input-to-top ratio of the ktc_noise deck.
 - The analog power is the mean power drawn from vdd over the eight conversions. It leaves out the charge that the drivers take from vref and the logic, which runs in Icarus and draws nothing in the simulation.
-- The input capacitance is what vinp drives through its switches in the extracted array: the MIM of P3 to U (1.183 pF at tt, 0.962 pF at ff_hot, 1.439 pF at ss_cold) plus 0.180 pF of their couplings to nets that vinp does not drive. It is read by tools/datasheet.py from the extracted netlist and the MIM corner parameters of the model runs. The switches' own capacitance and the wiring to the macro edge are not included.
+- The input capacitance while tracking is the whole load of one input from an AC run at 1 MHz: the 14 sampling switches with their wells, the array's extraction, the drivers and the top switch in their track state. The sampling switches are most of it (3.3 to 3.7 pF of the 4.6 pF at tt). The sampled capacitance is the part that holds the signal: the MIM of P3 to U (1.183 pF at tt, 0.962 pF at ff_hot, 1.439 pF at ss_cold) plus 0.180 pF of their couplings to nets that vinp does not drive, read by tools/datasheet.py from the extracted netlist and the MIM corner parameters of the model runs. Neither includes the wiring to the macro edge.
+- The opening of the top switch, which fixes the sampled charge, moves at most 37 fC through each input. A source of high impedance must still take up to 1.25 pC in about 2 ns once a conversion, half a cycle after the sampling instant, and settle before the next sample.
 - The reference current is the mean current of the bench's vref source over the eight conversions, the tap divider included. Max is ss_cold and Min is ff_hot. It includes the drivers' ramp devices and Miller capacitors, which charge from vref.
 
 ## Plots

@@ -53,9 +53,9 @@ The storage and both reads take the entry width as a parameter of sar_assembly_t
 
 ## Fill
 
-The fill runs one site datapath over ten steps an entry. Steps 0 to 6 add up the words of the fixed levels, and steps 7 to 9 decide the sites from the highest down, each from the errors of the three options and their sizes. The fill begins at the second rising edge after the first one that samples trim_load high, writes its last entry 1,280 edges later, and so ends at the 1,282nd edge after that first sampling edge. The trim pins must be set before trim_load rises and stay steady until then.
+The fill runs one site datapath at one site a cycle. The first cycle of an entry starts from the sum of its fixed levels, which an adder tree forms from the level sums (both words of a level, P3 alone at level 0), and decides the highest site. Each further cycle decides the next site down from the running sum. An entry with no site takes one cycle, and the fill stalls for one cycle after every eighth entry while the staging row is written. The 128 entries have 200 sites or empty entries between them, so the fill writes its last entry 215 edges after the one that begins it. The fill begins at the second rising edge after the first one that samples trim_load high, so the trim pins must stay steady for 217 edges after that first sampling edge.
 
-valid is low for every conversion that began before a fill ended, so no code from a mixed table is flagged. With trim_load raised at the start of a conversion, that conversion and the 80 after it are not flagged, and the logic bench waits for them before it checks again. A fill that sleep cuts short costs the same 81 conversions after the wake.
+The sequencer rests in track from the edge that begins the fill until the last entry is written, with the same parked state as sleep, and cycle 0 begins at the next edge, 218 edges after the first one that samples trim_load. A conversion under way when trim_load is seen is dropped. Conversions during a fill could never be flagged valid, so none are made, which also spares the benches on transistors the simulation of the conversions that a running sequencer would make. valid also stays low for any conversion that began before a fill ended.
 
 ## Sleep
 
@@ -64,9 +64,9 @@ valid is low for every conversion that began before a fill ended, so no code fro
 | sleep rises | two flops later power_down rises, the sequencer parks in track (track 1, drive 0, sample_top 1, comp_clk 0, plates of code 0) and valid is low; a conversion under way is dropped |
 | asleep | code holds, the table holds, a fill stops |
 | sleep falls | two flops later power_down falls, the logic tracks for WAKE_CYCLES cycles, then begins cycle 0, or t0 in test mode |
-| fill cut by sleep | begins again from entry 0 at the edge where power_down falls, with valid low until it ends |
+| fill cut by sleep | begins again from entry 0 at the edge where power_down falls, and the sequencer rests until it ends |
 
-WAKE_CYCLES is a parameter of sar_logic, 16 cycles (1 us) for now. The first conversion after a wake is flagged valid when it completes, unless a fill is still running.
+WAKE_CYCLES is a parameter of sar_logic, 48 cycles (3 us), which leaves vbias within 1.1 mV of its settled level at every corner (Corners and crossings, "Wake count"). The first conversion after a wake is flagged valid when it completes, 67 edges after sleep falls.
 
 ## Logic bench
 
@@ -211,6 +211,4 @@ The first eight rows are runs of the earlier designs. The last five are the latc
 - The decision flop's output carries a hold delay cell that also lies on the dp path (1.19 ns at the slow corner). Feeding the gated domains from their own copy of the decision would keep the dp path to the flop, the mux and its buffers.
 - The flow takes 36.3 CPU min against a target of 15, most of it in detailed routing, which needs seven passes to clear the latch array (2,045 violations after the first).
 - area_um2 is 37,352 against the 40,000 um2 of the row and the 20,000 um2 aim. The 640 latches alone take 9,610 um2 and their reads about 4,000 um2. The least-mismatch mode's 13-bit entries would take about 25,000 um2 of latches.
-- The fill now takes 1,280 cycles instead of 131. The trim pins must stay steady for 1,282 cycles after the first edge that samples trim_load, and up to 81 conversions after the pulse are not flagged valid. The datasheet's trim procedure still gives the old counts.
-- WAKE_CYCLES stays at 16 until the bias settling after power_down falls is measured.
 - The pins were moved to the top and bottom edges for routing only, and the block's pin placement at the top level may want otherwise.
