@@ -369,10 +369,20 @@ module sar_logic #(
   );
 
   // Fixed levels
+  // A tree whose sums are only as wide as they need to be
+  logic [6:0][10:0] fixed_value;
+  logic [11:0]      fixed_low, fixed_middle, fixed_high;
+  logic [12:0]      fixed_lower;
+
   always @* begin
-    fixed_sum = '0;
     for (int j = 0; j <= 6; j++)
-      if (fixed_levels[j]) fixed_sum = fixed_sum + RUNNING_WIDTH'($signed(level_value[j]));
+      fixed_value[j] = {11{fixed_levels[j]}} & level_value[j];
+    fixed_low    = 12'($signed(fixed_value[0])) + 12'($signed(fixed_value[1]));
+    fixed_middle = 12'($signed(fixed_value[2])) + 12'($signed(fixed_value[3]));
+    fixed_high   = 12'($signed(fixed_value[4])) + 12'($signed(fixed_value[5]));
+    fixed_lower  = 13'($signed(fixed_low)) + 13'($signed(fixed_middle));
+    fixed_sum    = RUNNING_WIDTH'($signed(fixed_lower)) + RUNNING_WIDTH'($signed(fixed_high))
+                 + RUNNING_WIDTH'($signed(fixed_value[6]));
   end
 
   assign select_running = fill_stage == 2'd0 ? fixed_sum : fill_running;
