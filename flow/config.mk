@@ -62,7 +62,7 @@ export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay
 # The stock repair after the tree keeps the constraints as read with ideal
 # clocks, so it is skipped. post_cts.tcl reads the SDC again with the tree
 # built and repairs.
-export HOLD_SLACK_MARGIN = 0.2
+export HOLD_SLACK_MARGIN = 0.05
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(PROJECT_ROOT)/flow/post_cts.tcl
 export SAR_LOGIC_SDC = $(PROJECT_ROOT)/flow/sar_logic.sdc
