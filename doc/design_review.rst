@@ -196,8 +196,8 @@ Third review: the first circuit as built
        flow's power now uses the simulated activity of the routed netlist, which read 0.715 mW for
        the lookahead design that the vectorless estimate put at 0.192 mW
      - flow bench's logic power with a gate-level simulation of 64 conversions; logic bench
-     - partly: 0.258 mW on the routed logic with simulated activity against 0.15 mW, listed in
-       signoff/pending
+     - yes: 0.133 mW and 38,572 um2 once the table became latches read by the trials'
+       narrowing (fourth review); 0.258 mW with the table of flops
 
 Fourth review: lean logic, sleep, trim margin and the drawn comparator
 ----------------------------------------------------------------------
@@ -217,7 +217,8 @@ Fourth review: lean logic, sleep, trim margin and the drawn comparator
      - dp and dn constrained with -clock_fall output delays, so they must be valid 8.75 ns after
        the rising edge; only the decision flop and a 2:1 mux lie on that path in the RTL
      - flow_setup_slow with the corrected SDC; the flow prints dp_arrival_slow_ns
-     - yes: LOGIC_DP_ARRIVAL
+     - yes: dp and dn arrive 4.79 ns after the rising edge at ss_n40C_1v60, against 8.5 ns once
+       the clock uncertainty is taken off (doc/logic_flow.md)
    * - Sleep held as reset would wipe the trim, and a bench at tt with nominal devices could not
        see it, because both assemblies weigh the same there
      - high
@@ -249,7 +250,8 @@ Fourth review: lean logic, sleep, trim margin and the drawn comparator
      - the trials of bits 9 to 5 read 16 entries with code[4:3] = 00 for each candidate, and from
        the bit-4 trial on the row that the decided code[9:6] selects
      - flow's logic power with simulated activity (row logic_power)
-     - yes: LOGIC_POWER
+     - yes: 0.133 mW at tt_025C_1v80 with the simulated activity of 64 conversions, against
+       0.258 mW for the table of flops (doc/logic_flow.md)
    * - The input's load is mostly the sampling switches, and the datasheet left them out
      - medium
      - the input_load bench measures each input's whole load while tracking and the charge it
