@@ -26,7 +26,7 @@ In rtl/sar_logic_cosim.sv the inputs travel as one 190-bit vector {clk, rst_n, c
 
 ## Reads during a conversion
 
-Each cycle the logic registers the plates of both candidates of the next trial, the one that keeps the bit now in flight and the one that clears it, and the decision flop picks one through a 2:1 mux at the next rising edge. In the RTL the path to dp is therefore that flop and that mux alone. The routed netlist adds repair buffers and a hold delay cell on it (see Results).
+Each cycle the logic registers the plates of both candidates of the next trial, the one that keeps the bit now in flight and the one that clears it, and the decision flop picks one through a 2:1 mux at the next rising edge. In the RTL the path to dp is therefore that flop and that mux alone. The routed netlist adds two repair buffers on it (see Results).
 
 The candidates of the trials of bits 9 to 5 all have code[4:3] = 00. Without the bit in flight they are the trial code itself, which is 0000 for the first trial and otherwise a prefix, a one and zeros, so each candidate is one of 16 entries chosen by the same 4-bit index. From the trial of bit 4 on, code[9:6] is decided and both candidates lie in the row of 8 entries that it selects.
 
@@ -129,61 +129,54 @@ No exception covers the table's latches. The staging row holds still for a whole
 - DONT_BUFFER_PORTS = 1. The port buffers were 232 cells and about 2,300 um2, most of them on the trim pins.
 - Pins on the top and bottom edges only (PLACE_PINS_ARGS), as before, because met3 pins beside the grid's via stacks on the right edge broke met3 spacing.
 - SKIP_INCREMENTAL_REPAIR = 1 and SKIP_ANTENNA_REPAIR_POST_DRT = 1.
-- HOLD_SLACK_MARGIN = 0.2, down from 0.3, which saves hold buffers. The fast-corner hold slack after routing came out at +0.198 ns.
-- CTS_BUF_LIST keeps the clock tree to clkbuf_2 and clkbuf_4, and CTS_ARGS adds -no_insertion_delay and -dont_use_dummy_load to the stock arguments. The first leaves out the delay buffers that would balance the free-running flops against the gated ones, and the second the 58 load cells, 4.6 uW, that CTS hung on the free-running tree. The skew left over is repaired as hold after the tree.
+- HOLD_SLACK_MARGIN = 0.05, down from 0.3. Every register that runs each cycle now takes its clock through an always-on clock gate (run_gate in the RTL), so its latency matches the gated domains. That cut the hold buffers from about 200 to 29, and the fast-corner hold slack after routing is +0.049 ns.
+- CTS_BUF_LIST keeps the clock tree to clkbuf_2 and clkbuf_4, and CTS_ARGS adds -no_insertion_delay and -dont_use_dummy_load to the stock arguments. The first leaves out the delay buffers that would balance one clock domain against another, and the second the 58 load cells, 4.6 uW, that CTS hung on the free-running tree. With the always-on gate the domains start alike, and a run without -no_insertion_delay put 51 delay buffers into the tree and still needed 154 hold buffers.
 
 ### Results
 
-We ran the bench on the committed RTL and settings with `/usr/bin/time -v bash flow/run_flow.sh /tmp/flow_runs/run6`. It printed the figures below in 36.3 CPU min (2,047 s user and 133 s system) and 19.6 min of wall time, with NUM_CORES = 2, on a machine shared with other work.
+We ran the bench on the committed RTL and settings with `/usr/bin/time -v bash flow/run_flow.sh /tmp/flow_fill/runD`. It printed the figures below in 35.5 CPU min (2,072 s user and 60 s system) and 19.2 min of wall time, with NUM_CORES = 2, on a machine shared with two other flows. The same RTL with the wider fixed-level tree (runC) took 25.4 CPU min and 14.7 min, so the time moves by about a third between runs, most of it in detailed routing (18.9 against 28.8 CPU min).
 
 | Figure | Value |
 |--------|-------|
 | route_violations | 0 |
 | setup_slack_slow_ns | 0.000 |
-| hold_slack_slow_ns | 1.092 |
+| hold_slack_slow_ns | 0.703 |
 | setup_slack_fast_ns | 0.000 |
-| hold_slack_fast_ns | 0.198 |
-| dp_arrival_slow_ns | 5.824 |
-| logic_power_mw | 0.1362 |
-| cells | 4,986 |
-| flops | 195 |
+| hold_slack_fast_ns | 0.049 |
+| dp_arrival_slow_ns | 4.791 |
+| logic_power_mw | 0.1332 |
+| cells | 5,118 |
+| flops | 194 |
 | latches | 640 |
-| area_um2 | 37,352.1 |
+| area_um2 | 38,572.0 |
 
 The routed netlist matched the model on all 64 simulated conversions, and every pin took its activity from the simulation.
 
-Both setup figures are zero because OpenSTA gives a latch that borrows time a slack of exactly zero. The staging row is launched at the same rising edge that opens a row's latches as far as the tool can tell, although the fill never does both at one edge, so every table latch borrows, 1.81 ns of the 30.42 ns allowed at ss_n40C_1v60. We read the other endpoints of the same routed netlist and SPEF with the flow's SDC in OpenSTA by hand: the worst is sample_top, at +0.982 ns against its 5 ns path delay at ss_n40C_1v60 and +3.730 ns at ff_n40C_1v95. The clock network delay at the slow corner is up to about 3.5 ns, and it is counted in the dp arrival and in the path delays of comp_clk and sample_top.
+Both setup figures are zero because OpenSTA gives a latch that borrows time a slack of exactly zero. The staging row is launched at the same rising edge that opens a row's latches as far as the tool can tell, although the fill never does both at one edge, so every table latch borrows. The other endpoints were read by hand on the routed netlist of an earlier run (run6 of the table with a 10-step fill): the worst was sample_top, at +0.982 ns against its 5 ns path delay at ss_n40C_1v60 and +3.730 ns at ff_n40C_1v95. We did not repeat that reading on runD.
 
-The latest dp bit, dp[12], arrives at 5.82 ns at ss_n40C_1v60: 1.00 ns of clock network to the decision flop, 1.03 ns in the flop, then a dlygate4sd3_1 of 1.19 ns, the mux as an inverter, or2_2, o21ai_1 and inverter, and two buf_4 repair buffers. Hold repair put the delay cell on the decision flop's output, which also feeds the decided bits in the gated domains, so it sits on the dp path as well. The path still meets its 8.5 ns, with the 0.25 ns uncertainty taken off the 8.75 ns.
+The latest dp bit, dp[6], arrives at 4.79 ns at ss_n40C_1v60: 1.82 ns of clock network to the decision flop, 0.84 ns in the flop, then the mux as an inverter, or2_2, o21ai_1 and inverter, with two buf_4 repair buffers. It meets its 8.5 ns (8.75 ns less the 0.25 ns uncertainty) with 3.71 ns to spare. The hold delay cell that sat on this path in the run before the always-on gate is gone.
 
-At tt the power splits into 0.041 mW in the flops and latches, 0.023 mW in the clock network and 0.073 mW in the rest of the logic. In the run before the control gate and without -dont_use_dummy_load, whose split was 0.047, 0.035 and 0.079 mW, the largest single parts were the four leaf buffers of the free-running tree and the four of the gated tree that clocks the plates and the decided bits (about 3 uW each), the repair buffers on the decoded selects and candidate bits (25 uW in all), the hold buffers on paths from the cycle count into the gated domains (10 uW) and about 0.65 uW for each flop clocked every cycle.
+At tt the power splits into 0.042 mW in the flops and latches, 0.028 mW in the clock network and 0.063 mW in the rest of the logic. The always-on gate adds a little clock power, but the 170 hold buffers it saves switched with their data.
 
-The stage logs give the CPU time by step:
-
-| Step | CPU (min) |
-|------|-----------|
-| Synthesis | 0.2 |
-| Floorplan and placement | 0.9 |
-| CTS and repair | 6.8 |
-| Global routing | 2.5 |
-| Detailed routing | 25.3 |
-| Extraction, activity run and OpenSTA | 0.6 |
-
-The design area grows from 33,351 um2 after synthesis to 37,352 um2 routed, with the clock tree, 206 hold buffers and the repair buffers of placement.
+The design area grows from 36,407 um2 after synthesis to 38,572 um2 routed, with the clock tree, 29 hold buffers and the repair buffers of placement.
 
 ## Power and size
 
-Power is from the flow's OpenSTA at tt with simulated activity. Cells, flops and area are those of the routed database and include the clock tree and the hold buffers. The activity comes from a gate-level simulation of the routed netlist with zero-delay gates and unit-delay flops, so glitches are not counted.
+Power is from the flow's OpenSTA at tt with simulated activity. Cells, flops and area are those of the routed database and include the clock tree and the hold buffers. The activity comes from a gate-level simulation of the routed netlist with zero-delay gates and unit-delay flops, so glitches are not counted. Fill is the number of edges from the start of a table fill to its last entry.
 
-| Design | Cells | Flops | Latches | Area (um2) | Power (mW) | Sequential | Combinational | Clock |
-|--------|-------|-------|---------|------------|------------|------------|---------------|-------|
-| Table of 768 flops with a mux-tree read, commit 81aca3a | 8,333 | 922 | 0 | 83,627 | 0.258 | 0.042 | 0.188 | 0.028 |
-| Latched table, 5-bit entries, ports unbuffered, hold margin 0.3 (run5) | 5,126 | 194 | 640 | 38,802 | 0.161 | 0.047 | 0.079 | 0.035 |
-| The same with the sleep and fill controls gated, the row write a cycle after its last entry, no CTS dummy loads, hold margin 0.2 (current, run6) | 4,986 | 195 | 640 | 37,352 | 0.136 | 0.041 | 0.073 | 0.023 |
+| Design | Fill | Cells | Flops | Latches | Area (um2) | Power (mW) | Sequential | Combinational | Clock |
+|--------|------|-------|-------|---------|------------|------------|------------|---------------|-------|
+| Table of 768 flops with a mux-tree read, commit 81aca3a | 131 | 8,333 | 922 | 0 | 83,627 | 0.258 | 0.042 | 0.188 | 0.028 |
+| Latched table, 5-bit entries, ports unbuffered, hold margin 0.3 (run5) | 1,280 | 5,126 | 194 | 640 | 38,802 | 0.161 | 0.047 | 0.079 | 0.035 |
+| The same with the sleep and fill controls gated, the row write a cycle after its last entry, no CTS dummy loads, hold margin 0.2 (run6) | 1,280 | 4,986 | 195 | 640 | 37,352 | 0.136 | 0.041 | 0.073 | 0.023 |
+| One entry a cycle, fixed-level tree and three site datapaths (run1) | 143 | 6,691 | 173 | 640 | 53,559 | 0.125 | 0.041 | 0.061 | 0.023 |
+| One site a cycle through one datapath, fixed-level tree (run2) | 215 | 5,541 | 194 | 640 | 41,409 | 0.138 | 0.041 | 0.074 | 0.024 |
+| The same with the always-on gate of the running registers and the sequencer at rest through a fill, hold margin 0.05 (runC) | 215 | 5,329 | 194 | 640 | 39,348 | 0.131 | 0.042 | 0.061 | 0.028 |
+| The same with a fixed-level tree no wider than its sums (current, runD) | 215 | 5,118 | 194 | 640 | 38,572 | 0.133 | 0.042 | 0.063 | 0.028 |
 
-Sequential power includes the latches. The run5 figures come from its own database and SPEF. Its gate-level run stopped on a testbench that set WAKE_CYCLES, a parameter the routed netlist no longer has, so we ran the activity simulation and the three OpenSTA corners of flow/run_flow.sh by hand on its outputs after the testbench was fixed. It took 33.1 CPU min to detailed routing. Its setup figures were also zero from the latches, with hold at +1.354 and +0.300 ns and dp at 6.351 ns.
+Sequential power includes the latches. The run5 figures come from its own database and SPEF. Its gate-level run stopped on a testbench that set WAKE_CYCLES, a parameter the routed netlist no longer has, so we ran the activity simulation and the three OpenSTA corners of flow/run_flow.sh by hand on its outputs after the testbench was fixed.
 
-The earlier designs of the latched table did not reach a routed figure. With 6-bit entries, port buffers and a hold margin of 0.3, placement and the tree took the design from 37,137 um2 after synthesis to 46,278 um2 (taps included) at global routing, and those runs were stopped in detailed routing (see below). The first cut, with a clock gate for every entry, mux-tree reads and four fill cycles an entry, gave 44,047 um2 after synthesis alone.
+The 1,280-edge fill of run6 met the area row, but with valid low until a fill ends every transistor bench that loads words would have had to simulate 80 us of conversions before its first counted one, at 10 to 17 s of CPU per simulated us. The fill now takes 215 edges with one site datapath and an adder tree for the fixed levels, and the sequencer rests through it. Run1 did the whole entry in one cycle and missed both rows: its path through the tree and three datapaths was 15.7 ns too long at ss_n40C_1v60, and its area was 53,559 um2.
 
 ## Attempts that failed
 
@@ -202,13 +195,17 @@ The earlier designs of the latched table did not reach a routed figure. With 6-b
 | The same with met1 0.4 and met2 to met5 0.1 | 4,285 violations after the first detailed-route pass (1,950 met1 shorts) and 2,305 after the second, run stopped | met1 too crowded for pin access |
 | met1 0.6, met2 to met5 0.1, PLACE_DENSITY 0.50 | 2,930 and then 1,369 violations, run stopped | slow convergence |
 | The same with one site of padding and PLACE_DENSITY 0.65 | 2,570 and then 1,023 violations, run stopped; 46,278 um2 with taps at global routing | over the area limit: 232 port buffers, 441 hold buffers |
+| One entry a cycle: fixed-level tree and three site datapaths in one cycle (run1) | setup slack -15.718 ns at ss_n40C_1v60, 53,559 um2 | the chain of tree and three compare-selects is longer than a cycle, and repair upsized it |
+| One site a cycle, hold margin 0.2 (run2) | 41,409 um2, every other row met | 205 hold buffers on paths from the free-running registers into the gated domains |
+| The same with the always-on gate (run3) | 40,854 um2 | still 172 hold buffers at a margin of 0.2 |
+| The same without -no_insertion_delay (runA) | 51 delay buffers in the tree and 154 hold buffers, about 41,000 um2 without taps at global routing, run stopped | the tree's balancing added more than it saved |
 
-The first eight rows are runs of the earlier designs. The last five are the latched table's runs of flow/run_flow.sh on the state of that moment, and the synthesis figure comes from `make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk WORK_HOME=RUN/orfs synth`.
+The first eight rows are runs of the earlier designs. The next five are the latched table's runs of flow/run_flow.sh on the state of that moment, and the synthesis figure comes from `make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk WORK_HOME=RUN/orfs synth`. The last four are runs of the short fill. The gate-level step of run3 ran against a testbench that had changed during the run, so only its area is kept.
 
 ## Open items
 
-- logic_power_mw is 0.136 against the row's 0.15 mW and far from the 0.05 mW aim. The clock network and the flops clocked every cycle take about 0.064 mW. What is left in the logic is mostly the repair buffers on the decoded selects and candidate bits and the hold buffers between the free-running and the gated clocks. A clock tree with smaller leaf buffers and a sequencer with fewer free-running flops are the next steps.
-- The decision flop's output carries a hold delay cell that also lies on the dp path (1.19 ns at the slow corner). Feeding the gated domains from their own copy of the decision would keep the dp path to the flop, the mux and its buffers.
-- The flow takes 36.3 CPU min against a target of 15, most of it in detailed routing, which needs seven passes to clear the latch array (2,045 violations after the first).
-- area_um2 is 37,352 against the 40,000 um2 of the row and the 20,000 um2 aim. The 640 latches alone take 9,610 um2 and their reads about 4,000 um2. The least-mismatch mode's 13-bit entries would take about 25,000 um2 of latches.
+- logic_power_mw is 0.133 against the row's 0.15 mW and far from the 0.05 mW aim. The clock network and the flops and latches take 0.070 mW. A clock tree with smaller leaf buffers and a sequencer with fewer registers clocked every cycle are the next steps.
+- The flow takes 25 to 36 CPU min against a target of 15, most of it in detailed routing of the latch array.
+- area_um2 is 38,572 against the 40,000 um2 of the row and the 20,000 um2 aim. The 640 latches alone take 9,610 um2 and their reads about 4,000 um2. The fill's datapath and its tree take about 3,000 um2 more than the 10-step fill, which buys a fill six times shorter. The least-mismatch mode's 13-bit entries would take about 25,000 um2 of latches.
+- The fast-corner hold slack is +0.049 ns after routing with a repair margin of 0.05 ns.
 - The pins were moved to the top and bottom edges for routing only, and the block's pin placement at the top level may want otherwise.
