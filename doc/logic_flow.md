@@ -74,7 +74,7 @@ WAKE_CYCLES is a parameter of sar_logic, 48 cycles (3 us), which leaves vbias wi
 
 | Check | Result |
 |-------|--------|
-| assemblies, codes, valid and every control output against the model and the sequence | 0 mismatches over 10,300 conversions and 28 test conversions, 344,822 checks (fewer than before, because no conversion runs during a fill) |
+| assemblies, codes, valid and every control output against the model and the sequence | 0 mismatches over 10,300 conversions and 28 test conversions, 344,822 checks (fewer than with the 1,280-edge fill, whose longer waits were checked cycle by cycle) |
 | sleep mid-conversion at six points, a one-cycle pulse, a second sleep while waking, in test mode and during a fill | 13 sleeps, two of them in test mode and one during a fill; the first valid code after a wake checked 12 times, exact every time |
 | unknown output bits after three resets, one with sleep held high through it | 0 |
 
