@@ -88,9 +88,13 @@ Other measured figures, each from the named run:
 
 ## Open items
 
-- The trim search covers the comparator offset only narrowly. Offset plus the difference under test must stay within 7.25 LSB of the pedestal, and the mean plus 4 sigma of the offset is 7.06 LSB at the input. A part with a 2 LSB difference would need 3.3 sigma. The preamplifier pair and loads will be widened, or the search gets one more step.
-- The routed logic draws 0.258 mW at tt with the simulated activity of 64 conversions, against the 0.15 mW of its row. The flops and the clock network take 0.070 mW, and most of the rest is the switching of the wires that read the assembly table, which reach entries all over the die. Reading whole rows of the table into a small register once code[9:6] is decided is the next step (doc/logic_flow.md). The flow also takes 40 of the 86 to 92 CPU minutes of CI, most of it in detailed routing.
-- With natural mismatch, trim raises the worst DNL in 59 to 90 of 200 model instances (157 with nominal devices), because the dithered measurement adds about 0.04 LSB of error to each difference. The model rows are still met with room.
+- The flow of the logic takes 25 to 36 CPU minutes against a target of 15, most of it in detailed routing of the latch array (doc/logic_flow.md). Its power (0.133 mW) and area (38,572 um2) meet their rows but not the aims of 0.05 mW and 20,000 um2, and its fast-corner hold slack is +0.049 ns.
+- The sleep current at ff_hot is 9.39 uA against 10 uA. It is leakage of short devices that are off in sleep, most of it in the sampling switches and the drivers, so the drawn switches and drivers must watch it (doc/corners.md).
+- With natural mismatch and 64 repeats, trim still raises the worst DNL in 25 to 43 of 200 model instances, and in 18 to 29 with exact words, which is the site rule's own floor (doc/model.md). The least-mismatch assembly of a later mode lowers that floor.
+- The trim's offset test conversion reads ±1.5 LSB on the two mismatch samples whose comparator bench gives 0.6 and 1.3 LSB at the input. The difference was not traced.
+- trim_offset_known_answer runs at tt alone, because the same planted width ratio gives less than the 5 sigma offset at ss_cold.
+- Idling the preamplifier while the array tracks would save 0.030 mW at tt, but on one of two mismatch samples it moved the trip point by 34 mV at tt and 110 mV at ff_hot, so it is not built (doc/corners.md).
+- The comparator, top_switch and vcm_divider are still schematics, so the comparator's offset, noise and hysteresis are schematic figures.
 
 ## Planted faults
 
