@@ -32,59 +32,66 @@ Its capacitor DAC carries a secondary set of components that overlaps the primar
 
 ## Results
 
-The array is drawn and the conversion and trim rows simulate its extraction. Every other block is still the transistor-level schematic with first-cut sizes and estimated wire loads for the routes between blocks. A figure says which it comes from, and each names the run that made it. CI's `signoff run` recomputes all of them on every landing.
+The array is drawn and the conversion and trim rows simulate its extraction. The sleep rows run on a schematic copy of the array with planted errors, so that a lost assembly table changes the code. Every other block is still the transistor-level schematic with first-cut sizes and estimated wire loads for the routes between blocks. A figure says which it comes from, and each names the run that made it. The figures below are those of the clean-clone CI run on commit b15c2c7 (see the last item of the list further down), and CI's `signoff run` recomputes all of them on every landing.
 
 | Row | Limit | Figure | From | Run |
 |---|---|---|---|---|
 | conversion_typical | ±2 LSB | 0 LSB on all 8 inputs | extracted array, tt | conversion |
 | conversion_corners | ±2 LSB | 0 LSB at tt, ss_cold and ff_hot | extracted array | conversion |
 | power | 0.7 mW | 0.137 mW at tt (analog blocks' vdd only; the logic runs in Icarus and draws nothing here, see logic_power) | extracted array, tt | conversion |
-| trim_difference | 0.75 LSB | 0.188 LSB, worst of 4 samples | extracted array, tt and ss_cold | trim |
-| trim_integration | 0.75 LSB per difference | 0.023 LSB, worst of 4 samples | extracted array, tt and ss_cold | trim |
+| trim_difference | 0.75 LSB | 0.242 LSB, worst of 4 samples | extracted array, tt and ss_cold | trim |
+| trim_integration | 0.75 LSB per difference | 0.240 LSB, worst of 4 samples | extracted array, tt and ss_cold | trim |
 | array_dnl | 0.5 LSB | 0.077 at tt, 0.053 at ss_cold, 0.103 at ff_hot | extracted array, nominal devices | array (cdac_array configuration) |
 | comparator_noise | 0.6 mV rms | 0.300 mV rms at ff_hot, 125 C (estimate from .noise) | schematic | comparator_noise |
 | comparator_noise_stretch | 0.45 mV rms | 0.300 mV rms (estimate) | schematic | comparator_noise |
-| logic_bench | 0 | 0 mismatches over 10,300 conversions and 26 test conversions | RTL in Icarus | logic |
-| logic_reset | 0 | 0 unknown output bits | RTL in Icarus | logic |
-| model_dnl | 0.5 LSB | 0.282 LSB at ff_hot, 125 C, sample 2 (worst of 12 runs) | model | model |
+| logic_bench | 0 | 0 mismatches over 10,300 conversions and 28 test conversions, with 13 sleeps | RTL in Icarus | logic |
+| logic_reset | 0 | 0 unknown output bits, also with sleep held through reset | RTL in Icarus | logic |
+| model_dnl | 0.5 LSB | 0.245 LSB at tt, -40 C, sample 2 (worst of 12 runs) | model | model |
 | model_dnl_untrimmed (printed) | none | 0.250 to 0.315 LSB | model | model |
-| model_sndr | at least 56 dB | 60.16 dB at ff_hot, 125 C, sample 1 (worst of 12 runs) | model | model |
-| model_sndr_stretch | at least 59 dB | 60.16 dB | model | model |
+| model_sndr | at least 56 dB | 60.18 dB at ff_hot, 125 C, sample 1 (worst of 12 runs) | model | model |
+| model_sndr_stretch | at least 59 dB | 60.18 dB | model | model |
 | model_agreement | 1 LSB | 0 LSB on the 8 inputs of the conversion rows | model against extracted array, tt | agreement |
 | flow_routing | 0 violations | 0 after detailed routing | stock ORFS flow, sky130hd | flow |
-| flow_setup_slow, flow_hold_slow | 0 ns | +5.329 and +1.179 ns at ss_n40C_1v60, 5 % derate | routed logic, OpenSTA | flow |
-| flow_setup_fast, flow_hold_fast | 0 ns | +7.406 and +0.285 ns at ff_n40C_1v95, 5 % derate | routed logic, OpenSTA | flow |
+| flow_setup_slow, flow_hold_slow | 0 ns | 0.000 and +0.703 ns at ss_n40C_1v60, 5 % derate | routed logic, OpenSTA | flow |
+| flow_setup_fast, flow_hold_fast | 0 ns | 0.000 and +0.049 ns at ff_n40C_1v95, 5 % derate | routed logic, OpenSTA | flow |
 
-The array's configuration, `signoff/cdac_array.toml`, also holds DRC (Magic and KLayout, no error), LVS (380 devices and 41 ports match) and its planted layout fault.
+The setup figures are zero because OpenSTA gives every table latch, which borrows time, a slack of exactly zero (doc/logic_flow.md). The trim rows run one test conversion a polarity, whose 0.5 LSB steps leave ±0.25 LSB on every difference, and on ss_cold sample 1 most of them fell the same way, so the integrated estimates of the large components carry their sum. The array's configuration, `signoff/cdac_array.toml`, also holds DRC (Magic and KLayout, no error), LVS (380 devices and 41 ports match) and its planted layout fault.
 
 The project adds rows of its own from the design review and the block benches:
 
 | Row | Limit | Figure | From |
 |---|---|---|---|
 | preamp_gain, preamp_gain_low_supply | at least 4 | 4.62 at ff_hot, 125 C; 4.09 at ff, 125 C, 1.62 V | schematic, comparator_noise |
-| gate, top and LSB node floors | above -0.1 V | -0.0594 V, a preamplifier gate at ss_cold | extracted array, conversion |
+| gate, top and LSB node floors | above -0.1 V | -0.0606 V, a preamplifier gate at ss_cold | extracted array, conversion |
 | plate_race_dip | 10 mV | 3.40 mV at ss_cold (0.98 at ff_hot) | schematic, driver_race |
 | lsb_ceiling_n | below 1.72 V | 1.327 V at ss_cold | extracted array, conversion |
 | code_offset | 1 LSB | 0 LSB at every corner | extracted array, conversion |
 | trim_known_answer | 0.75 LSB | 0.134 LSB | schematic bench copy with 2 LSB planted on P7, tt |
-| preamp_hysteresis | 0.1 mV | 0.0075 to 0.019 mV | schematic, 2 samples, every corner at -40 and 125 C |
-| comparator_offset | 10 mV | 1.09 to 2.93 mV (samples 1 and 2) | schematic |
-| comparator_offset_known_answer | -5.2 to -4.8 mV | -5.001 mV for 5 mV planted | schematic, tt |
+| trim_offset_known_answer | 0.75 LSB | 0.116 LSB with -18.55 mV of comparator offset planted (mean less 5 sigma) and the 0 LSB pedestal chosen | bench copy of the array and of the preamplifier pair, tt |
+| preamp_hysteresis | 0.1 mV | 0.0073 to 0.020 mV | schematic, 2 samples, every corner at -40 and 125 C |
+| comparator_offset | 10 mV | 0.14 to 2.92 mV (samples 1 and 2) | schematic |
+| comparator_offset_known_answer | -5.2 to -4.8 mV | -4.999 mV for 5 mV planted | schematic, tt |
 | ktc_input_noise | 0.25 mV rms | 0.232 mV, worst of 6 runs (estimate from node capacitances) | schematic, ktc_noise |
 | switch_sndr | at least 63 dB | 68.86 dB at ss_cold, -40 C | schematic, switch_distortion |
-| logic_power | 0.15 mW | 0.258 mW at tt_025C_1v80 with the simulated activity of 64 conversions, not met (signoff/pending, doc/logic_flow.md) | routed logic, OpenSTA, flow |
+| logic_power | 0.15 mW | 0.133 mW at tt_025C_1v80 with the simulated activity of 64 conversions | routed logic, OpenSTA, flow |
+| logic_area | 40,000 um2 at 45 % utilization | 38,572 um2 | routed logic, flow |
+| sleep_current | 0.5 uA at tt and ss_cold | 0.0170 uA at tt, 0.0063 uA at ss_cold | schematic copy of the array with planted errors, sleep |
+| sleep_current_hot | 10 uA at ff_hot | 9.39 uA | schematic copy of the array with planted errors, sleep |
+| wake_code | 1 LSB | 0 LSB at every corner, 67 edges after sleep falls | schematic copy of the array with planted errors, sleep |
 
 Other measured figures, each from the named run:
-- Crossings of the corners (ss with low passives, ff at 1.62 V, ff at -40 C and 1.98 V, sf and fs at both ends): every block meets its target and the converter codes are exact (`make crossings`, schematic array, doc/corners.md).
-- The same eleven crossings with the extracted array: every code exact and every node above -0.1 V, the lowest a preamplifier gate at -0.076 V at sf, -40 C, 1.62 V (doc/corners.md). The drivers before the PMOS-set falling edge let a gate reach -0.180 V there.
-- Planted array against the model: the model's codes equal all 64 transistor codes at tt and ss_cold, with and without the words (doc/corners.md).
+- Crossings of the corners (ss with low passives, ff at 1.62 V, ff at -40 C and 1.98 V, sf and fs at both ends): every block meets its target and the converter codes are exact (`make crossings`, schematic array, doc/corners.md). These ran before sleep and the short table fill, and were not repeated.
+- The same eleven crossings with the extracted array: every code exact and every node above -0.1 V, the lowest a preamplifier gate at -0.076 V at sf, -40 C, 1.62 V (doc/corners.md).
+- Planted array against the model: the model's codes equal all 64 transistor codes at tt and ss_cold, with and without the words (doc/corners.md, before the trim's centred pedestal; `make planted` was not rerun).
 - Comparator offset over 64 samples at tt: mean -1.03 mV, sigma 3.47 mV at the top plates, largest 9.11 mV (`make offset`).
-- Planted array: six errors of 0.25 to 1.75 LSB trimmed on transistors at tt, each difference within 0.221 LSB of its netlist value (`make planted`, doc/corners.md).
-- CPU time of the whole circuit on the extracted array: 12.8 s per simulated us at tt with the 2 ns maximum step, and 23.2 s with 0.5 ns, on an unloaded machine; an earlier clean-clone CI on a loaded machine measured 57 s with 0.5 ns (`cpu_s_per_us` of the conversion bench, one ngspice thread, doc/corners.md).
-- Logic: 8,333 cells, 922 flops (768 of them the assembly table) and 83,627 um2 after the stock flow, against 10,548 cells and 425 flops of the first RTL on a plain synthesis (doc/logic_flow.md). The routed netlist matches the model on all 64 conversions that the flow simulates for its power.
-- Whole CI: `CI=true HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run` in a fresh clone beside the shared lock, on commit 6b701d6, took 28.9 minutes on 8 cores and 91.5 CPU minutes (user plus system), with nothing else running. The run on commit 4022c46, before the Icarus build wrapper, took 28.2 minutes and 85.7 CPU minutes and printed the same figures. cdac_array ended SIGNOFF PASS and skybisar SIGNOFF OPEN, both with the locked limits compared, with 32 of 33 rows met (logic_power is listed in `signoff/pending`) and all planted faults caught (5 in skybisar, 1 in cdac_array). The flow is the longest bench (about 22 minutes on two threads and 40 CPU minutes).
+- Model with 64 repeats (12 runs of CI): word error 0.026 to 0.030 LSB rms, 23 to 44 of 200 instances with a larger worst DNL after trim, and 18 to 28 with exact words (doc/model.md).
+- Input load (`signoff sim signoff/skybisar.toml input_load --corner tt,ss_cold,ff_hot -j 2`, not run by CI because no row reads it): each input loads its source with 4.30 to 4.92 pF over 0 to 1.2 V while tracking, and takes back up to 1.25 pC when the plates leave it (doc/corners.md).
+- Sleep: the bias switches cost 0.06 % of preamplifier gain, and idling the preamplifier while tracking was measured and rejected (doc/corners.md).
+- CPU time of the whole circuit on the extracted array: 10.0 to 10.3 s per simulated us in CI's conversion runs, with the sequencer at rest through the table fill, one ngspice thread.
+- Logic: 5,118 cells, 194 flops, 640 latches and 38,572 um2 after the stock flow, against 8,333 cells, 922 flops and 83,627 um2 for the table of flops (doc/logic_flow.md). The routed netlist matches the model on all 64 conversions that the flow simulates for its power.
+- Whole CI: `CI=true HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run` in a fresh clone beside the shared lock, on commit b15c2c7, took 29.4 minutes on 8 cores and 123.8 CPU minutes (7,284 s user and 142 s system), with nothing else running. cdac_array and skybisar both ended SIGNOFF PASS with the locked limits compared, 38 of 38 rows met in skybisar and all planted faults caught (6 in skybisar, 1 in cdac_array). The flow is the longest bench (17.6 minutes on two threads and 31.1 CPU minutes). The commits after it change only README.md and doc/.
 - Sampling switch: worst R·C 0.334 ns at 0.875 V input at ss_cold (`signoff sim signoff/skybisar.toml sample_switch_rc --corner ss_cold`).
-- Bottom-plate driver: 32 units settle to 1e-4 of a step in 15.7 ns at ss_cold, break-before-make gap at least 0.10 ns, and a falling plate trails a rising one at every corner, so a 32-unit pair dips its top node by at most 3.4 mV (`signoff sim signoff/skybisar.toml driver_settling driver_race --corner tt,ss_cold,ff_hot`). At all eleven crossings the falling plate trails too, and the conversion on the extraction gives exact codes with every node above -0.1 V (doc/corners.md).
+- Bottom-plate driver: 32 units settle to 1e-4 of a step in 15.7 ns at ss_cold, break-before-make gap at least 0.10 ns, and a falling plate trails a rising one at every corner, so a 32-unit pair dips its top node by at most 3.4 mV (`signoff sim signoff/skybisar.toml driver_settling driver_race --corner tt,ss_cold,ff_hot`).
 
 ## Open items
 
