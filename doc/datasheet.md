@@ -112,13 +112,15 @@ Each figure names where it comes from. "Model" is the behavioural model of doc/m
 | Comparator offset at the top plates, 64 samples at tt | -9.11 | σ 3.47 | +8.05 | mV | schematic | O |
 | Offset at the input, samples 1 and 2 of every run | -3.33 | | +1.53 | mV | schematic | M |
 | Power of the analog blocks from vdd | 0.074 | 0.137 | 0.258 | mW | extraction, nominal devices | C |
-| Power of the logic, tt_025C_1v80, simulated activity of 64 conversions | | 0.258 | | mW | flow, routed netlist, OpenSTA | F |
+| Power of the logic, tt_025C_1v80, simulated activity of 64 conversions | | 0.133 | | mW | flow, routed netlist, OpenSTA | F |
+| Power of the converter at tt, analog blocks and logic | | 0.270 | | mW | extraction and flow | C, F |
+| Cell area of the logic, routed at 45 % utilization | | 38,572 | | µm² | flow | F |
 | Reference current, mean over eight conversions | 6.99 | 7.47 | 8.08 | µA | extraction, nominal devices | C |
 | Input capacitance while tracking, each input, 0 to 1.2 V | 4.30 | 4.63 | 4.92 | pF | extraction, nominal devices | I |
 | Sampled capacitance (MIM of P3 to U and its couplings), each input | 1.142 | 1.363 | 1.619 | pF | extraction | M |
 | Charge back into the source when the plates leave the input, each input | 0.37 | 0.65 | 1.25 | pC | extraction, nominal devices | I |
-| vdd current in sleep | 0.0063 | 0.0170 | 9.39 | µA | extraction, nominal devices | S |
-| Rising edges from sleep falling to the first valid code | | 67 | | cycles | design, checked at tt and ss_cold | S |
+| vdd current in sleep | 0.0063 | 0.0170 | 9.39 | µA | schematic, planted copy of the array, nominal devices | S |
+| Rising edges from sleep falling to the first valid code | | 67 | | cycles | design, the same at every corner | S |
 | Area of the drawn array, both sides | | 16245 | | µm² | extraction | L |
 
 The runs are:
@@ -127,10 +129,10 @@ The runs are:
 - C: `signoff sim signoff/skybisar.toml conversion --corner tt,ss_cold,ff_hot -j 2`, the third step of `make datasheet`, with the extracted array, nominal devices, the typical trim words and a 2 ns maximum step. For power, Min is ss_cold and Max is ff_hot.
 - A: `signoff sim signoff/cdac_array.toml array --corner tt,ss_cold,ff_hot` (doc/corners.md).
 - O: `make offset` (doc/corners.md). Typ is the standard deviation, and the mean is -1.03 mV.
-- F: the bench `flow` of `signoff run signoff/skybisar.toml` (`bash flow/run_flow.sh RUN_FOLDER`), in the clean-clone CI run of the README. The activity comes from a gate-level simulation of the routed netlist, without glitches. The logic's row asks for 0.15 mW at most and is not met (doc/logic_flow.md). The logic runs in Icarus during the transistor runs, so the analog power above leaves it out.
+- F: the bench `flow` of `signoff run signoff/skybisar.toml` (`bash flow/run_flow.sh RUN_FOLDER`), in the clean-clone CI run of the README on commit b15c2c7. The activity comes from a gate-level simulation of the routed netlist, without glitches. The logic runs in Icarus during the transistor runs, so the analog power above leaves it out, and the converter's power is the sum of the two rows.
 - L: `cdac_array.area_um2` of `signoff run signoff/cdac_array.toml`, 16244.7 µm².
 - I: `signoff sim signoff/skybisar.toml input_load --corner tt,ss_cold,ff_hot -j 2` (Corners and crossings, "Input load"). Typ is tt at 0.6 V, Min and Max are over the three corners and 0 to 1.2 V. The charge is what each input's 100 Ω source takes back in the 40 ns after track falls, when the sampling switches open and the plates take the first trial.
-- S: `signoff sim signoff/skybisar.toml sleep --corner C` at tt, ss_cold and ff_hot (Corners and crossings, "Sleep bench"). The current is the mean over the last microsecond of sleep. Min is ss_cold and Max ff_hot, where leakage of the short devices that are off in sleep dominates.
+- S: the bench `sleep` (`python3 -m skybisar.sleep_bench`) at tt, ss_cold and ff_hot in the clean-clone CI run of the README (Corners and crossings, "Sleep bench"). The current is the mean over the last microsecond of sleep. Min is ss_cold and Max ff_hot, where leakage of the short devices that are off in sleep dominates.
 
 Notes on the figures:
 
