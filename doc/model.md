@@ -66,6 +66,8 @@ Each row is mismatch sample 1 of `signoff sim signoff/skybisar.toml model -j 1 -
 
 Over both samples the twelve runs give DNL p95 of 0.196 to 0.245 LSB (worst at tt, −40 C, sample 2), SNDR p5 of 60.18 to 61.00 dB, 25 to 43 instances worse after trim and 18 to 29 with exact words. Every run meets dnl_p95 ≤ 0.5 LSB and sndr_p5 ≥ 56 dB, and the 59 dB stretch row too. Of the 200 instances, 195 to 199 take the 8 LSB pedestal, up to 5 the 0 LSB one and at most 1 the 16 LSB one. One run takes 13 to 17 s of ngspice and 3.4 to 4.0 s of Python.
 
+The clean-clone CI run of the README (commit b15c2c7, with the sleep switches in the preamplifier and the divider) gave over its 12 runs a DNL p95 of 0.188 to 0.245 LSB, 0.250 to 0.315 LSB before trim, SNDR p5 of 60.18 to 61.02 dB, word errors of 0.026 to 0.030 LSB rms, 23 to 44 instances worse after trim and 18 to 28 with exact words.
+
 ## Planted coupling slip
 
 In a copy of the project with both preamplifier coupling capacitors typed at a tenth of their area (w=1.56 for w=15.6 in cells/preamp.spice), the model as it stood before the offsets were drawn gave sndr_p5 of 54.99 dB at ff_hot and 125 C on both samples, under the 56 dB limit, and 56.04 to 57.76 dB at tt and 56.88 to 58.14 dB at ss_cold. The smaller coupling divider raises the comparator noise at the input to 0.81 mV and the gate-reset kT/C to 1.0 mV at ff_hot and 125 C. DNL p95 rose to 0.32 LSB and stayed inside its limit.
