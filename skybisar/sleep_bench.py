@@ -101,18 +101,9 @@ def choose_input(word_list, component_weights, model_weights):
 
 # DECK
 def settled_state(levels, vdiff):
-    """Initial conditions of a long reset: taps from the operating point, MSB plates on the inputs."""
-    positive = codes.COMMON_MODE_V + vdiff / 2
-    negative = codes.COMMON_MODE_V - vdiff / 2
-    return "\n".join([
-        f".ic v(xsar.top_p)={levels['vcm']:.6f} v(xsar.top_n)={levels['vcm']:.6f}",
-        f".ic v(xsar.lsb_p)={levels['vlsb']:.6f} v(xsar.lsb_n)={levels['vref']:.6f}",
-        f".ic v(xsar.xpre.gate_p)={levels['vbias']:.6f} v(xsar.xpre.gate_n)={levels['vbias']:.6f}",
-        ".ic " + " ".join(f"v(xsar.p{k})=0" for k in range(4)),
-        ".ic " + " ".join(f"v(xsar.n{k})={levels['vref']:.6f}" for k in range(4)),
-        ".ic " + " ".join(f"v(xsar.p{k})={positive:.6f}" for k in range(4, 18)),
-        ".ic " + " ".join(f"v(xsar.n{k})={negative:.6f}" for k in range(4, 18)),
-    ])
+    """Initial conditions of a long reset, with the MSB plates on the inputs."""
+    return trim_bench.settled_state(levels, f"{codes.COMMON_MODE_V + vdiff / 2:.6f}",
+                                    f"{codes.COMMON_MODE_V - vdiff / 2:.6f}")
 
 
 def deck(vdiff, word_list, logic_image, levels, netlist, table, after):

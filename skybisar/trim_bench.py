@@ -69,7 +69,7 @@ def mask_sources(tests):
     return "\n".join(lines)
 
 
-def settled_state(levels):
+def settled_state(levels, positive=None, negative=None):
     """Initial conditions at the levels that a long reset reaches.
 
     vcm, vlsb and vbias are set by resistors, so the operating point finds them. The plates, the
@@ -77,13 +77,16 @@ def settled_state(levels):
     plates on the parked inputs, P LSB plates at vss, N LSB plates at vref.
     """
     msb = range(4, 18)
+    positive = PARKED_V if positive is None else positive
+    negative = PARKED_V if negative is None else negative
     return "\n".join([
         f".ic v(xsar.top_p)={levels['vcm']:.6f} v(xsar.top_n)={levels['vcm']:.6f}",
         f".ic v(xsar.lsb_p)={levels['vlsb']:.6f} v(xsar.lsb_n)={levels['vref']:.6f}",
         f".ic v(xsar.xpre.gate_p)={levels['vbias']:.6f} v(xsar.xpre.gate_n)={levels['vbias']:.6f}",
         ".ic " + " ".join(f"v(xsar.p{k})=0" for k in range(4)),
         ".ic " + " ".join(f"v(xsar.n{k})={levels['vref']:.6f}" for k in range(4)),
-        ".ic " + " ".join(f"v(xsar.{side}{k})={PARKED_V}" for side in "pn" for k in msb),
+        ".ic " + " ".join(f"v(xsar.p{k})={positive}" for k in msb),
+        ".ic " + " ".join(f"v(xsar.n{k})={negative}" for k in msb),
     ])
 
 
@@ -202,6 +205,34 @@ def run(plan, folder, name, netlist=None, title="skybisar production trim bench"
     both = {node: (min(extremes[node][0], offset_extremes[node][0]), max(extremes[node][1], offset_extremes[node][1]))
             for node in PROBED}
     return TrimRun(results, offset_found[0], pedestal, log, array, offset_cpu + cpu, both)
+
+
+def known_answer(plan, trim_run, planted, least_lsb, copy_name):
+    """Measured and netlist differences of a run on a bench copy, which must hold its planted error."""
+    results = trim_run.results
+    netlist_values = reference(trim_run.log, trim_run.array).differences
+    measured = {d.component: trim.measured_difference(results[d.component][1], results[d.component][-1], d)
+                for d in plan}
+    if abs(netlist_values[planted]) < least_lsb:
+        raise trim.TrimError(f"{planted} differs by {netlist_values[planted]:+.3f} LSB in {copy_name}: "
+                             "the copy holds no planted error")
+    return measured, netlist_values
+
+
+def print_known_answer(plan, trim_run, measured, netlist_values, planted):
+    """Table of both searches, measured and netlist values, and the figures of the run."""
+    print(f"{'component':9s} {'search +':>8s} {'search -':>8s} {'measured':>9s} {'netlist':>9s}")
+    for difference in plan:
+        name = difference.component
+        plus, minus = (trim.search_value(trim_run.results[name][p], difference) for p in (1, -1))
+        print(f"{name:9s} {plus:8.1f} {minus:8.1f} {measured[name]:+9.3f} {netlist_values[name]:+9.3f}")
+    worst = trim.worst({d.component: measured[d.component] - netlist_values[d.component] for d in plan})
+    print(f"worst difference {worst[0]}")
+    print_run(trim_run)
+    print(f"max_difference_error_lsb = {abs(worst[1]):.4f}")
+    print(f"planted_measured_lsb = {measured[planted]:.4f}")
+    print(f"planted_netlist_lsb = {netlist_values[planted]:.4f}")
+    print(f"cpu_s = {trim_run.cpu:.1f}")
 
 
 def print_run(trim_run):

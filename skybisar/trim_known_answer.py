@@ -14,27 +14,10 @@ def main():
     netlist = trim_bench.swapped_netlist(folder, ARRAY_COPY)
     trim_run = trim_bench.run(plan, folder, "known_answer", netlist,
                               "skybisar trim bench on an array with a planted error")
-    results = trim_run.results
-    reference = trim_bench.reference(trim_run.log, trim_run.array).differences
-    measured = {d.component: trim.measured_difference(results[d.component][1], results[d.component][-1], d)
-                for d in plan}
-    if abs(reference[PLANTED]) < LEAST_PLANTED_LSB:
-        raise trim.TrimError(f"{PLANTED} differs by {reference[PLANTED]:+.3f} LSB in {ARRAY_COPY.name}: "
-                             "the copy holds no planted error")
+    measured, reference = trim_bench.known_answer(plan, trim_run, PLANTED, LEAST_PLANTED_LSB, ARRAY_COPY.name)
 
     print(f"note: {ARRAY_COPY.name} replaces cdac_array; the other cells are those of the run")
-    print(f"{'component':9s} {'search +':>8s} {'search -':>8s} {'measured':>9s} {'netlist':>9s}")
-    for difference in plan:
-        name = difference.component
-        plus, minus = (trim.search_value(results[name][p], difference) for p in (1, -1))
-        print(f"{name:9s} {plus:8.1f} {minus:8.1f} {measured[name]:+9.3f} {reference[name]:+9.3f}")
-    worst = trim.worst({d.component: measured[d.component] - reference[d.component] for d in plan})
-    print(f"worst difference {worst[0]}")
-    trim_bench.print_run(trim_run)
-    print(f"max_difference_error_lsb = {abs(worst[1]):.4f}")
-    print(f"planted_measured_lsb = {measured[PLANTED]:.4f}")
-    print(f"planted_netlist_lsb = {reference[PLANTED]:.4f}")
-    print(f"cpu_s = {trim_run.cpu:.1f}")
+    trim_bench.print_known_answer(plan, trim_run, measured, reference, PLANTED)
     return 0
 
 
