@@ -82,7 +82,7 @@ The project adds rows of its own from the design review and the block benches:
 Other measured figures, each from the named run:
 - Crossings of the corners (ss with low passives, ff at 1.62 V, ff at -40 C and 1.98 V, sf and fs at both ends): every block meets its target and the converter codes are exact (`make crossings`, schematic array, doc/corners.md). These ran before sleep and the short table fill, and were not repeated.
 - The same eleven crossings with the extracted array: every code exact and every node above -0.1 V, the lowest a preamplifier gate at -0.076 V at sf, -40 C, 1.62 V (doc/corners.md).
-- Planted array against the model: the model's codes equal all 64 transistor codes at tt and ss_cold, with and without the words (doc/corners.md, before the trim's centred pedestal; `make planted` was not rerun).
+- Planted array (`make planted`, rerun on this revision): its six errors of 0.25 to 1.75 LSB are trimmed on transistors at tt with every difference within 0.221 LSB of its netlist value, and the model's codes equal all 64 transistor codes at tt and ss_cold, with and without the words. The selection rule's own prediction misses 4 of them at tt with the words, each by one code (doc/corners.md, doc/datasheet.md).
 - Comparator offset over 64 samples at tt: mean -1.03 mV, sigma 3.47 mV at the top plates, largest 9.11 mV (`make offset`).
 - Model with 64 repeats (12 runs of CI): word error 0.026 to 0.030 LSB rms, 23 to 44 of 200 instances with a larger worst DNL after trim, and 18 to 28 with exact words (doc/model.md).
 - Input load (`signoff sim signoff/skybisar.toml input_load --corner tt,ss_cold,ff_hot -j 2`, not run by CI because no row reads it): each input loads its source with 4.30 to 4.92 pF over 0 to 1.2 V while tracking, and takes back up to 1.25 pC when the plates leave it (doc/corners.md).

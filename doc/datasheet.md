@@ -102,20 +102,19 @@ Each figure names where it comes from. "Model" is the behavioural model of doc/m
 | Resolution | | 10 | | bit | design | |
 | Conversion rate | | 1 | | MS/s | design | 16 cycles of 16 MHz |
 | Code error, 8 DC inputs over ±95 % of full scale | 0 | 0 | 0 | LSB | extraction, nominal devices | C |
-| DNL, p95 of 200 instances, after trim | 0.226 | 0.255 | 0.282 | LSB | model | M |
+| DNL, p95 of 200 instances, after trim | 0.188 | 0.198 | 0.245 | LSB | model | M |
 | DNL, p95 of 200 instances, before trim | 0.250 | 0.264 | 0.315 | LSB | model | M |
-| INL, p95 of 200 instances, after trim | 0.159 | 0.170 | 0.204 | LSB | model | M |
-| SNDR at -0.2 dBFS, 489 kHz, p5 of 200 instances, after trim | 60.18 | 60.77 | 61.00 | dB | model | M |
+| INL, p95 of 200 instances, after trim | 0.155 | 0.165 | 0.190 | LSB | model | M |
+| SNDR at -0.2 dBFS, 489 kHz, p5 of 200 instances, after trim | 60.18 | 60.74 | 61.02 | dB | model | M |
 | Array DNL, extracted array alone, nominal devices | 0.053 | 0.077 | 0.103 | LSB | extraction | A |
-| Comparator noise at the input (estimate) | 0.186 | 0.248 | 0.343 | mV rms | schematic, .noise | M |
+| Comparator noise at the input (estimate) | 0.178 | 0.252 | 0.344 | mV rms | schematic, .noise | M |
 | kT/C noise at the input | 0.148 | 0.185 | 0.232 | mV rms | extraction, node capacitances | M |
 | Comparator offset at the top plates, 64 samples at tt | -9.11 | σ 3.47 | +8.05 | mV | schematic | O |
-| Offset at the input, samples 1 and 2 of every run | -3.33 | | +1.53 | mV | schematic | M |
 | Power of the analog blocks from vdd | 0.074 | 0.137 | 0.258 | mW | extraction, nominal devices | C |
 | Power of the logic, tt_025C_1v80, simulated activity of 64 conversions | | 0.133 | | mW | flow, routed netlist, OpenSTA | F |
 | Power of the converter at tt, analog blocks and logic | | 0.270 | | mW | extraction and flow | C, F |
 | Cell area of the logic, routed at 45 % utilization | | 38,572 | | µm² | flow | F |
-| Reference current, mean over eight conversions | 6.99 | 7.47 | 8.08 | µA | extraction, nominal devices | C |
+| Reference current, mean over eight conversions | 6.22 | 6.60 | 7.10 | µA | extraction, nominal devices | C |
 | Input capacitance while tracking, each input, 0 to 1.2 V | 4.30 | 4.63 | 4.92 | pF | extraction, nominal devices | I |
 | Sampled capacitance (MIM of P3 to U and its couplings), each input | 1.142 | 1.363 | 1.619 | pF | extraction | M |
 | Charge back into the source when the plates leave the input, each input | 0.37 | 0.65 | 1.25 | pC | extraction, nominal devices | I |
@@ -154,11 +153,11 @@ DNL and INL after trim of the typical instance (the median worst DNL) and of the
 
 ![Worst DNL and SNDR over 200 instances](datasheet_distribution.png)
 
-Worst DNL of each of the 200 instances before and after trim at tt, 27 C, and SNDR after trim there and at the corner with the lowest p5 SNDR (model, run M). Natural mismatch is small (0.21 to 0.23 % per unit), so trim gains little. In 24 to 90 of 200 instances of a run the worst DNL grows after trim (worse_after_trim, run M), for the reason given in doc/model.md.
+Worst DNL of each of the 200 instances before and after trim at tt, 27 C, and SNDR after trim there and at the corner with the lowest p5 SNDR (model, run M). Natural mismatch is small (0.21 to 0.23 % per unit), so trim gains little. With 64 repeats the worst DNL grows after trim in 20 to 44 of 200 instances of a run (worse_after_trim, run M), and in 18 to 28 with exact words, which is the selection rule's own floor (doc/model.md).
 
 ![SNDR spectrum](datasheet_spectrum.png)
 
-Spectrum of the p5 instance at ff_hot, 125 C, sample 1, the lowest SNDR of the runs (model, run M). The run's noise split at the input is 0.678 mV rms of quantization, 0.343 of comparator noise, 0.232 of kT/C, 0.135 of residual mismatch and 0.050 of switch distortion, so no harmonic stands out of the floor.
+Spectrum of the p5 instance at ff_hot, 125 C, sample 1, the lowest SNDR of the runs (model, run M). The run's noise split at the input is 0.678 mV rms of quantization, 0.344 of comparator noise, 0.232 of kT/C, 0.126 of residual mismatch and 0.061 of switch distortion, so no harmonic stands out of the floor.
 
 ![Transistor-level conversions](datasheet_conversion.png)
 
