@@ -89,7 +89,7 @@ Other measured figures, each from the named run:
 - Sleep: the bias switches cost 0.06 % of preamplifier gain, and idling the preamplifier while tracking was measured and rejected (doc/corners.md).
 - CPU time of the whole circuit on the extracted array: 10.0 to 10.3 s per simulated us in CI's conversion runs, with the sequencer at rest through the table fill, one ngspice thread.
 - Logic: 5,118 cells, 194 flops, 640 latches and 38,572 um2 after the stock flow, against 8,333 cells, 922 flops and 83,627 um2 for the table of flops (doc/logic_flow.md). The routed netlist matches the model on all 64 conversions that the flow simulates for its power.
-- Whole CI: `CI=true HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run` in a fresh clone beside the shared lock, on commit b15c2c7, took 29.4 minutes on 8 cores and 123.8 CPU minutes (7,284 s user and 142 s system), with nothing else running. cdac_array and skybisar both ended SIGNOFF PASS with the locked limits compared, 38 of 38 rows met in skybisar and all planted faults caught (6 in skybisar, 1 in cdac_array). The flow is the longest bench (17.6 minutes on two threads and 31.1 CPU minutes). The commits after it change only README.md and doc/.
+- Whole CI: `CI=true HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run` in a fresh clone beside the shared lock, on commit b15c2c7, took 29.4 minutes on 8 cores and 123.8 CPU minutes (7,284 s user and 142 s system), with nothing else running. cdac_array and skybisar both ended SIGNOFF PASS with the locked limits compared, 38 of 38 rows met in skybisar and all planted faults caught (6 in skybisar, 1 in cdac_array). The flow is the longest bench (17.6 minutes on two threads and 31.1 CPU minutes). A second clean-clone CI on commit 44b706d, after the known-answer report and the settled state moved into trim_bench and the datasheet plots were redrawn, exited 0 in 27.0 minutes and 111.8 CPU minutes (6,574 s user and 132 s system), with both configurations at SIGNOFF PASS and every row's figure the same as on b15c2c7. The commits after it change only README.md.
 - Sampling switch: worst R·C 0.334 ns at 0.875 V input at ss_cold (`signoff sim signoff/skybisar.toml sample_switch_rc --corner ss_cold`).
 - Bottom-plate driver: 32 units settle to 1e-4 of a step in 15.7 ns at ss_cold, break-before-make gap at least 0.10 ns, and a falling plate trails a rising one at every corner, so a 32-unit pair dips its top node by at most 3.4 mV (`signoff sim signoff/skybisar.toml driver_settling driver_race --corner tt,ss_cold,ff_hot`).
 
