@@ -4,7 +4,8 @@ CONFIG := signoff/skybisar.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/sar_logic_cosim.sv rtl/sar_logic.sv
 TRIM_RUN := build/trim/spec/trim/tt
-GDS := build/gds/cdac_array.gds
+BLOCKS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+GDS := $(BLOCKS:%=build/gds/%.gds)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
@@ -21,19 +22,20 @@ build/rtl/sar_logic.vvp: $(RTL) tools/icarus.sh
 
 rtl: build/rtl/sar_logic.vvp
 
-# DRAWN ARRAY
-# Magic can stop on a script error without writing the GDS, so an old one is removed first. Its
-# banner goes to a log, which is printed when no GDS comes out.
-$(GDS): layout/cdac_array.tcl
-	rm -f $@
-	mkdir -p $(dir $@)
-	$(MAGIC) layout/cdac_array.tcl > $(@:.gds=.log) 2>&1 || { cat $(@:.gds=.log); exit 1; }
-	test -s $@ || { cat $(@:.gds=.log); exit 1; }
+# DRAWN BLOCKS
+# Each layout script writes build/gds/BLOCK.gds and build/lef/BLOCK.lef. Magic can stop on a script
+# error without writing them, so old ones are removed first. Its banner goes to a log, which is
+# printed when either file is missing.
+build/gds/%.gds: layout/%.tcl
+	rm -f $@ build/lef/$*.lef
+	mkdir -p build/gds build/lef
+	$(MAGIC) $< > build/gds/$*.log 2>&1 || { cat build/gds/$*.log; exit 1; }
+	test -s $@ && test -s build/lef/$*.lef || { cat build/gds/$*.log; exit 1; }
 
 gds: $(GDS)
 
 layout-plot: $(GDS)
-	$(PYTHON_EXE) layout/plot_layout.py $(GDS) doc/cdac_array_layout.png
+	for block in $(BLOCKS); do $(PYTHON_EXE) layout/plot_layout.py build/gds/$$block.gds doc/$${block}_layout.png || exit 1; done
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -1,6 +1,6 @@
 # Run from the project root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/cdac_array.tcl
-# Writes build/gds/cdac_array.gds and nothing else.
+# Writes build/gds/cdac_array.gds and build/lef/cdac_array.lef.
 
 # ARRAY PLAN
 # Local coordinates of one array, in um: x grows away from the seam between the two arrays, y grows
@@ -251,6 +251,7 @@ foreach {side prefix} {-1 p 1 n} { draw_array $prefix }
 box values [expr {-$seam_half}]um [expr {$row_y(-1) - 0.3}]um [expr {$seam_half}]um [expr {$row_y(-1) + 0.3}]um
 paint metal3
 
-file mkdir build/gds
+file mkdir build/gds build/lef
 gds write build/gds/cdac_array.gds
+lef write build/lef/cdac_array.lef -hide
 quit -noprompt

@@ -1,18 +1,34 @@
-"""Draw the CDAC array's GDS to a PNG: $PYTHON_EXE layout/plot_layout.py [GDS] [PNG]"""
+"""Draw a block's GDS to a PNG: $PYTHON_EXE layout/plot_layout.py GDS PNG [WIDTH HEIGHT]"""
 import sys
 
+import klayout.db as db
 import klayout.lay as lay
 
-GDS = sys.argv[1] if len(sys.argv) > 1 else "build/gds/cdac_array.gds"
-PNG = sys.argv[2] if len(sys.argv) > 2 else "doc/cdac_array_layout.png"
+GDS, PNG = sys.argv[1], sys.argv[2]
+LONGEST_SIDE = 1600
 
 # LAYERS, BOTTOM UP
 LAYERS = [
+    ("nwell", 64, 20, 0xd8d8f0),
+    ("diff", 65, 20, 0x4caf50),
+    ("poly", 66, 20, 0xd32f2f),
+    ("li1", 67, 20, 0x9575cd),
+    ("met1", 68, 20, 0x1e88e5),
     ("met2", 69, 20, 0x2f6fd0),
     ("met3", 70, 20, 0x3fa34d),
     ("capm", 89, 44, 0xe0a020),
     ("met4", 71, 20, 0xc0392b),
 ]
+
+# IMAGE SIZE FROM THE CELL'S ASPECT
+if len(sys.argv) > 4:
+    width, height = int(sys.argv[3]), int(sys.argv[4])
+else:
+    layout = db.Layout()
+    layout.read(GDS)
+    box = layout.top_cell().dbbox()
+    scale = LONGEST_SIDE / max(box.width(), box.height())
+    width, height = max(200, round(box.width() * scale)), max(200, round(box.height() * scale))
 
 view = lay.LayoutView()
 view.load_layout(GDS, True)
@@ -31,4 +47,4 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.max_hier()
 view.zoom_fit()
-view.save_image(PNG, 1600, 640)
+view.save_image(PNG, width, height)
