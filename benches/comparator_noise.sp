@@ -29,6 +29,16 @@ ghold_n xpreamp.gate_n vbias xpreamp.gate_n vbias 1e-9
 xpreamp top_p top_n pre_p pre_n vbias sample_top vdd 0 0 preamp
 xlatch pre_p pre_n comp_clk q qb vdd 0 strongarm_latch
 
+* LATCH DEVICE REPLICAS
+* Extraction renumbers the latch's devices, so their gm and threshold are read from kit devices of
+* the schematic's sizes in the deck. The input replica's terminals follow the input device's nodes
+* through unity buffers, so it carries the same current and loads nothing.
+eside_gate replica_gate 0 pre_p 0 1
+eside_drain replica_drain 0 xlatch.node_p 0 1
+eside_source replica_source 0 xlatch.tail 0 1
+xinput_replica replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xcross_replica vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
 * KLU has no .noise; this line overrides a solver chosen before it.
 .options sparse
 
@@ -37,7 +47,7 @@ xlatch pre_p pre_n comp_clk q qb vdd 0 strongarm_latch
 * OPERATING POINT
 op
 let tail_vsd_v = v(vdd) - v(xpreamp.tail)
-let regeneration_drop = abs(@m.xlatch.xcross_pp.msky130_fd_pr__pfet_01v8[vth])
+let regeneration_drop = abs(@m.xcross_replica.msky130_fd_pr__pfet_01v8[vth])
 let kelvin = @rsource_p[temp] + 273.15
 let half = v(vdd) / 2
 let decide_level = v(vdd) - regeneration_drop
@@ -52,14 +62,14 @@ echo "tail_vsd_v = $&tail_vsd_v"
 * nodes settle above that level, and the window then ends 20 mV above their lowest point. The
 * input-referred noise is 4kT*gamma / integral(gm dt) with gamma = 1: the drain noise of both
 * devices against the charge the input moves over that window.
-save v(xlatch.clock) v(xlatch.decide_p) v(xlatch.decide_n) @m.xlatch.xinput_p.msky130_fd_pr__nfet_01v8[gm]
+save v(xlatch.clock) v(xlatch.decide_p) v(xlatch.decide_n) @m.xinput_replica.msky130_fd_pr__nfet_01v8[gm]
 tran 2p 12n 0 5p
 let decide_common = (v(xlatch.decide_p) + v(xlatch.decide_n)) / 2
 let decide_floor = vecmin(decide_common) + 0.02
 let decide_end = ((decide_floor + $decide_value) + abs(decide_floor - $decide_value)) / 2
 meas tran evaluation_start when v(xlatch.clock)=$half_value rise=1
 meas tran integration_end when decide_common=$&decide_end fall=1
-meas tran gm_time integ @m.xlatch.xinput_p.msky130_fd_pr__nfet_01v8[gm] from=$&evaluation_start to=$&integration_end
+meas tran gm_time integ @m.xinput_replica.msky130_fd_pr__nfet_01v8[gm] from=$&evaluation_start to=$&integration_end
 let integration_time = integration_end - evaluation_start
 let latch_sigma = sqrt(4 * 1.380649e-23 * $kelvin_value / gm_time)
 let latch_integration_ps = 1e12 * integration_time

@@ -106,6 +106,15 @@ xpreamp top_n top_p pre_p pre_n vbias sample_top vdd 0 0 preamp
 cwire_pre_p pre_p 0 3f
 cwire_pre_n pre_n 0 3f
 
+* GATE NODE PROBE
+* Extraction renumbers the coupling MIMs, so the gate node is measured instead: a differential
+* current into the gates with the top plates clamped to ground by capacitors that the second AC
+* analysis switches in. Both are open in the operating point and in the first analysis.
+iprobe_p 0 xpreamp.gate_p dc 0 ac 0
+iprobe_n 0 xpreamp.gate_n dc 0 ac 0 180
+cclamp_p top_p 0 1e-18
+cclamp_n top_n 0 1e-18
+
 * UNIT CAPACITOR OF THIS CORNER
 xunit unit_top 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 vunit unit_top 0 0
@@ -121,11 +130,21 @@ let input_to_top = abs(v(top_p) - v(top_n))
 let top_to_gate = abs(v(xpreamp.gate_p) - v(xpreamp.gate_n)) / input_to_top
 
 * NODE CAPACITANCES
-* 128 units are sampled. Each node's capacitance follows from its ratio.
+* 128 units are sampled, so the top node follows from its ratio. The gate node is what the gate
+* reset sees with the top plates held, as when it opens.
 let unit = @c.xunit.c1[capacitance]
-let coupling = @c.xpreamp.xcouple_p.c1[capacitance]
 let top_node = 128 * unit / input_to_top
-let gate_node = coupling / top_to_gate
+alter vinput acmag = 0
+alter iprobe_p acmag = 1
+alter iprobe_n acmag = 1
+alter cclamp_p capacitance = 1
+alter cclamp_n capacitance = 1
+ac lin 1 1e5 1e5
+let gate_probe = imag(1 / v(xpreamp.gate_p)) / (2 * pi * 1e5)
+set gate_node_value = $&gate_probe
+setplot ac1
+let gate_node = $gate_node_value
+let coupling = gate_node * top_to_gate
 let kelvin = @rinput_p[temp] + 273.15
 let boltzmann = 1.380649e-23
 
@@ -140,6 +159,8 @@ let top_node_pf = 1e12 * top_node
 let gate_node_pf = 1e12 * gate_node
 echo "top_node_pf = $&top_node_pf"
 echo "gate_node_pf = $&gate_node_pf"
+let coupling_pf = 1e12 * coupling
+echo "coupling_pf = $&coupling_pf"
 echo "input_to_top = $&input_to_top"
 echo "top_to_gate = $&top_to_gate"
 echo "ktc_top_mv = $&ktc_top_mv"

@@ -8,43 +8,56 @@ ARRAY_COPY = spice.ROOT / "tests" / "cases" / "cdac_array_known_answer.spice"
 PLAN = ("P4", "P7", "P8")  # a level-1 difference, the planted 2 LSB and its successor
 PLANTED = "P7"
 LEAST_PLANTED_LSB = 1.0
-# With xpair_n 26 % wider than xpair_p the comparator offset bench reads -18.55 mV at tt with nominal
-# devices. That is the 64-sample mean (-1.03 mV) less 5.05 sigma (3.47 mV), about 8.8 LSB at the input.
-PAIR = "xpair_n"
+# With the gate_n device 26 % wider than the gate_p one the comparator offset bench reads -18.55 mV at
+# tt with nominal devices. That is the 64-sample mean (-1.03 mV) less 5.05 sigma (3.47 mV), about
+# 8.8 LSB at the input.
+GATE = "gate_n"
+DRAIN = {"gate_n": "out_p", "gate_p": "out_n"}
 PAIR_RATIO = 100.9 / 80
 LEAST_OFFSET_MV = 15.0
 SIZE = re.compile(r"\b(w|as|ad|ps|pd)=([-+0-9.eE]+)", re.IGNORECASE)
 
 
-def unbalanced(netlist, device=PAIR, ratio=PAIR_RATIO):
-    """The netlist with one device of the preamplifier's input pair widened by ratio, junctions to suit."""
+def unbalanced(netlist, gate=GATE, ratio=PAIR_RATIO):
+    """The netlist with one side of the preamplifier's input pair widened by ratio, junctions to suit.
+
+    The side is found by its nets, the PMOS from the output to the gate node, so that the schematic and
+    its extraction (renumbered devices, the pair drawn as fingers) are widened alike."""
     start, end = array_netlist.subcircuit_span(netlist, "preamp")
-    lines = netlist[start:end].split("\n")
-    found = [k for k, line in enumerate(lines) if line.split()[:1] and line.split()[0].lower() == device]
-    if len(found) != 1:
-        raise spice.SimulationError(f"the preamp holds {len(found)} devices named {device}, expected one")
-    line = lines[found[0]]
-    sizes = {key.lower(): float(value) for key, value in SIZE.findall(line)}
-    if set(sizes) != {"w", "as", "ad", "ps", "pd"}:
-        raise spice.SimulationError(f"{device} lacks one of w, as, ad, ps and pd: '{line}'")
-    added = sizes["w"] * (ratio - 1)
-    scaled = {"w": sizes["w"] * ratio, "as": sizes["as"] * ratio, "ad": sizes["ad"] * ratio,
-              "ps": sizes["ps"] + 2 * added, "pd": sizes["pd"] + 2 * added}
-    lines[found[0]] = SIZE.sub(lambda match: f"{match.group(1)}={scaled[match.group(1).lower()]:.4g}", line)
+    lines = array_netlist.logical_lines(netlist[start:end])
+    widened = 0
+    for k, line in enumerate(lines):
+        fields = line.split()
+        positional = [field for field in fields[1:] if "=" not in field]
+        if fields[0][0].lower() not in "xm" or len(positional) != 5 or "pfet" not in positional[4].lower():
+            continue
+        drain, device_gate = positional[0].lower(), positional[1].lower()
+        if device_gate != gate or drain != DRAIN[gate]:
+            continue
+        sizes = {key.lower(): float(value) for key, value in SIZE.findall(line)}
+        if set(sizes) != {"w", "as", "ad", "ps", "pd"}:
+            raise spice.SimulationError(f"the {gate} device lacks one of w, as, ad, ps and pd: '{line}'")
+        added = sizes["w"] * (ratio - 1)
+        scaled = {"w": sizes["w"] * ratio, "as": sizes["as"] * ratio, "ad": sizes["ad"] * ratio,
+                  "ps": sizes["ps"] + 2 * added, "pd": sizes["pd"] + 2 * added}
+        lines[k] = SIZE.sub(lambda match: f"{match.group(1)}={scaled[match.group(1).lower()]:.4g}", line)
+        widened += 1
+    if not widened:
+        raise spice.SimulationError(f"the preamp holds no PMOS from {DRAIN[gate]} to {gate}")
     return netlist[:start] + "\n".join(lines) + netlist[end:]
 
 
 def main():
     parser = argparse.ArgumentParser(description="Trim with a planted comparator offset and array error.")
-    parser.add_argument("--pair", choices=("xpair_n", "xpair_p"), default=PAIR,
-                        help="the device widened; xpair_p plants the offset with the other sign")
+    parser.add_argument("--gate", choices=("gate_n", "gate_p"), default=GATE,
+                        help="the side widened, by its gate node; gate_p plants the offset with the other sign")
     args = parser.parse_args()
     folder = spice.run_folder()
     header = spice.signoff_files()[0]
 
     # BENCH COPY: PLANTED ARRAY AND UNBALANCED PAIR
     netlist = trim_bench.swapped_netlist(folder, ARRAY_COPY)
-    netlist.write_text(unbalanced(netlist.read_text(), args.pair))
+    netlist.write_text(unbalanced(netlist.read_text(), args.gate))
 
     # PLANTED OFFSET, COMPARATOR OFFSET BENCH
     offset_mv, = spice.require(decks.run_bench("comparator_offset", folder, header, netlist), ["offset_mv"],
@@ -59,8 +72,8 @@ def main():
                               "skybisar trim bench with a planted comparator offset and array error")
     measured, reference = trim_bench.known_answer(plan, trim_run, PLANTED, LEAST_PLANTED_LSB, ARRAY_COPY.name)
 
-    print(f"note: {ARRAY_COPY.name} replaces cdac_array and {args.pair} of the preamp is {PAIR_RATIO:.4f} times "
-          "its width; the other cells are those of the run")
+    print(f"note: {ARRAY_COPY.name} replaces cdac_array and the preamp's pair device on {args.gate} is "
+          f"{PAIR_RATIO:.4f} times its width; the other cells are those of the run")
     trim_bench.print_known_answer(plan, trim_run, measured, reference, PLANTED)
     print(f"planted_offset_mv = {offset_mv:.4f}")
     return 0
