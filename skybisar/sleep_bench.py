@@ -130,21 +130,10 @@ def deck(vdiff, word_list, logic_image, levels, netlist, table, after):
 
 
 # MEASUREMENTS
-def edges(time, wave, vdd, rising):
+def falling_edges(time, wave, vdd):
     above = np.asarray(wave) > 0.5 * vdd
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0] + 1
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0] + 1
+    index = np.nonzero(above[:-1] & ~above[1:])[0] + 1
     return np.asarray(time)[index]
-
-
-def mean_current(time, current, start, stop):
-    """Mean current delivered by vdd over a window; ngspice gives a source's current into its + node."""
-    if not (time[0] <= start < stop <= time[-1]):
-        raise codes.MeasurementError(f"current window {start}..{stop} s is outside the record")
-    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
-    return -np.trapezoid(np.interp(grid, time, current), grid) / (stop - start)
 
 
 def main():
@@ -183,15 +172,15 @@ def main():
     probe = {name: columns[:, 12 + k] for k, name in enumerate(PROBES)}
 
     # SLEEP WINDOW FROM POWER_DOWN
-    down_rise = edges(time, probe["power_down"], vdd, True)
-    down_fall = edges(time, probe["power_down"], vdd, False)
+    down_rise = codes.rising_edges(time, probe["power_down"], vdd)
+    down_fall = falling_edges(time, probe["power_down"], vdd)
     if len(down_rise) != 1 or len(down_fall) != 1 or not sleep_rise < down_rise[0] < down_fall[0]:
         raise codes.MeasurementError(f"power_down rose at {down_rise} s and fell at {down_fall} s, "
                                      "expected one pulse after sleep rises")
     asleep_from, asleep_to = down_rise[0], down_fall[0]
     if asleep_to - asleep_from < 2e-6:
         raise codes.MeasurementError(f"power_down is high for only {(asleep_to - asleep_from) * 1e6:.2f} us")
-    sleep_ua = 1e6 * mean_current(time, current, asleep_to - 1e-6, asleep_to)
+    sleep_ua = 1e6 * codes.mean_delivered_current(time, current, asleep_to - 1e-6, asleep_to)
 
     # CODES BEFORE AND AFTER
     instants, values = codes.valid_codes(time, valid, bits, vdd, bench.CLOCK_PERIOD)
