@@ -5,7 +5,9 @@ xupper1 vref upper_mid vss sky130_fd_pr__res_high_po w=0.35 l=214  $ 214 kohm un
 xupper2 upper_mid vcm vss sky130_fd_pr__res_high_po w=0.35 l=214  $ unit
 xmiddle vcm vlsb vss sky130_fd_pr__res_high_po w=0.35 l=214  $ unit
 xlower vlsb vss vss sky130_fd_pr__res_high_po w=0.35 l=214  $ unit: vlsb at vref/4
-xdecouple_vcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31  $ 2 pF: a 10 fC kick moves vcm 3.5 mV with the top plates on it
+* The kit draws a MIM at most 30 um on a side, so vcm's 31 um square is two halves of the same area.
+xdecouple_vcm1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=21.92 l=21.92  $ 2 pF with its half: a 10 fC kick moves vcm 3.5 mV with the top plates on it
+xdecouple_vcm2 vcm vss sky130_fd_pr__cap_mim_m3_1 w=21.92 l=21.92  $ the other half
 xdecouple_vlsb vlsb vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF: a 10 fC kick leaves 2 mV after 300 ns
 
 * SLEEP BUFFER

@@ -12,7 +12,6 @@
 set end_region 0.29      ;# contact, its diffusion surround and the gate spacing
 set mid_region 0.40      ;# contact between two gates
 set contact 0.17
-set tap_contact 0.17
 
 set top_w 4.0            ;# two fingers of 4 um for each 8 um switch
 set top_inner 1.5        ;# axis to the switches' inner source
