@@ -1,7 +1,7 @@
 top switch injection: differential step of the top plates as the reset opens
 
 * planted_ff couples a line that falls by vdd 2 ns after the switches open onto top_p alone, so the
-* bench must then read about -planted_ff * vdd / 1.306 pF on top of the switches' own step.
+* bench must then read about -planted_ff * vdd / 1.31 pF on top of the switches' own step.
 .param planted_ff = 0
 
 * SUPPLIES AND LEVELS
