@@ -58,6 +58,16 @@ Each entry is a failure met while designing, with its cause and the fix that sta
 
 **Layout script stopped before drawing.** A Tcl proc named `snap` hid Magic's own command of that name. It was renamed.
 
+## Drawn taps, reset switches and latch
+
+**The replica in narrow fingers raised vbias.** Drawn as four 2 um fingers, the vbias replica gave 25 mV more than the schematic at tt, 19 mV at ss_cold and 36 mV at ff_hot, because 2 um fingers fall in another width bin of the PMOS model than the schematic's 8 um device. The replica is now one 8 um finger, and vbias is within 5 mV of the schematic.
+
+**The drawn divider is 4 % more resistive than the schematic.** Each 21.4 um segment carries its own end resistance, so a drawn unit is 222.9 kOhm against 213.9 kOhm, and the current from vref falls from 1.40 to 1.35 uA at tt. Every divider resistor has ten segments, so the taps' ratios hold.
+
+**The reset switches' differential injection is not zero.** The schematic already gives -0.044 mV at tt, because the NMOS LSB switch opens with the top switches while the PMOS one opens an inverter delay earlier, with top_n still held, and the difference reaches the top plates through the bridges. The drawing adds -0.013 mV where lsb_p's metal2 crosses reset_buf's metal1 (86 aF against 8 aF on the N side). The row holds it to 0.1 mV.
+
+**The first drawn latch decided one way on 0.1 mV.** Its extraction tripped at +3.90 mV at tt, +2.89 mV at ss_cold and +5.11 mV at ff_hot at the latch input, against 0 mV for the schematic. The devices alone gave no offset, and a copy of the netlist with its couplings evened out tripped at zero. The clock ran down one side only, and the straps of the interdigitated pairs and the output cross-connections were not mirror images.
+
 ## Benches
 
 **driver_settling guessed the corner from vdd.** Its threshold table named the wrong corner at every crossing. It now measures both thresholds in the same run from a W/L 7/0.15 diode at 3 uA.
