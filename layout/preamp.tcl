@@ -3,7 +3,7 @@
 # Writes build/gds/preamp.gds and build/lef/preamp.lef.
 
 # DEVICE SIZES
-# A device is drawn as fingers of one width; LVS merges them into the schematic's total width.
+# Each device is drawn as fingers of one width, which LVS merges into the schematic's total width.
 set pair_finger_w 5.0       ;# 16 fingers a side: 80 um
 set pair_l 0.18
 set diode_finger_w 1.0      ;# 4 fingers a side: 4 um
@@ -41,8 +41,9 @@ proc tag {name layer x1 y1 x2 y2} {
     label $name c $layer
 }
 
-# Row coordinates: u runs along the row from the left edge of its diffusion, v from the gate-side
-# edge of the diffusion toward the contacts. A flipped row has its gates above and its buses below.
+# In row coordinates u runs along the row from the left edge of its diffusion, and v runs from the
+# gate-side edge of the diffusion toward the contacts. A flipped row has its gates above and its
+# buses below.
 proc lrect {layer u1 v1 u2 v2} {
     global row_x row_y row_flip
     set s [expr {$row_flip ? -1 : 1}]
@@ -157,7 +158,7 @@ proc devices {kind cx y w l flip strips gates strip_tracks gate_tracks {tap ""} 
     return [list [expr {$row_x + $low}] [expr {$row_x + $high}]]
 }
 
-# Strip and gate nets of a row of two-finger units: each unit is {drain gate} between shared sources.
+# Strip and gate nets of a row of two-finger units. Each unit is {drain gate} between shared sources.
 proc unit_row {source list} {
     set strips [list $source]
     set gates {}
@@ -169,7 +170,7 @@ proc unit_row {source list} {
     return [list $strips $gates]
 }
 
-# A MIM of w by l centred at x, y: its metal3 plate, capm, the contact up and metal4 over it.
+# A MIM of w by l centred at x, y, with its metal3 plate, capm, the contact up and metal4 over it.
 proc mim {x y w l} {
     global plate_margin
     set m $plate_margin
@@ -225,15 +226,16 @@ load preamp -silent
 set slot_x [expr {1.5 + $plate_margin + 7.8}]
 set mim_y [expr {1.0 + 7.8}]
 set plate_top [expr {$mim_y + $couple_l / 2 + $plate_margin}]
+set plate_edge [expr {$slot_x + $couple_w / 2 + $plate_margin}]
 foreach {sign input} {-1 in_p 1 in_n} {
     set x [expr {$sign * $slot_x}]
     mim $x $mim_y $couple_w $couple_l
-    rect metal4 [expr {$x - 1.0}] 0 [expr {$x + 1.0}] [expr {$mim_y - $couple_l / 2 + 0.5}]
-    pin $input metal4 [expr {$x - 1.0}] 0 [expr {$x + 1.0}] 0.5
+    rect metal4 [expr {$x - 0.5}] 0 [expr {$x + 0.5}] [expr {$mim_y - $couple_l / 2 + 0.5}]
+    pin $input metal4 [expr {$x - 0.5}] 0 [expr {$x + 0.5}] 0.5
 }
 
 # INPUT PAIR
-# Common centroid in one row: A is xpair_p (gate_p, drain out_n), B is xpair_n (gate_n, drain out_p).
+# Common centroid in one row. A is xpair_p (gate_p, drain out_n) and B is xpair_n (gate_n, drain out_p).
 set pair_y 21.6
 set A {out_n gate_p}
 set B {out_p gate_n}
@@ -289,13 +291,12 @@ set p_tracks {vdd bias awake reset_n hold}
 set n_tracks {vss reference_foot awake reset_n hold}
 set g_tracks {awake sleep reset reset_n}
 set columns {-12 -6 0 6}
-set low 0
-set high 0
+set edges {}
 foreach x $columns strips {{bias vdd} {awake vdd} {reset_n vdd} {hold vdd}} gate {awake sleep reset reset_n} l {0.15 0.5 0.15 0.15} w {0.42 0.84 0.84 0.84} {
-    lassign [devices p $x $misc_p_y $w $l 0 $strips [list $gate] $p_tracks $g_tracks vdd 0.84] left right
-    if {$low == 0} { set low $left }
-    set high $right
+    lappend edges {*}[devices p $x $misc_p_y $w $l 0 $strips [list $gate] $p_tracks $g_tracks vdd 0.84]
 }
+set low [tcl::mathfunc::min {*}$edges]
+set high [tcl::mathfunc::max {*}$edges]
 rect nwell [expr {$low - 0.18}] [expr {$misc_p_y - 0.18}] [expr {$high + 0.18}] [expr {$misc_p_y + 1.02}]
 devices n -12 $misc_n_y 2.0 0.15 0 {vss reference_foot vss reference_foot vss} {awake awake awake awake} $n_tracks $g_tracks vss 2.0
 foreach x [lrange $columns 1 end] strips {{awake vss} {reset_n vss} {hold vss}} gate {sleep reset reset_n} {
@@ -313,10 +314,10 @@ terminal $foot_x [expr {$resistor_top + $resistor_w / 2}]
 set top_edge [expr {$resistor_top + 2.0}]
 
 # RISERS
-# Metal3 verticals that join a net's buses. Each is {net x low high ends}: a bus of the net whose y
-# lies between low and high is drawn out to the riser and dropped onto it, and the riser also
-# reaches every y in ends (a capacitor plate, a resistor end, a pin). Gate, output, supply and hold
-# risers of the two sides are mirror images.
+# Metal3 verticals that join a net's buses, each given as {net x low high ends}. A bus of the net
+# whose y lies between low and high is drawn out to the riser and dropped onto it, and the riser
+# also reaches every y in ends (a capacitor plate, a resistor end or a pin). The gate, output, vss
+# and hold risers of the two sides are mirror images.
 set gate_p_bus [expr {$pair_y - 1.2 - $track}]
 set gate_n_bus [expr {$pair_y - 1.2}]
 set resistor_bias_y [expr {$resistor_y + $resistor_w / 2}]
@@ -325,8 +326,8 @@ set misc_low [expr {$misc_p_y - 4}]
 set risers [list \
     [list gate_p [expr {-$slot_x}] $gate_p_bus $gate_p_bus [expr {$plate_top - 1.0}]] \
     [list gate_n $slot_x $gate_n_bus $gate_n_bus [expr {$plate_top - 1.0}]] \
-    [list gate_p -17.6 $hold_drain_bus $hold_drain_bus [expr {$hold_drain_bus - 0.5}]] \
-    [list gate_n 17.6 $hold_drain_bus $hold_drain_bus [expr {$hold_drain_bus - 0.5}]] \
+    [list gate_p [expr {-$plate_edge - 0.22}] $hold_drain_bus $hold_drain_bus [expr {$hold_drain_bus - 0.5}]] \
+    [list gate_n [expr {$plate_edge + 0.22}] $hold_drain_bus $hold_drain_bus [expr {$hold_drain_bus - 0.5}]] \
     [list tail 0 $pair_y [expr {$tail_y + 6}] {}] \
     [list out_p -21.5 $pair_y $top_edge $top_edge] \
     [list out_n 21.5 $pair_y $top_edge $top_edge] \
