@@ -5,8 +5,12 @@
 # FLOORPLAN
 # Rows from south: vss tap, tail, input pair, NMOS cross pair, PMOS cross pair, precharge, vdd tap,
 # then the logic under a vss tap. Local interconnect runs north-south and metal1 east-west between
-# the rows. The clock reaches the tail and the precharge gates up both sides, never across the
-# input pair's tracks.
+# the rows.
+# The core is drawn for the west half and painted again mirrored about x = 0, because a tenth of a
+# femtofarad more on one node than on its partner moves the trip point by about 0.6 mV. Each pair
+# is interdigitated A B A B, which the mirror maps onto itself with the nets exchanged, and each half
+# joins its own devices on its own tracks. The halves of a net meet only in the metal3 crossings
+# between vss shields. The clock comes down the axis and splits alike to both sides.
 
 set pitch 0.44
 set west -5.8
@@ -26,33 +30,45 @@ set logic_n_top [expr {$gap_level + 1.6}]
 set vss_north [expr {$logic_n_top + 0.55}]
 set north [expr {$vss_north + 0.24}]
 
-# Tracks between the core rows
+# Tracks between the core rows, west half
 set in_n_track [expr {$input_y - 0.365}]
 set in_p_track [expr {$input_y - 0.865}]
 set tail_track [expr {$input_y - 1.365}]
-set decide_n_low [expr {$cross_n_y - 0.365}]
-set decide_p_low [expr {$cross_n_y - 0.865}]
-set node_n_track [expr {$cross_n_y - 1.365}]
-set node_p_track [expr {$cross_n_y - 1.865}]
-set decide_n_mid [expr {$cross_n_y + 0.85}]
-set decide_p_mid [expr {$cross_n_y + 1.35}]
-set decide_n_high [expr {$cross_p_y + 0.865}]
-set decide_p_high [expr {$cross_p_y + 1.365}]
+set node_near [expr {$input_y + 1.385}]      ;# node_p in the west half
+set node_far [expr {$input_y + 1.885}]       ;# node_n in the west half
+set cross_gates [expr {$cross_n_y - 0.365}]
+set decide_low [expr {$cross_n_y + 0.85}]    ;# decide_p in the west half
+set decide_high [expr {$cross_n_y + 1.35}]   ;# decide_n in the west half
+set pmos_gates [expr {$cross_p_y + 0.865}]
 set vdd_track [expr {$cross_p_y + 1.865}]
 set clock_track [expr {$precharge_y + 1.365}]
 
-# Metal2 verticals
+# Metal2 verticals, west half. The mirror of an own net's vertical carries its partner.
 set in_p_x -0.4
 set in_n_x 0.4
-set decide_p_x -0.6
-set decide_n_x 0.6
-set node_p_x -1.48
-set node_n_x 1.48
-set clock_x 3.52
+set node_own_x -1.7         ;# node_p, from the pair to the precharge
+set node_other_x -0.3       ;# node_n, from its track to the crossing
+set decide_own_x -0.82      ;# decide_p, from the cross pair to the logic
+set decide_other_x -2.6     ;# decide_n, from the cross pair gates to the PMOS gates
+set vdd_x -2.9
+set clock_x -3.52
+
+# Metal3 crossings between the halves, with vss shields between and beside them
+set shields {6.1 8.2 10.3}
+set node_p_crossing 6.8
+set node_n_crossing 7.5
+set decide_p_crossing 8.9
+set decide_n_crossing 9.6
+set clock_run [expr {$north - 0.4}]
 
 # DRAWING PRIMITIVES
 proc on_grid {value} { return [format %.3f [expr {round($value * 200.0) / 200.0}]] }
+# Every x is multiplied by side, so the west half is painted again mirrored with side -1.
+set side 1
 proc rect {layer x1 y1 x2 y2} {
+    global side
+    set x1 [expr {$x1 * $side}]
+    set x2 [expr {$x2 * $side}]
     if {$x1 > $x2} { set t $x1; set x1 $x2; set x2 $t }
     if {$y1 > $y2} { set t $y1; set y1 $y2; set y2 $t }
     box values [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
@@ -78,6 +94,7 @@ proc via2_at {x y} {
 proc stack {x y} { mcon_at $x $y }
 proc stack2 {x y} { mcon_at $x $y; via1_at $x $y }
 proc track {x1 x2 y} { rect metal1 $x1 [expr {$y - 0.16}] $x2 [expr {$y + 0.16}] }
+proc m3 {x1 x2 y} { rect metal3 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}] }
 proc m2 {x y1 y2} { rect metal2 [expr {$x - 0.16}] [expr {$y1 - 0.16}] [expr {$x + 0.16}] [expr {$y2 + 0.16}] }
 proc mark {name layer x y} {
     box values [on_grid [expr {$x - 0.05}]]um [on_grid [expr {$y - 0.05}]]um [on_grid [expr {$x + 0.05}]]um [on_grid [expr {$y + 0.05}]]um
@@ -112,20 +129,20 @@ proc row {kind x0 y w nets} {
 }
 
 # Gate contact beside a diffusion edge at column x: the gates on the sides listed (west, east) are
-# joined under the column and contacted there. side is -1 below the row, +1 above it.
-proc bridge {x edge side gates} {
+# joined under the column and contacted there. toward is -1 below the row, +1 above it.
+proc bridge {x edge toward gates} {
     global pitch
     set west [expr {$x - 0.165}]
     set east [expr {$x + 0.165}]
     foreach g $gates {
         set gx [expr {$g eq "west" ? $x - $pitch / 2 : $x + $pitch / 2}]
-        rect poly [expr {$gx - 0.075}] $edge [expr {$gx + 0.075}] [expr {$edge + $side * 0.3}]
+        rect poly [expr {$gx - 0.075}] $edge [expr {$gx + 0.075}] [expr {$edge + $toward * 0.3}]
         if {$g eq "west"} { set west [expr {$gx - 0.075}] } else { set east [expr {$gx + 0.075}] }
     }
-    rect poly $west [expr {$edge + $side * 0.23}] $east [expr {$edge + $side * 0.5}]
-    rect polycont [expr {$x - 0.085}] [expr {$edge + $side * 0.28}] [expr {$x + 0.085}] [expr {$edge + $side * 0.45}]
-    li $x [expr {$edge + $side * 0.2}] [expr {$edge + $side * 0.53}]
-    return [expr {$edge + $side * 0.365}]
+    rect poly $west [expr {$edge + $toward * 0.23}] $east [expr {$edge + $toward * 0.5}]
+    rect polycont [expr {$x - 0.085}] [expr {$edge + $toward * 0.28}] [expr {$x + 0.085}] [expr {$edge + $toward * 0.45}]
+    li $x [expr {$edge + $toward * 0.2}] [expr {$edge + $toward * 0.53}]
+    return [expr {$edge + $toward * 0.365}]
 }
 
 # TAP RAILS
@@ -222,175 +239,185 @@ tap_rail n $vdd_rail
 tap_rail p $vss_north
 rect nwell $west [expr {$cross_p_y - 0.3}] $east [expr {$logic_p_y + 2.45}]
 
-# TAIL
-# Two halves of two fingers, apart so that the inputs leave southward between them and the clock
-# comes in from the sides.
-foreach dir {-1 1} {
-    set columns [row n [expr {$dir > 0 ? 0.88 : -1.76}] $tail_y 1.0 {vss tail vss}]
-    set vss_west [lindex $columns 0]
+# CORE, WEST HALF AND ITS MIRROR
+# Written for the west half, where the own nets are node_p and decide_p. With side -1 the same
+# shapes land east and carry node_n and decide_n.
+foreach side {1 -1} {
+
+    # Tail: one half of two fingers, gates fed from the clock vertical beside it
+    set columns [row n -1.76 $tail_y 1.0 {vss tail vss}]
     set tail_x [lindex $columns 1]
-    set vss_east [lindex $columns 2]
     set pad [bridge $tail_x $tail_y -1 {west east}]
     stack $tail_x $pad
-    track $tail_x [expr {$dir * $clock_x}] $pad
-    via1_at [expr {$dir * $clock_x}] $pad
-    foreach x [list $vss_west $vss_east] { li $x $vss_south $tail_y }
+    track $clock_x $tail_x $pad
+    via1_at $clock_x $pad
+    foreach x [list [lindex $columns 0] [lindex $columns 2]] { li $x $vss_south $tail_y }
     li $tail_x [expr {$tail_y + 1.0}] $tail_track
     stack $tail_x $tail_track
-}
+    track -2.4 0 $tail_track
 
-# INPUT PAIR
-# ABBA in units of two fingers round a shared drain, with a dummy at each end tied to tail.
-set nets {tail tail node_p tail node_n tail node_n tail node_p tail tail}
-set columns [row n -2.2 $input_y 1.0 $nets]
-set top [expr {$input_y + 1.0}]
-foreach x $columns net $nets {
-    switch $net {
-        tail {
-            li $x $tail_track $input_y
-            stack $x $tail_track
-        }
-        node_p { li $x $top $node_p_track; stack $x $node_p_track }
-        node_n { li $x $top $node_n_track; stack $x $node_n_track }
+    # Input pair: A B A B in units of two fingers round a shared drain, a dummy at each end tied
+    # to tail. The west half holds the A unit of in_p and the B unit of in_n.
+    set columns [row n -2.2 $input_y 1.0 {tail tail node_p tail node_n tail}]
+    set top [expr {$input_y + 1.0}]
+    foreach i {0 1 3 5} {
+        set x [lindex $columns $i]
+        li $x $tail_track $input_y
+        stack $x $tail_track
     }
+    bridge [lindex $columns 0] $input_y -1 {east}
+    set own [lindex $columns 2]
+    set other [lindex $columns 4]
+    li $own $top $node_near
+    stack $own $node_near
+    li $other $top $node_far
+    stack $other $node_far
+    # Each gate pair is contacted below its drain. The input tracks are drawn once, after the loop.
+    bridge $own $input_y -1 {west east}
+    bridge $other $input_y -1 {west east}
+
+    # NMOS cross pair: two strips of two fingers, A B, each with its own sources, and a dummy gate
+    # beyond the end of the row
+    set columns [row n -2.66 $cross_n_y 0.5 {node_p decide_p node_p}]
+    set a_drain [lindex $columns 1]
+    foreach x [list [lindex $columns 0] [lindex $columns 2]] {
+        li $x $node_near $cross_n_y
+        stack $x $node_near
+    }
+    stack $a_drain [bridge $a_drain $cross_n_y -1 {west east}]
+    li $a_drain [expr {$cross_n_y + 0.5}] $decide_low
+    stack $a_drain $decide_low
+
+    set columns [row n -1.18 $cross_n_y 0.5 {node_n decide_n node_n}]
+    set b_drain [lindex $columns 1]
+    foreach x [list [lindex $columns 0] [lindex $columns 2]] {
+        li $x $node_far $cross_n_y
+        stack $x $node_far
+    }
+    stack $b_drain [bridge $b_drain $cross_n_y -1 {west east}]
+    li $b_drain [expr {$cross_n_y + 0.5}] $decide_high
+    stack $b_drain $decide_high
+    rect poly -3.03 [expr {$cross_n_y - 0.13}] -2.88 [expr {$cross_n_y + 0.63}]
+
+    # PMOS cross pair: A B A B like the input pair, dummy gates at the ends tied to vdd
+    set columns [row p -2.2 $cross_p_y 0.5 {vdd vdd decide_p vdd decide_n vdd}]
+    set top [expr {$cross_p_y + 0.5}]
+    foreach i {0 1 3 5} {
+        set x [lindex $columns $i]
+        li $x $top $vdd_track
+        stack $x $vdd_track
+    }
+    bridge [lindex $columns 0] $top 1 {east}
+    set own [lindex $columns 2]
+    set other [lindex $columns 4]
+    li $own $decide_low $cross_p_y
+    stack $own $decide_low
+    li $other $decide_high $cross_p_y
+    # The NMOS and PMOS drains of decide_n stand 0.3 um apart, too close for two contacts, so the
+    # PMOS column joins the NMOS one in local interconnect.
+    rect locali [expr {$b_drain - 0.085}] [expr {$decide_high - 0.085}] [expr {$other + 0.085}] [expr {$decide_high + 0.085}]
+    stack $own [bridge $own $top 1 {west east}]
+    stack $other [bridge $other $top 1 {west east}]
+
+    # Precharge: gates on the clock track above, drains taken up to their verticals
+    set columns [row p $node_own_x $precharge_y 1.0 {node_p vdd decide_p}]
+    set vdd_column [lindex $columns 1]
+    stack $vdd_column [bridge $vdd_column [expr {$precharge_y + 1.0}] 1 {west east}]
+    li $vdd_column $vdd_track $precharge_y
+    stack $vdd_column $vdd_track
+    set middle [expr {$precharge_y + 0.5}]
+    stack2 [lindex $columns 0] $middle
+    stack2 [lindex $columns 2] $middle
+
+    # Tracks of the half
+    track $node_own_x $own $node_near
+    track -2.66 -1.32 $node_near
+    track -1.18 $node_other_x $node_far
+    track $decide_other_x $a_drain $cross_gates
+    track $b_drain $decide_own_x $cross_gates
+    track $a_drain $decide_own_x $decide_low
+    track $decide_other_x $b_drain $decide_high
+    track $decide_other_x -1.32 $pmos_gates
+    track $decide_own_x -0.44 $pmos_gates
+    track $vdd_x 0 $vdd_track
+    track $clock_x 0 $clock_track
+
+    # Verticals of the half
+    via1_at $node_own_x $node_near
+    via1_at $node_own_x $middle
+    m2 $node_own_x $node_near $middle
+    via1_at $node_other_x $node_far
+    m2 $node_other_x $node_far $node_n_crossing
+    foreach y [list $cross_gates $decide_low $pmos_gates] { via1_at $decide_own_x $y }
+    m2 $decide_own_x $cross_gates [expr {$gap_level - 0.5}]
+    foreach y [list $cross_gates $decide_high $pmos_gates] { via1_at $decide_other_x $y }
+    m2 $decide_other_x $cross_gates $pmos_gates
+    via1_at $vdd_x $vdd_track
+    via1_at $vdd_x $vdd_rail
+    m2 $vdd_x $vdd_track $vdd_rail
+    via1_at $clock_x $clock_track
+    m2 $clock_x [expr {$tail_y - 0.365}] $clock_track
 }
-bridge [lindex $columns 0] $input_y -1 {east}
-bridge [lindex $columns 10] $input_y -1 {west}
-foreach i {2 8} {
-    set x [lindex $columns $i]
-    set pad [bridge $x $input_y -1 {west east}]
-    li $x $pad $in_p_track
+set side 1
+
+# INPUT GATES
+# Drawn once, since each input joins one unit in each half. Their tracks lie south of the pair, away
+# from the node nets.
+set in_pad [expr {$input_y - 0.365}]
+foreach x {-1.32 0.44} {
+    li $x $in_pad $in_p_track
     stack $x $in_p_track
 }
-foreach i {4 6} {
-    set x [lindex $columns $i]
-    stack $x [bridge $x $input_y -1 {west east}]
-}
-track -2.4 2.4 $tail_track
-track -1.52 1.52 $in_p_track
-track -0.64 0.64 $in_n_track
+foreach x {-0.44 1.32} { stack $x $in_pad }
+track -1.32 0.44 $in_p_track
+track -0.44 1.32 $in_n_track
 via1_at $in_p_x $in_p_track
 via1_at $in_n_x $in_n_track
 m2 $in_p_x 0.16 $in_p_track
 m2 $in_n_x 0.16 $in_n_track
 
-# NMOS CROSS PAIR
-# node_p and node_n can share no diffusion, so each unit of two fingers is a strip of its own, and all
-# four strips are alike: A, B, B, A, with a dummy gate beyond each end of the row.
-set top [expr {$cross_n_y + 0.5}]
-foreach {x0 source drain} {-2.66 node_p decide_p -1.18 node_n decide_n 0.3 node_n decide_n 1.78 node_p decide_p} {
-    set columns [row n $x0 $cross_n_y 0.5 [list $source $drain $source]]
-    set x [lindex $columns 1]
-    set pad [bridge $x $cross_n_y -1 {west east}]
-    if {$drain eq "decide_p"} {
-        stack $x $pad
-        li $x $top $decide_p_mid
-        stack $x $decide_p_mid
-    } else {
-        li $x $pad $decide_p_low
-        stack $x $decide_p_low
-        li $x $top $decide_n_mid
-        stack $x $decide_n_mid
-    }
-    set track [expr {$source eq "node_p" ? $node_p_track : $node_n_track}]
-    foreach x [list [lindex $columns 0] [lindex $columns 2]] {
-        li $x $track $cross_n_y
-        stack $x $track
-    }
+# CROSSINGS BETWEEN THE HALVES
+# Each net's metal3 run spans from its own vertical to the mirror of its partner's, so the two runs
+# of a pair are mirror images at different heights, each with a shield on its far side.
+m3 $node_own_x [expr {-$node_other_x}] $node_p_crossing
+m3 [expr {-$node_own_x}] $node_other_x $node_n_crossing
+m3 $decide_own_x [expr {-$decide_other_x}] $decide_p_crossing
+m3 [expr {-$decide_own_x}] $decide_other_x $decide_n_crossing
+foreach {x y} [list $node_own_x $node_p_crossing [expr {-$node_other_x}] $node_p_crossing \
+                   [expr {-$node_own_x}] $node_n_crossing $node_other_x $node_n_crossing \
+                   $decide_own_x $decide_p_crossing [expr {-$decide_other_x}] $decide_p_crossing \
+                   [expr {-$decide_own_x}] $decide_n_crossing $decide_other_x $decide_n_crossing] {
+    via2_at $x $y
 }
-foreach x {-2.955 2.955} {
-    rect poly [expr {$x - 0.075}] [expr {$cross_n_y - 0.13}] [expr {$x + 0.075}] [expr {$cross_n_y + 0.63}]
-}
-
-# PMOS CROSS PAIR
-set nets {vdd vdd decide_p vdd decide_n vdd decide_n vdd decide_p vdd vdd}
-set columns [row p -2.2 $cross_p_y 0.5 $nets]
-set top [expr {$cross_p_y + 0.5}]
-foreach x $columns net $nets {
-    switch $net {
-        vdd { li $x $top $vdd_track; stack $x $vdd_track }
-        decide_p {
-            li $x $decide_p_mid $cross_p_y
-            stack $x $decide_p_mid
-            stack $x [bridge $x $top 1 {west east}]
-        }
-        decide_n {
-            # Joins the NMOS drain column beside it, whose contact carries both.
-            set below [expr {$x > 0 ? 0.74 : -0.74}]
-            li $x $decide_n_mid $cross_p_y
-            rect locali [expr {min($x, $below) - 0.085}] [expr {$decide_n_mid - 0.085}] [expr {max($x, $below) + 0.085}] [expr {$decide_n_mid + 0.085}]
-            set pad [bridge $x $top 1 {west east}]
-            li $x $pad $decide_p_high
-            stack $x $decide_p_high
-        }
-    }
-}
-bridge -2.2 $top 1 {east}
-bridge 2.2 $top 1 {west}
-
-# PRECHARGE
-# Gates on the far side from the pair, on the clock track. Each drain meets its metal2 vertical
-# inside the row.
-set middle [expr {$precharge_y + 0.5}]
-foreach {x0 nets} {-1.48 {node_p vdd decide_p} 0.6 {decide_n vdd node_n}} {
-    set columns [row p $x0 $precharge_y 1.0 $nets]
-    set vdd_x [lindex $columns 1]
-    stack $vdd_x [bridge $vdd_x [expr {$precharge_y + 1.0}] 1 {west east}]
-    li $vdd_x $vdd_track $precharge_y
-    stack $vdd_x $vdd_track
-    stack2 [lindex $columns 0] $middle
-    stack2 [lindex $columns 2] $middle
-}
-
-# CORE TRACKS AND VERTICALS
-track -2.86 2.86 $node_p_track
-track -1.68 1.68 $node_n_track
-track -0.94 0.94 $decide_p_low
-track -2.42 2.42 $decide_n_low
-track -0.94 0.94 $decide_n_mid
-track -2.42 2.42 $decide_p_mid
-track -1.52 1.52 $decide_n_high
-track -0.8 0.8 $decide_p_high
-track -2.4 2.4 $vdd_track
-track [expr {-$clock_x - 0.2}] [expr {$clock_x + 0.2}] $clock_track
-
-foreach {x y1 y2} [list $node_p_x $node_p_track $middle $node_n_x $node_n_track $middle] {
-    via1_at $x $y1
-    m2 $x $y1 $y2
-}
-foreach {x low mid high} [list $decide_p_x $decide_p_low $decide_p_mid $decide_p_high \
-                               $decide_n_x $decide_n_low $decide_n_mid $decide_n_high] {
-    foreach y [list $low $mid $high] { via1_at $x $y }
-    m2 $x $low [expr {$gap_level - 0.5}]
-}
-foreach x [list -$clock_x $clock_x] {
-    via1_at $x $clock_track
-}
-m2 -$clock_x [expr {$tail_y - 0.365}] [expr {$gap_level - 0.5}]
-m2 $clock_x [expr {$tail_y - 0.365}] $clock_track
-via1_at 0 $vdd_track
-via1_at 0 $vdd_rail
-m2 0 $vdd_track $vdd_rail
+foreach y $shields { m3 [expr {$west + 0.05}] [expr {$east - 0.05}] $y }
 
 # CLOCK BUFFER
+# West of the logic. Its output runs north of the logic in metal3 and comes down on the axis.
 set clock_n [inverter -4.96 1 0.84 0.42]
 set clock [inverter -3.96 1 2.0 1.0]
 rect locali $clock_n [expr {$gap_level - 0.085}] -3.96 [expr {$gap_level + 0.085}]
 stack2 $clock [expr {$gap_level - 0.5}]
+via2_at $clock [expr {$gap_level - 0.5}]
+rect metal3 [expr {$clock - 0.15}] [expr {$gap_level - 0.5}] [expr {$clock + 0.15}] [expr {$clock_run + 0.15}]
+# The run goes on east of the axis nearly as far, so both decision buffers see it alike.
+m3 $clock [expr {-$clock - 0.3}] $clock_run
+via2_at 0 $clock_run
+m2 0 $clock_track $clock_run
+via1_at 0 $clock_track
 stack2 -4.96 $gap_level
 m2 -4.96 $gap_level [expr {$north - 0.16}]
 
 # DECISION BUFFERS AND SET-RESET LATCH
 # Mirrored halves: decide_p sets q through set_in and the west NOR (qb), decide_n resets it.
 foreach dir {-1 1} {
-    set buffer [expr {$dir * 0.6}]
+    set buffer [expr {$dir * -$decide_own_x}]
     set out [inverter $buffer $dir 0.84 0.42]
     li $buffer [expr {$gap_level - 0.585}] $gap_level
     stack2 $buffer [expr {$gap_level - 0.5}]
-    set gate [expr {$dir * 1.6}]
+    set gate [expr {$buffer + $dir * 1.0}]
     set nor_out($dir) [nor $gate $dir 1.68 0.42]
     rect locali $out [expr {$gap_level - 0.085}] $gate [expr {$gap_level + 0.085}]
-    set loop_in($dir) [expr {$dir * 2.92}]
+    set loop_in($dir) [expr {$gate + $dir * 1.32}]
 }
 # West NOR drives qb on the upper track, east NOR drives q on the lower one.
 set q_y $gap_level
@@ -415,13 +442,13 @@ foreach x [list [expr {$west + 0.25}] [expr {$east - 0.25}]] {
 
 # INNER NET LABELS
 mark tail metal1 0 $tail_track
-mark node_p metal1 -2.6 $node_p_track
-mark node_n metal1 0 $node_n_track
-mark decide_p metal1 -2.0 $decide_p_mid
-mark decide_n metal1 0 $decide_n_mid
-mark clock metal1 0 $clock_track
-mark set_in locali -1.3 $gap_level
-mark reset_in locali 1.3 $gap_level
+mark node_p metal1 -2.2 $node_near
+mark node_n metal1 2.2 $node_near
+mark decide_p metal1 -1.8 $decide_low
+mark decide_n metal1 1.8 $decide_low
+mark clock metal1 -1.0 $clock_track
+mark set_in locali -1.5 $gap_level
+mark reset_in locali 1.5 $gap_level
 
 # PORTS
 pin in_p metal2 [expr {$in_p_x - 0.16}] 0 [expr {$in_p_x + 0.16}] 0.32
