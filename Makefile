@@ -56,17 +56,17 @@ trim: rtl gds
 
 # CROSSINGS OF THE CORNERS, OUTSIDE CI
 # --only spec, because the crossings configuration holds no locked limits of its own.
-crossings: rtl
+crossings: rtl gds
 	$(SIGNOFF) run benches/crossings.toml --only spec -j 2 --out build/crossings
 	@cat build/crossings/spec/table.md
 
 # COMPARATOR OFFSET OVER 64 SAMPLES AT TYPICAL
-offset:
+offset: gds
 	$(SIGNOFF) sim $(CONFIG) comparator_offset --corner tt --samples 64 -j 2 --out build/offset
 	$(PYTHON) tools/offset_statistics.py build/offset/spec/comparator_offset --corner tt
 
 # PLANTED ARRAY: TRIM, THEN CONVERSIONS WITH AND WITHOUT ITS WORDS
-planted: rtl
+planted: rtl gds
 	$(SIGNOFF) sim benches/planted.toml planted_trim --corner tt --samples 0 --out build/planted/trim
 	cp build/planted/trim/spec/planted_trim/tt/trim_words.txt build/planted/trim_words.txt
 	$(SIGNOFF) sim benches/planted.toml planted_conversion --corner tt,ss_cold --samples 0 -j 2 --out build/planted/conversion

@@ -241,10 +241,17 @@ Fourth review: lean logic, sleep, trim margin and the drawn comparator
    * - Drawing the comparator breaks the benches and faults that read its device names and inner
        nets
      - high
-     - decks made independent of device names, probed nets labelled, faults on drawn blocks
-       patch the layout script and the schematic together
-     - every comparator and model row on the extraction; both faults still caught
-     - no: the comparator is not drawn yet
+     - decks made independent of device names: comparator_noise reads the latch's gm and
+       threshold from kit replicas of the schematic's sizes, ktc_noise measures the gate node with
+       a current probe, the offset known answer widens the pair by its nets; probed nets labelled
+       in every layout; faults on the preamplifier patch its layout script and schematic together
+       and build with make gds
+     - every comparator and model row of signoff/skybisar.toml on the extraction; the faults
+       preamp_load_widths, coupling_tenth and reference_left_on still caught, and the layout
+       fault preamp_gate_beside_reset caught by comparator_offset
+     - yes: the replica readings equal the device readings on the schematic within 0.1 %, the
+       probe gives the same gate node (0.616 pF at tt, -40 C); rows and faults in the README's
+       CI run (Corners and crossings, "Drawn comparator")
    * - The read of a narrowing table still crosses the whole table in three of seven trials
      - low
      - the trials of bits 9 to 5 read 16 entries with code[4:3] = 00 for each candidate, and from

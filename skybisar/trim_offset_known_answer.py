@@ -13,16 +13,16 @@ LEAST_PLANTED_LSB = 1.0
 # 8.8 LSB at the input.
 GATE = "gate_n"
 DRAIN = {"gate_n": "out_p", "gate_p": "out_n"}
-PAIR_RATIO = 100.9 / 80
-LEAST_OFFSET_MV = 15.0
+PAIR_RATIO = 1.40
+LEAST_OFFSET_MV = 20.0
 SIZE = re.compile(r"\b(w|as|ad|ps|pd)=([-+0-9.eE]+)", re.IGNORECASE)
 
 
 def unbalanced(netlist, gate=GATE, ratio=PAIR_RATIO):
     """The netlist with one side of the preamplifier's input pair widened by ratio, junctions to suit.
 
-    The side is found by its nets, the PMOS from the output to the gate node, so that the schematic and
-    its extraction (renumbered devices, the pair drawn as fingers) are widened alike."""
+    The side is found by its nets, the PMOS on the gate node with the output on one diffusion, so that
+    the schematic and its extraction (renumbered devices, the pair drawn as fingers) are widened alike."""
     start, end = array_netlist.subcircuit_span(netlist, "preamp")
     lines = array_netlist.logical_lines(netlist[start:end])
     widened = 0
@@ -31,8 +31,9 @@ def unbalanced(netlist, gate=GATE, ratio=PAIR_RATIO):
         positional = [field for field in fields[1:] if "=" not in field]
         if fields[0][0].lower() not in "xm" or len(positional) != 5 or "pfet" not in positional[4].lower():
             continue
-        drain, device_gate = positional[0].lower(), positional[1].lower()
-        if device_gate != gate or drain != DRAIN[gate]:
+        # Extraction names either diffusion of a finger first.
+        ends, device_gate = {positional[0].lower(), positional[2].lower()}, positional[1].lower()
+        if device_gate != gate or DRAIN[gate] not in ends:
             continue
         sizes = {key.lower(): float(value) for key, value in SIZE.findall(line)}
         if set(sizes) != {"w", "as", "ad", "ps", "pd"}:

@@ -33,7 +33,7 @@ def test_a_copy_with_other_ports_or_two_cells_is_refused():
 EXTRACTED = """.subckt preamp in_p in_n out_p out_n vdd vss
 X0 out_p gate_n tail tail sky130_fd_pr__pfet_01v8 ad=2.9 pd=10.58 as=2.9 ps=10.58 w=10 l=0.18
 X1 out_n gate_p tail tail sky130_fd_pr__pfet_01v8 ad=2.9 pd=10.58 as=2.9 ps=10.58 w=10 l=0.18
-X2 out_p gate_n tail tail sky130_fd_pr__pfet_01v8
+X2 tail gate_n out_p tail sky130_fd_pr__pfet_01v8
 + ad=2.9 pd=10.58 as=2.9 ps=10.58 w=10 l=0.18
 X3 tail tail tail tail sky130_fd_pr__pfet_01v8 ad=2.9 pd=10.58 as=2.9 ps=10.58 w=10 l=0.18
 .ends

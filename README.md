@@ -28,7 +28,7 @@ Its capacitor DAC carries a secondary set of components that overlaps the primar
 | Preamplifier | `preamp` | AC coupled through C_c, PMOS pair, diode loads with cross-coupled NMOS, tail and reference off in sleep |
 | Latch | `strongarm_latch` | NMOS-input StrongARM with a set-reset latch |
 | Logic | `rtl/sar_logic.sv` | sequence, assembly table and selection, test mode, sleep and wake |
-| Top level | `cells/sar_adc.spice` | all of the above with the logic in d_cosim and estimated wire loads |
+| Top level | `cells/sar_adc.spice` | all of the above with the logic in d_cosim and estimated wire loads for the routes between blocks |
 
 ## Results
 
@@ -112,14 +112,15 @@ Other measured figures, each from the named run:
 | `logic_u_on_vss` | U left at vss on the N array after sampling, which shifts every code by 4 LSB | logic_bench |
 | `comparator_polarity` | preamplifier fed from the top plates in array order, which inverts every decision | conversion_typical |
 | `trim_sign` | the two polarities swapped in the difference arithmetic of the trim | trim_known_answer |
-| `preamp_load_widths` | diode and cross-coupled load widths exchanged, so the loads latch | preamp_hysteresis |
-| `coupling_tenth` | both coupling capacitors of the preamplifier typed at a tenth of their width | model_sndr |
+| `preamp_load_widths` | diode and cross-coupled load widths exchanged in the layout and the schematic, so the loads latch | preamp_hysteresis |
+| `coupling_tenth` | both coupling capacitors of the preamplifier drawn and typed at a tenth of their width | model_sndr, and preamp_gain in signoff/preamp.toml |
 | `layout_p8_tie` | the P8 straps of both array halves tied by a jumper under the top-plate bus, which LVS does not see | array_dnl |
-| `reference_left_on` | the gate of the preamplifier's reference foot switch tied to vdd, so the 110 kOhm reference draws current through sleep | sleep_current |
+| `reference_left_on` | the foot of the preamplifier's 110 kOhm reference strapped to vss over its sleep switch, in the layout and the schematic, so the reference draws current through sleep | sleep_current |
+| `preamp_gate_beside_reset` | a gate_p strap of the drawn preamplifier laid along the hold line for about 49 um, which LVS does not see; the reset's falling edge leaves a step on one gate only | comparator_offset |
 
 ## Use
 
-`make` draws the array and converts the eight DC inputs of the conversion bench at typical, printing each code beside its ideal value. `make test` is what CI runs: the unit tests of the measurement code, the logic's Icarus benches, then `signoff run` on each configuration in `signoff/`. `make trim` runs the production trim on the extracted array at typical with nominal devices and writes `trim/typical.txt`, which the conversion bench reads. `make crossings`, `make offset` and `make planted` run the longer records outside CI, `make datasheet` redraws the plots of doc/datasheet.md from fresh model and conversion runs (after `make planted`), and `make layout-plot` redraws `doc/cdac_array_layout.png`. The flow of the logic runs inside `signoff run` as the bench `flow` (`bash flow/run_flow.sh RUN_FOLDER`).
+`make` draws the array and converts the eight DC inputs of the conversion bench at typical, printing each code beside its ideal value. `make test` is what CI runs: the unit tests of the measurement code, the logic's Icarus benches, then `signoff run` on each configuration in `signoff/`. `make trim` runs the production trim on the extracted array at typical with nominal devices and writes `trim/typical.txt`, which the conversion bench reads. `make crossings`, `make offset` and `make planted` run the longer records outside CI, `make datasheet` redraws the plots of doc/datasheet.md from fresh model and conversion runs (after `make planted`), and `make layout-plot` redraws the layout plots `doc/BLOCK_layout.png` of every drawn block. The flow of the logic runs inside `signoff run` as the bench `flow` (`bash flow/run_flow.sh RUN_FOLDER`).
 
 The benches hold rst_n low for 3 us after power-up. The vcm tap sees the top plates through 200 kOhm and recovers from their power-up charge with a time constant of about 0.9 us, so a system must hold reset as long before the first conversion.
 
@@ -134,7 +135,7 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 | Folder | Contents |
 |---|---|
 | `cells/` | one block a file, hand-written SPICE; `cdac_array.spice` comes from `tools/cdac_array_netlist.py` |
-| `layout/` | the Magic Tcl script of the drawn array and its plot script |
+| `layout/` | one Magic Tcl script a drawn block (array, preamplifier, latch, reset switches, taps), each writing its GDS and LEF under build/, and the plot script |
 | `rtl/` | the logic and its d_cosim wrapper |
 | `benches/` | plain ngspice decks, and the configurations of the crossings and the planted array, which CI does not run |
 | `skybisar/` | the Python of the command benches: conversion, trim procedure, model, agreement, measurement |

@@ -111,7 +111,7 @@ The planted fault `tests/faults/preamp_load_widths.patch` exchanges the widths o
 
 `benches/comparator_offset.sp` finds the input at which the preamplifier and latch change their decision, on the mismatch sample of the run. It drives them as the converter does in a first trial. The top plates sit at vcm while the gates are reset to vbias, sample_top falls, the plates move apart by the trial level through 1.5 kohm onto 1.2 pF each (settling like the drivers), and the latch fires half a cycle later. One deck runs a binary search of transient runs in its control section. A run keeps its mismatch across them, and fourteen halvings of ±20 mV leave 2.4 uV. The deck first checks that the decision at -20 mV is low and at +20 mV is high, and prints nothing otherwise, so a trip point outside the range fails the run. offset_mv is top_p minus top_n at the trip point (q is high above it), and offset_magnitude_mv is its magnitude. In the converter the preamplifier's inputs are crossed, so there the same sample shows the opposite sign.
 
-The parameter planted_mv moves the P plate that much further in every trial, after the reset, so the bench must read an offset of -planted_mv. With nominal devices at tt it read +2.9993 mV at planted_mv = -3 and -5.0012 mV at planted_mv = 5. The project row comparator_offset_known_answer holds the reading at planted_mv = 5 between -5.2 and -4.8 mV.
+The parameter planted_mv moves the P plate that much further in every trial, after the reset, so the trip point must move by -planted_mv. With a planted shift the deck runs a second search without it and prints the difference as planted_shift_mv, so that the reading does not carry the drawn comparator's own trip point (+0.167 mV at tt with nominal devices). On the schematic at tt the offset read +2.9993 mV at planted_mv = -3 and -5.0012 mV at planted_mv = 5. The project row comparator_offset_known_answer holds planted_shift_mv at planted_mv = 5 between -5.2 and -4.8 mV. Before the second search was added, the extraction read -4.833 mV there, 0.03 mV inside the window, because the reading was the trip point itself.
 
 The project row comparator_offset holds the magnitude to 10 mV at tt, ss_cold and ff_hot on 2 samples. The limit comes from the trim search, which resolves 0 to 15.5 LSB about a pedestal of 8 LSB, so offset plus the measured difference must stay within about 7.5 LSB either way. After the known-answer trim case's 2 LSB and one 0.5 LSB search step, 5 LSB is left at the input, which is 10.5 mV at the top plates. An LSB at the input is 2.34 mV, and the top plates hold 1.19 of about 1.32 pF, so an LSB is 2.11 mV at the top plates.
 
