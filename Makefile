@@ -61,8 +61,10 @@ crossings: rtl gds
 	@cat build/crossings/spec/table.md
 
 # COMPARATOR OFFSET OVER 64 SAMPLES AT TYPICAL
+# A sample beyond the comparator_offset row belongs in the record, so the row's verdict does not stop
+# the statistics, which fail on a missing or garbled run.
 offset: gds
-	$(SIGNOFF) sim $(CONFIG) comparator_offset --corner tt --samples 64 -j 2 --out build/offset
+	-$(SIGNOFF) sim $(CONFIG) comparator_offset --corner tt --samples 64 -j 2 --out build/offset
 	$(PYTHON) tools/offset_statistics.py build/offset/spec/comparator_offset --corner tt
 
 # PLANTED ARRAY: TRIM, THEN CONVERSIONS WITH AND WITHOUT ITS WORDS

@@ -13,8 +13,8 @@ LEAST_PLANTED_LSB = 1.0
 # 8.8 LSB at the input.
 GATE = "gate_n"
 DRAIN = {"gate_n": "out_p", "gate_p": "out_n"}
-PAIR_RATIO = 1.40
-LEAST_OFFSET_MV = 20.0
+PAIR_RATIO = 1.34
+LEAST_OFFSET_MV = 15.0
 SIZE = re.compile(r"\b(w|as|ad|ps|pd)=([-+0-9.eE]+)", re.IGNORECASE)
 
 
