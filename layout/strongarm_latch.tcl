@@ -7,22 +7,33 @@
 # then the logic under a vss tap. Local interconnect runs north-south and metal1 east-west between
 # the rows.
 # The core is drawn for the west half and painted again mirrored about x = 0, because a tenth of a
-# femtofarad more on one node than on its partner moves the trip point by about 0.6 mV. Each pair
-# is interdigitated A B A B, which the mirror maps onto itself with the nets exchanged, and each half
-# joins its own devices on its own tracks. The halves of a net meet only in the metal3 crossings
-# between vss shields. The clock comes down the axis and splits alike to both sides.
+# femtofarad more on one node than on its partner moves the trip point by about 0.6 mV. Every half
+# holds one finger of each net of a pair, A B, and the mirror repeats it as A B with the nets
+# exchanged. Each net then has one finger at the row end and one beside the axis, so both see the
+# same surroundings, and field poly dummies stand beyond the row ends. Each half joins its own
+# devices on its own tracks. The halves of a net meet only in the metal3 crossings between vss
+# shields. The clock comes down the axis and splits alike to both sides.
+# The matched fingers are two a side, each half the schematic's width (input pair 2 um, both cross
+# pairs 1 um). The kit's mismatch model spreads a narrow finger far more than its area explains,
+# and the simulation draws each finger alone although LVS merges them. A diode at tt (48 samples)
+# gives these Vgs sigmas:
+#   NMOS 4 um at 10 uA: 6.5 mV as one device or two 2 um fingers, 10.3 mV as four 1 um fingers
+#   NMOS 2 um at 5 uA: 11.2 mV as one device, 15.7 mV as two 1 um fingers, 23.7 mV as four 0.5 um
+#   PMOS 2 um at 5 uA: 8.5 mV as one device, 7.2 mV as two 1 um fingers, 8.2 mV as four 0.5 um
 
 set pitch 0.44
 set west -5.8
 set east 4.1
 
 # Rows, as the south edge of each diffusion
+set input_width 2.0
+set cross_width 1.0
 set vss_south 0.24
 set tail_y 1.15
 set input_y 3.85
-set cross_n_y [expr {$input_y + 3.25}]
-set cross_p_y [expr {$cross_n_y + 1.7}]
-set precharge_y [expr {$cross_p_y + 2.25}]
+set cross_n_y [expr {$input_y + $input_width + 2.25}]
+set cross_p_y [expr {$cross_n_y + $cross_width + 1.2}]
+set precharge_y [expr {$cross_p_y + $cross_width + 1.75}]
 set vdd_rail [expr {$precharge_y + 2.0}]
 set logic_p_y [expr {$vdd_rail + 0.5}]
 set gap_level [expr {$logic_p_y + 2.365}]    ;# gate contacts of the logic
@@ -34,13 +45,13 @@ set north [expr {$vss_north + 0.24}]
 set in_n_track [expr {$input_y - 0.365}]
 set in_p_track [expr {$input_y - 0.865}]
 set tail_track [expr {$input_y - 1.365}]
-set node_near [expr {$input_y + 1.385}]      ;# node_p in the west half
-set node_far [expr {$input_y + 1.885}]       ;# node_n in the west half
+set node_near [expr {$input_y + $input_width + 0.385}]     ;# node_p in the west half
+set node_far [expr {$input_y + $input_width + 0.885}]      ;# node_n in the west half
 set cross_gates [expr {$cross_n_y - 0.365}]
-set decide_low [expr {$cross_n_y + 0.85}]    ;# decide_p in the west half
-set decide_high [expr {$cross_n_y + 1.35}]   ;# decide_n in the west half
-set pmos_gates [expr {$cross_p_y + 0.865}]
-set vdd_track [expr {$cross_p_y + 1.865}]
+set decide_low [expr {$cross_n_y + $cross_width + 0.35}]   ;# decide_p in the west half
+set decide_high [expr {$cross_n_y + $cross_width + 0.85}]  ;# decide_n in the west half
+set pmos_gates [expr {$cross_p_y + $cross_width + 0.365}]
+set vdd_track [expr {$cross_p_y + $cross_width + 1.365}]
 set clock_track [expr {$precharge_y + 1.365}]
 
 # Metal2 verticals, west half. The mirror of an own net's vertical carries its partner.
@@ -54,11 +65,12 @@ set vdd_x -2.9
 set clock_x -3.52
 
 # Metal3 crossings between the halves, with vss shields between and beside them
-set shields {6.1 8.2 10.3}
-set node_p_crossing 6.8
-set node_n_crossing 7.5
-set decide_p_crossing 8.9
-set decide_n_crossing 9.6
+set shields {}
+foreach offset {0.365 2.465 4.565} { lappend shields [expr {$node_far + $offset}] }
+set node_p_crossing [expr {$node_far + 1.065}]
+set node_n_crossing [expr {$node_far + 1.765}]
+set decide_p_crossing [expr {$node_far + 3.165}]
+set decide_n_crossing [expr {$node_far + 3.865}]
 set clock_run [expr {$north - 0.4}]
 
 # DRAWING PRIMITIVES
@@ -143,6 +155,11 @@ proc bridge {x edge toward gates} {
     rect polycont [expr {$x - 0.085}] [expr {$edge + $toward * 0.28}] [expr {$x + 0.085}] [expr {$edge + $toward * 0.45}]
     li $x [expr {$edge + $toward * 0.2}] [expr {$edge + $toward * 0.53}]
     return [expr {$edge + $toward * 0.365}]
+}
+
+# Field poly beyond the end of a row, as a dummy gate that forms no device
+proc dummy_gate {x y w} {
+    rect poly [expr {$x - 0.075}] [expr {$y - 0.13}] [expr {$x + 0.075}] [expr {$y + $w + 0.13}]
 }
 
 # TAP RAILS
@@ -254,70 +271,61 @@ foreach side {1 -1} {
     foreach x [list [lindex $columns 0] [lindex $columns 2]] { li $x $vss_south $tail_y }
     li $tail_x [expr {$tail_y + 1.0}] $tail_track
     stack $tail_x $tail_track
-    track -2.4 0 $tail_track
+    track $tail_x 0 $tail_track
 
-    # Input pair: A B A B in units of two fingers round a shared drain, a dummy at each end tied
-    # to tail. The west half holds the A unit of in_p and the B unit of in_n.
-    set columns [row n -2.2 $input_y 1.0 {tail tail node_p tail node_n tail}]
-    set top [expr {$input_y + 1.0}]
-    foreach i {0 1 3 5} {
-        set x [lindex $columns $i]
-        li $x $tail_track $input_y
-        stack $x $tail_track
-    }
-    bridge [lindex $columns 0] $input_y -1 {east}
-    set own [lindex $columns 2]
-    set other [lindex $columns 4]
+    # Input pair: one finger of each input round a shared source, A B, which the mirror repeats
+    # as A B. The west half holds the in_p finger of node_p and the in_n finger of node_n.
+    set columns [row n -1.32 $input_y $input_width {node_p tail node_n}]
+    set top [expr {$input_y + $input_width}]
+    set x [lindex $columns 1]
+    li $x $tail_track $input_y
+    stack $x $tail_track
+    set own [lindex $columns 0]
+    set other [lindex $columns 2]
     li $own $top $node_near
     stack $own $node_near
     li $other $top $node_far
     stack $other $node_far
-    # Each gate pair is contacted below its drain. The input tracks are drawn once, after the loop.
-    bridge $own $input_y -1 {west east}
-    bridge $other $input_y -1 {west east}
+    # Each gate is contacted below its drain. The input tracks are drawn once, after the loop.
+    bridge $own $input_y -1 {east}
+    bridge $other $input_y -1 {west}
+    dummy_gate -1.77 $input_y $input_width     ;# off the pitch, poly spacing from the bridge
 
-    # NMOS cross pair: two strips of two fingers, A B, each with its own sources, and a dummy gate
-    # beyond the end of the row
-    set columns [row n -2.66 $cross_n_y 0.5 {node_p decide_p node_p}]
+    # NMOS cross pair: one finger of each, A B, on strips of their own
+    set columns [row n -2.66 $cross_n_y $cross_width {node_p decide_p}]
     set a_drain [lindex $columns 1]
-    foreach x [list [lindex $columns 0] [lindex $columns 2]] {
-        li $x $node_near $cross_n_y
-        stack $x $node_near
-    }
-    stack $a_drain [bridge $a_drain $cross_n_y -1 {west east}]
-    li $a_drain [expr {$cross_n_y + 0.5}] $decide_low
+    li [lindex $columns 0] $node_near $cross_n_y
+    stack [lindex $columns 0] $node_near
+    stack $a_drain [bridge $a_drain $cross_n_y -1 {west}]
+    li $a_drain [expr {$cross_n_y + $cross_width}] $decide_low
     stack $a_drain $decide_low
 
-    set columns [row n -1.18 $cross_n_y 0.5 {node_n decide_n node_n}]
+    set columns [row n -1.18 $cross_n_y $cross_width {node_n decide_n}]
     set b_drain [lindex $columns 1]
-    foreach x [list [lindex $columns 0] [lindex $columns 2]] {
-        li $x $node_far $cross_n_y
-        stack $x $node_far
-    }
-    stack $b_drain [bridge $b_drain $cross_n_y -1 {west east}]
-    li $b_drain [expr {$cross_n_y + 0.5}] $decide_high
+    li [lindex $columns 0] $node_far $cross_n_y
+    stack [lindex $columns 0] $node_far
+    stack $b_drain [bridge $b_drain $cross_n_y -1 {west}]
+    li $b_drain [expr {$cross_n_y + $cross_width}] $decide_high
     stack $b_drain $decide_high
-    rect poly -3.03 [expr {$cross_n_y - 0.13}] -2.88 [expr {$cross_n_y + 0.63}]
+    dummy_gate -2.955 $cross_n_y $cross_width
 
-    # PMOS cross pair: A B A B like the input pair, dummy gates at the ends tied to vdd
-    set columns [row p -2.2 $cross_p_y 0.5 {vdd vdd decide_p vdd decide_n vdd}]
-    set top [expr {$cross_p_y + 0.5}]
-    foreach i {0 1 3 5} {
-        set x [lindex $columns $i]
-        li $x $top $vdd_track
-        stack $x $vdd_track
-    }
-    bridge [lindex $columns 0] $top 1 {east}
-    set own [lindex $columns 2]
-    set other [lindex $columns 4]
+    # PMOS cross pair: drawn like the input pair, round a shared vdd column
+    set columns [row p -1.32 $cross_p_y $cross_width {decide_p vdd decide_n}]
+    set top [expr {$cross_p_y + $cross_width}]
+    set x [lindex $columns 1]
+    li $x $top $vdd_track
+    stack $x $vdd_track
+    dummy_gate -1.77 $cross_p_y $cross_width
+    set own [lindex $columns 0]
+    set other [lindex $columns 2]
     li $own $decide_low $cross_p_y
     stack $own $decide_low
     li $other $decide_high $cross_p_y
     # The NMOS and PMOS drains of decide_n stand 0.3 um apart, too close for two contacts, so the
     # PMOS column joins the NMOS one in local interconnect.
     rect locali [expr {$b_drain - 0.085}] [expr {$decide_high - 0.085}] [expr {$other + 0.085}] [expr {$decide_high + 0.085}]
-    stack $own [bridge $own $top 1 {west east}]
-    stack $other [bridge $other $top 1 {west east}]
+    stack $own [bridge $own $top 1 {east}]
+    stack $other [bridge $other $top 1 {west}]
 
     # Precharge: gates on the clock track above, drains taken up to their verticals
     set columns [row p $node_own_x $precharge_y 1.0 {node_p vdd decide_p}]
