@@ -8,9 +8,9 @@ ARRAY_COPY = spice.ROOT / "tests" / "cases" / "cdac_array_known_answer.spice"
 PLAN = ("P4", "P7", "P8")  # a level-1 difference, the planted 2 LSB and its successor
 PLANTED = "P7"
 LEAST_PLANTED_LSB = 1.0
-# With the gate_n device 26 % wider than the gate_p one the comparator offset bench reads -18.55 mV at
-# tt with nominal devices. That is the 64-sample mean (-1.03 mV) less 5.05 sigma (3.47 mV), about
-# 8.8 LSB at the input.
+# With the gate_n side 34 % wider the comparator offset bench reads -18.41 mV at tt with nominal
+# devices on the drawn preamplifier, beyond the 64-sample mean (+0.80 mV) less 5 sigma (3.45 mV) and
+# about 8.7 LSB at the input. The pair's 5 um fingers stay below 7 um, the next width bin of the model.
 GATE = "gate_n"
 DRAIN = {"gate_n": "out_p", "gate_p": "out_n"}
 PAIR_RATIO = 1.34

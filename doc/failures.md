@@ -58,7 +58,7 @@ Each entry is a failure met while designing, with its cause and the fix that sta
 
 **Layout script stopped before drawing.** A Tcl proc named `snap` hid Magic's own command of that name. It was renamed.
 
-## Drawn taps, reset switches and latch
+## Drawn comparator, reset switches and taps
 
 **The replica in narrow fingers raised vbias.** Drawn as four 2 um fingers, the vbias replica gave 25 mV more than the schematic at tt, 19 mV at ss_cold and 36 mV at ff_hot, because 2 um fingers fall in another width bin of the PMOS model than the schematic's 8 um device. The replica is now one 8 um finger, and vbias is within 5 mV of the schematic.
 
@@ -66,7 +66,17 @@ Each entry is a failure met while designing, with its cause and the fix that sta
 
 **The reset switches' differential injection is not zero.** The schematic already gives -0.044 mV at tt, because the NMOS LSB switch opens with the top switches while the PMOS one opens an inverter delay earlier, with top_n still held, and the difference reaches the top plates through the bridges. The drawing adds -0.013 mV where lsb_p's metal2 crosses reset_buf's metal1 (86 aF against 8 aF on the N side). The row holds it to 0.1 mV.
 
-**The first drawn latch decided one way on 0.1 mV.** Its extraction tripped at +3.90 mV at tt, +2.89 mV at ss_cold and +5.11 mV at ff_hot at the latch input, against 0 mV for the schematic. The devices alone gave no offset, and a copy of the netlist with its couplings evened out tripped at zero. The clock ran down one side only, and the straps of the interdigitated pairs and the output cross-connections were not mirror images.
+**The first drawn latch decided one way on 0.1 mV.** Its extraction tripped at +3.90 mV at tt, +2.89 mV at ss_cold and +5.11 mV at ff_hot at the latch input, against 0 mV for the schematic. The devices alone gave no offset, and a copy of the netlist with its couplings evened out tripped at zero. The clock ran down one side only, and the straps of the interdigitated pairs and the output cross-connections were not mirror images. The core is now drawn for one half and painted again mirrored about the axis, each pair interdigitated so that the mirror exchanges its nets, with the clock brought down the axis. The extraction trips at +0.10 mV at tt, +0.08 mV at ss_cold and +0.13 mV at ff_hot, and the row latch_offset holds it to 2 mV.
+
+**Crossing vias painted in both halves of the mirrored latch.** The metal3 crossing vias were first placed inside the loop that draws each half, so each via's mirror landed on the partner net's crossing run and shorted decide_p to decide_n. LVS caught it, and the crossing ends are now drawn once, outside the loop.
+
+**Narrow fingers raised the latch's mismatch.** The first mirrored latch drew its input pair in 1 um fingers and both cross pairs in 0.5 um fingers. The kit's mismatch model gives narrow fingers more spread than one device of the same width (Vgs sigma at 10 uA over 48 samples: 5.72 mV for one 4/0.15 NMOS, 9.04 mV for four 1 um fingers), and the comparator's 64-sample offset sigma at the top plates rose from 3.47 to 4.49 mV. The pairs are now two fingers a side, 2 um for the input pair and 1 um for the cross pairs, and the latch's own trip-point sigma over 64 samples is 10.97 mV against 9.83 mV for the schematic. The preamplifier's 5 um pair fingers spread as its single 80 um device does.
+
+**Preamplifier hold coupling lopsided.** The first preamplifier put the hold switches at the ends of the pair's gate buses, unmirrored, and the extraction gave 1.98 fF from hold to gate_n against 0.74 fF to gate_p, several mV of offset at about 3.3 mV per fF. The switches now sit beside the coupling plates in mirrored strips, and both gates see 0.098 fF.
+
+**LU.3 on the preamplifier tail row.** The 36 um row had taps only at its ends, so pdiff in the middle lay more than 15 um from a tap. A tap strip now runs under the gate bars, tied to vdd through the two dummies' gate contacts.
+
+**Layout scripts stopped before drawing.** A proc named `units` in the first preamplifier script hid Magic's own command, as `snap` had in the array's, and was renamed.
 
 ## Benches
 
@@ -103,6 +113,12 @@ Each entry is a failure met while designing, with its cause and the fix that sta
 **Global routing stopped on congestion at 45 % utilization.** With met1 at an adjustment of 0.6 and the other layers at 0.2, GRT-0116 reported 49 overflows, mostly on met2 and met3. met2 to met5 now have 0.1. met1 at 0.4 instead routed globally but left about 4,300 violations after the first detailed-route pass, 1,950 of them met1 shorts, so met1 stays at 0.6.
 
 **Hundreds of hold buffers on quasi-static inputs.** The inputs had a minimum input delay of 0 against a propagated clock about 1.7 ns late, so repair put 441 hold buffers on the test masks, trim_load and the reset. sleep, trim_load and rst_n each pass two flops and are now false paths, and the test masks have their hold checked against the edge before the one that reads them. About 200 hold buffers remain, on paths from the free-running clock into the gated domains, which -no_insertion_delay leaves unbalanced.
+
+## Benches on the drawn blocks
+
+**The offset known answer widened half the pair on the extraction.** The bench found the gate_n side of the pair by its drain, but the extraction names either diffusion of a finger first, so only half of the 5 um fingers were widened and the drawn preamplifier read -7.4 mV instead of about -18 mV. The side is now found by its gate and the output on either diffusion. A ratio of 1.40 then put the fingers at 7 um, in the next width bin of the model, and the trip point jumped beyond the bench's 20 mV range, so the ratio is 1.34 (-18.41 mV at tt).
+
+**The comparator offset known answer read the drawn trip point.** On the extraction the reading with 5 mV planted was -4.833 mV, 0.03 mV inside its window, because the drawn comparator trips at +0.17 mV with nominal devices. The deck now runs a second search without the planted shift and the row judges the difference.
 
 ## Trim
 

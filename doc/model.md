@@ -106,15 +106,15 @@ The procedure now starts with one offset test conversion. U is sampled alone and
 
 Production makes the offset test conversion once, and the model does the same for each instance with its own noise. At tt and 5 sigma the choice is 0 LSB for a negative offset and 16 LSB for a positive one.
 
-The project row trim_offset_known_answer (`python3 -m skybisar.trim_offset_known_answer`, tt) runs the known-answer array copy of trim_known_answer (2 LSB planted on P7) with the preamplifier's xpair_n widened from 80 to 100.9 um in the run's own netlist, and measures P4, P7 and P8. The same run first finds the offset of that preamplifier with the comparator offset deck. `--pair xpair_p` widens the other device instead. The row runs at tt alone, because the same width ratio gives only −14.26 mV at ss_cold, and the bench refuses less than 15 mV.
+The project row trim_offset_known_answer (`python3 -m skybisar.trim_offset_known_answer`, tt) runs the known-answer array copy of trim_known_answer (2 LSB planted on P7) with one side of the preamplifier's input pair widened in the run's own netlist, and measures P4, P7 and P8. The side is found by its nets (the PMOS on gate_n with out_p on a diffusion), so the schematic's single device and every 5 um finger of the extraction are widened alike. The same run first finds the offset of that preamplifier with the comparator offset deck. `--gate gate_p` widens the other side instead. The row runs at tt alone, and the bench refuses less than 15 mV. On the schematic preamplifier a ratio of 100.9/80 planted −18.55 mV (the first table below, run before the comparator was drawn). On the drawn preamplifier the ratio is 1.34, which plants −18.41 mV, and the row reads 0.134 LSB with the 0 LSB pedestal (`signoff sim signoff/skybisar.toml trim_offset_known_answer --corner tt`).
 
 | Run | Planted offset (mV, top plates) | Offset read (LSB) | Pedestal | P7 measured against netlist (LSB) | max_difference_error_lsb | CPU (s) |
 |---|---|---|---|---|---|---|
 | trim_offset_known_answer | −18.55 | −7.5 (clipped) | 0 | +2.000, +1.884 | 0.116 | 110 |
-| same, `--pair xpair_p` | +18.55 | +8.0 (clipped) | 16 | +2.000, +1.884 | 0.116 | 128 |
+| same, other side widened | +18.55 | +8.0 (clipped) | 16 | +2.000, +1.884 | 0.116 | 128 |
 | same as the first, pedestal held at 8 | −18.55 | −7.5 (clipped) | 8 | +0.500, +1.884 | 1.384 | 109 |
 
-The first row is `signoff sim signoff/skybisar.toml trim_offset_known_answer --corner tt`. The second ran the same bench from a copy of the configuration with `--pair xpair_p` on its command, and the third from a copy whose command replaced `trim.choose_pedestal` with a pedestal of 8 LSB before calling the bench. The row's 0.75 LSB limit is missed by the fixed pedestal, whose plus search reads the top of the range (15.5 LSB) for P7. The searches centre on 8.5 LSB with the 0 LSB pedestal and on 7.0 LSB with the 16 LSB pedestal, so the offset seen at the input is about −8.5 and +9 LSB.
+The first row is `signoff sim signoff/skybisar.toml trim_offset_known_answer --corner tt`. The second ran the same bench from a copy of the configuration with the other device widened on its command, and the third from a copy whose command replaced `trim.choose_pedestal` with a pedestal of 8 LSB before calling the bench. The row's 0.75 LSB limit is missed by the fixed pedestal, whose plus search reads the top of the range (15.5 LSB) for P7. The searches centre on 8.5 LSB with the 0 LSB pedestal and on 7.0 LSB with the 16 LSB pedestal, so the offset seen at the input is about −8.5 and +9 LSB.
 
 The trim rows on the extracted array with natural mismatch choose the 8 LSB pedestal, because their offsets read ±1.5 LSB. That is more than the comparator offset bench gives for the same samples (+1.17 and −2.66 mV, about 0.6 and 1.3 LSB at the input). The test conversion reads the whole converter in test mode, which the comparator bench alone does not see, and the difference was not traced further.
 
