@@ -249,9 +249,10 @@ Fourth review: lean logic, sleep, trim margin and the drawn comparator
      - every comparator and model row of signoff/skybisar.toml on the extraction; the faults
        preamp_load_widths, coupling_tenth and reference_left_on still caught, and the layout
        fault preamp_gate_beside_reset caught by comparator_offset
-     - yes: the replica readings equal the device readings on the schematic within 0.1 %, the
-       probe gives the same gate node (0.616 pF at tt, -40 C); rows and faults in the README's
-       CI run (Corners and crossings, "Drawn comparator")
+     - yes: the replica readings equal the device readings on the schematic within 0.1 %, and
+       the probe gives the same gate node (0.616 pF at tt, -40 C); in the clean-clone CI run on
+       bc350de every row is met on the extraction (comparator_noise 0.243 mV rms against 0.300 on
+       the schematic) and all four faults are caught (Corners and crossings, "Drawn comparator")
    * - The read of a narrowing table still crosses the whole table in three of seven trials
      - low
      - the trials of bits 9 to 5 read 16 entries with code[4:3] = 00 for each candidate, and from

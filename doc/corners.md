@@ -4,7 +4,7 @@ The sign-off corners move process, supply, temperature and passives together: tt
 
     signoff run benches/crossings.toml --only spec -j 2 --out build/crossings
 
-Its rows hold each block to its first-cut target. Every figure in the crossing and comparator sections is from the transistor schematic (first-cut sizes, schematic array). The array and trim sections say where the extraction was used. Figures come from nominal devices unless they say "samples".
+Its rows hold each block to its first-cut target. Every figure in the crossing and comparator sections is from the transistor schematic (first-cut sizes, schematic array). The array and trim sections say where the extraction was used, and the last section, on the drawn comparator, reset switches and taps, is on their extraction. Figures come from nominal devices unless they say "samples".
 
 ## Crossings
 
@@ -190,6 +190,8 @@ The conversions take 16 inputs, 0.3 LSB either side of the four transitions that
 | ss_cold | zero | 0 of 16 | 0 LSB |
 
 The four misses at tt sit 0.3 LSB below a transition of the rule's prediction. The model, which carries the terms that the ideal-sampling reference leaves out, gives each of them the transistors' code. The first tt run (0.5 ns step, 782 s of CPU) gave the same codes as the later one with the model column (2 ns step, 527 s at each corner, `signoff sim benches/planted.toml planted_conversion --corner tt,ss_cold --samples 0 -j 2` after the planted trim of `make planted`). These runs used the logic before its assembly table. The logic now rebuilds the table during the 131 cycles after trim_load, so `skybisar/planted.py` converts the first input nine times before the 16 inputs and drops those codes. `make planted` with the table and the drivers of the next section gave the same result: the trim's differences within 0.221 LSB of the netlist (502 s of CPU), 4 misses of the rule's prediction with the words at tt and none at ss_cold, and the model equal to every transistor code (975 and 997 s of CPU).
+
+On the drawn comparator, top_switch and vcm_divider (benches/planted.toml with their layout keys, `make planted` on this revision) the trim measured every difference within 0.221 LSB of the netlist again (807 s of CPU). P9 read +1.500 and S5 +2.000 LSB, a step lower than on the schematic blocks, so their words are +5 and +13 instead of +7 and +15, and S2, P8 and S4 moved by one sixteenth. The conversions gave 4 misses of the rule's prediction with the words at tt and 2 at ss_cold. The model equals all 32 codes at tt and 30 of 32 at ss_cold, where the codes at +85.70 and +88.01 mV with the words read 549 and 550 against 548 and 549 from the model and the rule. Both inputs sit 0.3 LSB below a transition, and the cause was not traced (1097 and 1104 s of CPU).
 
 ## CPU time
 
@@ -385,3 +387,92 @@ The same deck then runs a transient through the bench's 100 ohm at 0.2, 0.6 and 
 | ff_hot | +5.3 to +37 | 406 / 813 / 1252 | 1239 / 951 / 621 |
 
 The opening of the top switch, which fixes the sampled charge, moves at most 37 fC through each input. The sampling switches' own opening and the first trial push 0.37 to 1.25 pC back into the source, because about 2.3 mm of pass gate on each input releases its channel charge while the plates begin to move. The codes do not see it, because the charge is fixed half a cycle earlier, but the source must take up to 1.25 pC in about 2 ns once a conversion. A run at one corner takes about 110 s of CPU, most of it in the three transients.
+
+## Drawn comparator, reset switches and taps
+
+The preamplifier, the latch, top_switch and vcm_divider are drawn (layout/), each with its own configuration of kind analog, and signoff/skybisar.toml lists all five drawn blocks with their layout keys, so every bench of the converter simulates their extraction. The sampling switches and the drivers are still schematics. The top level's wire loads (cells/sar_adc.spice, "WIRE LOADS") are all routes between blocks, from the array edge to the preamplifier and top_switch, from the preamplifier to the latch and from the latch to the logic, so they stay as estimates.
+
+### Benches made independent of device names
+
+Extraction renumbers devices and keeps only labelled nets, so the benches that read devices were changed before the layout keys went in, and every net a bench probes is labelled in its layout (gate_p, gate_n, tail and bias in the preamplifier; clock, decide_p, decide_n, node_p, node_n and tail in the latch).
+
+- comparator_noise reads the latch's gm from a kit NMOS of the input device's size whose gate, drain and source follow the input device's nodes through unity buffers, and the regeneration threshold from a kit PMOS of the cross-coupled size. On the schematic the replica's gm integral agrees with the device's within 0.1 % at every run, and the noise figure with it (0.300137 against 0.300135 mV rms at the worst run).
+- ktc_noise measures the gate node with a differential AC current into the gates while capacitors switched in by `alter` hold the top plates, instead of reading the coupling MIM. On the schematic it gives the same node as before (0.61585 pF at tt, -40 C).
+- The offset known answer of the trim widens the gate_n side of the preamplifier's pair by its nets, so that every finger of the extraction is widened.
+- The faults preamp_load_widths and coupling_tenth, and reference_left_on, patch layout/preamp.tcl and cells/preamp.spice together and build with `make gds`, so that LVS matches and the extraction carries the fault.
+
+### Latch symmetry and finger width
+
+The first drawn latch tripped at +3.90 mV at tt on its own, against 0 mV for the schematic, from wiring that the two halves did not share. Sensitivities measured on its extraction, per 0.1 fF added to the P side only:
+
+| Coupling | Trip point shift (mV) |
+|---|---|
+| decide node to the clock | +1.27 |
+| node to the clock | +1.07 |
+| node_p to decide_n | +0.83 |
+| node to a fixed net | +0.63 |
+| tail to node_p | +0.52 |
+| decide node to a fixed net | +0.35 |
+
+The core is now drawn for one half and painted again mirrored, with each pair interdigitated so that the mirror exchanges its nets and with the clock down the axis. With the clock's metal3 run only west of the axis it tripped at 0.190 mV, and with the run carried east to the same length at 0.103 mV at tt.
+
+The mirrored core first drew the pairs in 1 um and 0.5 um fingers. Over 48 mismatch samples of a diode-connected device at tt the kit's model gives narrow fingers more spread than one device of the same total width:
+
+| Device | One device (mV) | Fingers as first drawn (mV) | Fingers as drawn now (mV) |
+|---|---|---|---|
+| NMOS 4/0.15 at 10 uA (input pair) | 6.46 | 10.29 (4 × 1 um) | 6.46 (2 × 2 um) |
+| NMOS 2/0.15 at 5 uA (cross pair) | 11.15 | 23.70 (4 × 0.5 um) | 15.65 (2 × 1 um) |
+| PMOS 2/0.15 at 5 uA (cross pair) | 8.52 | 8.16 (4 × 0.5 um) | 7.24 (2 × 1 um) |
+| PMOS 80/0.18 at 25 uA (preamplifier pair) | 1.57 | 1.55 (16 × 5 um) | 1.55 |
+
+With the narrow fingers the comparator's 64-sample offset sigma at the top plates was 4.49 mV, with one sample at 12.3 mV. The latch's own trip point over 64 samples now has a sigma of 10.97 mV, against 9.83 mV for the schematic and 12.30 mV with the narrow fingers. The NMOS cross pair in 2 × 1 um is the rest of the gap, and one 2 um finger a side would close it.
+
+The drawn latch rows (`signoff run signoff/strongarm_latch.toml`): 0.1 mV about the trip point is decided in 1.93 ns at tt, 6.86 ns at ss_cold and 1.17 ns at ff_hot (20 ns allowed), against 1.03 ns at tt on the schematic. Each decide node carries 0.53 to 0.55 fF to the clock where the decide verticals cross the clock track and the precharge gates. The trip point is +0.063, +0.054 and +0.083 mV, and 3 mV planted on in_p reads -2.944 mV.
+
+### Offset record on the extraction
+
+`make offset` on the drawn comparator (64 samples at tt, `tools/offset_statistics.py`):
+
+| Figure | Schematic | Extraction |
+|---|---|---|
+| samples | 64, -9.11 to +8.05 mV | 64, -6.07 to +9.58 mV |
+| mean | -1.03 mV | +0.80 mV |
+| sigma | 3.47 mV | 3.45 mV |
+| 4 sigma at the input | 6.59 LSB | 6.54 LSB |
+| nominal devices | -0.001 mV | +0.148 mV |
+
+The two records draw different devices, because the drawn blocks have other device counts and vcm_divider's MIM is now two halves. The largest sample, 9.58 mV, is inside the 10 mV of the comparator_offset row. The nominal figure is the trip point of the known-answer run without its planted shift, and the comparator_offset_known_answer row now judges the shift against it (-4.995 mV for 5 mV at tt, ss_cold and ff_hot).
+
+### Rows before and after
+
+Before is the clean-clone CI run on commit b15c2c7 (the comparator, top_switch and vcm_divider as schematics, the array extracted). After is the clean-clone CI run on commit bc350de, with all five blocks extracted. Both signed off.
+
+| Row | Limit | Before | After |
+|---|---|---|---|
+| comparator_noise | 0.6 mV rms | 0.300 (ff_hot, 125 C) | 0.243 (ss_cold, 125 C) |
+| preamp_gain | at least 4 | 4.62 (ff_hot, 125 C) | 4.75 (ss_cold, 125 C) |
+| preamp_gain_low_supply | at least 4 | 4.09 (ff, 125 C, 1.62 V) | 4.75 (ss_cold, 125 C) |
+| comparator_offset, samples 1 and 2 | 10 mV | 0.14 to 2.92 mV | 1.07 to 6.39 mV |
+| comparator_offset_known_answer | -5.2 to -4.8 mV | -4.999 mV (trip point) | -4.995 mV (shift) |
+| preamp_hysteresis | 0.1 mV | 0.0073 to 0.020 mV | 0.0114 to 0.0242 mV |
+| ktc_input_noise | 0.25 mV rms | 0.232 | 0.232 |
+| conversion_typical, conversion_corners | 2 LSB | 0 | 0 |
+| code_offset | 1 LSB | 0 | 0 |
+| power | 0.7 mW | 0.137 mW | 0.144 mW |
+| gate and top floors | above -0.1 V | -0.0606 V | -0.0359 V |
+| trim_difference | 0.75 LSB | 0.242 | 0.232 |
+| trim_integration | 0.75 LSB | 0.240 | 0.232 |
+| trim_known_answer | 0.75 LSB | 0.134 | 0.134 |
+| trim_offset_known_answer | 0.75 LSB | 0.116 (-18.55 mV planted) | 0.134 (-18.41 mV planted) |
+| model_dnl | 0.5 LSB | 0.245 | 0.249 |
+| model_sndr | at least 56 dB | 60.18 dB | 60.40 dB |
+| model_agreement | 1 LSB | 0 | 0 |
+| sleep_current, tt and ss_cold | 0.5 uA | 0.0170, 0.0063 | 0.0218, 0.0109 |
+| sleep_current_hot | 10 uA | 9.39 | 9.39 |
+| wake_code | 1 LSB | 0 | 0 |
+
+comparator_noise is the specification's row on the schematic. The schematic's own figure now, with every block a schematic, is 0.300 mV rms at ff_hot, 125 C (`signoff sim signoff/skybisar.toml comparator_noise --corner tt,ss_cold,ff_hot --schematic`), and the extraction meets the row with 0.243 mV. The drawn latch integrates longer before it regenerates, because its decide nodes carry 0.5 fF more each to the clock, so the window over which the preamplifier's noise counts is narrower.
+
+The faults on the drawn preamplifier were caught in the same run: preamp_load_widths by preamp_hysteresis (2.0 to 15.2 mV), coupling_tenth by model_sndr (55.45 dB at ff_hot, 125 C) and by the preamplifier's own gain row, reference_left_on by sleep_current (11.9 and 14.5 uA), and the layout slip preamp_gate_beside_reset by comparator_offset. That slip lays about 49 um of a gate_p strap along the hold line (about 5 fF), and the trip point read +18.0 mV at tt and +14.7 mV at ss_cold on sample 1, and lay beyond the bench's 20 mV range on the other four runs.
+
+The conversion runs took 19.0 to 20.3 s of CPU per simulated us in that CI run, against 10.0 to 10.3 s on the extracted array alone, and the whole CI 168 CPU minutes against 124. The cost of the extraction was not split by block.

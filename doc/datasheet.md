@@ -95,53 +95,71 @@ The search resolves 0 to 15.5 LSB about the pedestal. With the pedestal centred 
 
 ## Characteristics
 
-Each figure names where it comes from. "Model" is the behavioural model of doc/model.md, with its block decks simulated on the transistor schematic and the array's weights from the extraction. "Schematic" is a transistor-level run of the schematic cells. "Extraction" uses the drawn array's extracted netlist, with every other block still a schematic.
+Each figure names where it comes from. "Extraction" is a transistor-level run on the extracted netlists of the drawn blocks (the array, the preamplifier, the latch, top_switch and vcm_divider), with the sampling switches and the drivers still schematics. "Model" is the behavioural model of doc/model.md, with its block decks simulated in the same way. "Schematic" is a run of the schematic cells alone.
 
 | Parameter | Min | Typ | Max | Unit | From | Run |
 |---|---|---|---|---|---|---|
 | Resolution | | 10 | | bit | design | |
 | Conversion rate | | 1 | | MS/s | design | 16 cycles of 16 MHz |
 | Code error, 8 DC inputs over ±95 % of full scale | 0 | 0 | 0 | LSB | extraction, nominal devices | C |
-| DNL, p95 of 200 instances, after trim | 0.188 | 0.198 | 0.245 | LSB | model | M |
+| DNL, p95 of 200 instances, after trim | 0.193 | 0.204 | 0.249 | LSB | model | M |
 | DNL, p95 of 200 instances, before trim | 0.250 | 0.264 | 0.315 | LSB | model | M |
-| INL, p95 of 200 instances, after trim | 0.155 | 0.165 | 0.190 | LSB | model | M |
-| SNDR at -0.2 dBFS, 489 kHz, p5 of 200 instances, after trim | 60.18 | 60.74 | 61.02 | dB | model | M |
+| INL, p95 of 200 instances, after trim | 0.155 | 0.162 | 0.200 | LSB | model | M |
+| SNDR at -0.2 dBFS, 489 kHz, p5 of 200 instances, after trim | 60.40 | 60.88 | 61.05 | dB | model | M |
 | Array DNL, extracted array alone, nominal devices | 0.053 | 0.077 | 0.103 | LSB | extraction | A |
-| Comparator noise at the input (estimate) | 0.178 | 0.252 | 0.344 | mV rms | schematic, .noise | M |
-| kT/C noise at the input | 0.148 | 0.185 | 0.232 | mV rms | extraction, node capacitances | M |
-| Comparator offset at the top plates, 64 samples at tt | -9.11 | σ 3.47 | +8.05 | mV | schematic | O |
-| Power of the analog blocks from vdd | 0.074 | 0.137 | 0.258 | mW | extraction, nominal devices | C |
+| Comparator noise at the input (estimate) | 0.169 | 0.216 | 0.272 | mV rms | extraction, .noise | M |
+| kT/C noise at the input | 0.149 | 0.187 | 0.233 | mV rms | extraction, node capacitances | M |
+| Comparator offset at the top plates, 64 samples at tt | -6.07 | σ 3.45 | +9.58 | mV | extraction | O |
+| Power of the analog blocks from vdd | 0.079 | 0.144 | 0.267 | mW | extraction, nominal devices | C |
 | Power of the logic, tt_025C_1v80, simulated activity of 64 conversions | | 0.133 | | mW | flow, routed netlist, OpenSTA | F |
-| Power of the converter at tt, analog blocks and logic | | 0.270 | | mW | extraction and flow | C, F |
+| Power of the converter at tt, analog blocks and logic | | 0.277 | | mW | extraction and flow | C, F |
 | Cell area of the logic, routed at 45 % utilization | | 38,572 | | µm² | flow | F |
-| Reference current, mean over eight conversions | 6.22 | 6.60 | 7.10 | µA | extraction, nominal devices | C |
-| Input capacitance while tracking, each input, 0 to 1.2 V | 4.30 | 4.63 | 4.92 | pF | extraction, nominal devices | I |
+| Reference current, mean over eight conversions | 6.17 | 6.55 | 7.06 | µA | extraction, nominal devices | C |
+| Input capacitance while tracking, each input, 0 to 1.2 V | 4.30 | 4.63 | 4.92 | pF | extracted array, nominal devices | I |
 | Sampled capacitance (MIM of P3 to U and its couplings), each input | 1.142 | 1.363 | 1.619 | pF | extraction | M |
-| Charge back into the source when the plates leave the input, each input | 0.37 | 0.65 | 1.25 | pC | extraction, nominal devices | I |
-| vdd current in sleep | 0.0063 | 0.0170 | 9.39 | µA | schematic, planted copy of the array, nominal devices | S |
+| Charge back into the source when the plates leave the input, each input | 0.37 | 0.65 | 1.25 | pC | extracted array, nominal devices | I |
+| vdd current in sleep | 0.0109 | 0.0218 | 9.39 | µA | extraction with the planted copy of the array, nominal devices | S |
 | Rising edges from sleep falling to the first valid code | | 67 | | cycles | design, the same at every corner | S |
-| Area of the drawn array, both sides | | 16245 | | µm² | extraction | L |
+| Area of the drawn array, both sides | | 16,245 | | µm² | layout | L |
+| Area of the preamplifier | | 3,517 | | µm² | layout | L |
+| Area of the latch | | 202 | | µm² | layout | L |
+| Area of top_switch | | 105 | | µm² | layout | L |
+| Area of vcm_divider | | 3,009 | | µm² | layout | L |
 
 The runs are:
 
 - M: `signoff sim signoff/skybisar.toml model --corner tt --samples 2 --at temp=27 -j 2 --out build/datasheet/typical`, and the same with `--corner tt,ss_cold,ff_hot` and no `--samples` or `--at` into build/datasheet/corners, which runs the locked rows' own set (each corner at -40 and 125 C, mismatch samples 1 and 2). Typ is tt at 27 C on sample 1. Min and Max are over all 14 runs.
-- C: `signoff sim signoff/skybisar.toml conversion --corner tt,ss_cold,ff_hot -j 2`, the third step of `make datasheet`, with the extracted array, nominal devices, the typical trim words and a 2 ns maximum step. For power, Min is ss_cold and Max is ff_hot.
+- C: `signoff sim signoff/skybisar.toml conversion --corner tt,ss_cold,ff_hot -j 2`, the third step of `make datasheet`, on the extraction with nominal devices, the typical trim words and a 2 ns maximum step. For power, Min is ss_cold and Max is ff_hot.
 - A: `signoff sim signoff/cdac_array.toml array --corner tt,ss_cold,ff_hot` (doc/corners.md).
-- O: `make offset` (doc/corners.md). Typ is the standard deviation, and the mean is -1.03 mV.
-- F: the bench `flow` of `signoff run signoff/skybisar.toml` (`bash flow/run_flow.sh RUN_FOLDER`), in the clean-clone CI run of the README on commit b15c2c7. The activity comes from a gate-level simulation of the routed netlist, without glitches. The logic runs in Icarus during the transistor runs, so the analog power above leaves it out, and the converter's power is the sum of the two rows.
-- L: `cdac_array.area_um2` of `signoff run signoff/cdac_array.toml`, 16244.7 µm².
-- I: `signoff sim signoff/skybisar.toml input_load --corner tt,ss_cold,ff_hot -j 2` (Corners and crossings, "Input load"). Typ is tt at 0.6 V, Min and Max are over the three corners and 0 to 1.2 V. The charge is what each input's 100 Ω source takes back in the 40 ns after track falls, when the sampling switches open and the plates take the first trial.
-- S: the bench `sleep` (`python3 -m skybisar.sleep_bench`) at tt, ss_cold and ff_hot in the clean-clone CI run of the README (Corners and crossings, "Sleep bench"). The current is the mean over the last microsecond of sleep. Min is ss_cold and Max ff_hot, where leakage of the short devices that are off in sleep dominates.
+- O: `make offset` (Corners and crossings, "Drawn comparator"). Typ is the standard deviation, and the mean is +0.80 mV. On the schematic the same record gave a mean of -1.03 mV and a sigma of 3.47 mV.
+- F: the bench `flow` of `signoff run signoff/skybisar.toml` (`bash flow/run_flow.sh RUN_FOLDER`), in the clean-clone CI run of the README on commit bc350de. The activity comes from a gate-level simulation of the routed netlist, without glitches. The logic runs in Icarus during the transistor runs, so the analog power above leaves it out, and the converter's power is the sum of the two rows.
+- L: `BLOCK.area_um2` of `signoff run signoff/BLOCK.toml` for each drawn block (cdac_array 16244.7, preamp 3517, strongarm_latch 202.1, top_switch 105.1 and vcm_divider 3008.5 µm²).
+- I: `signoff sim signoff/skybisar.toml input_load --corner tt,ss_cold,ff_hot -j 2` (Corners and crossings, "Input load"), run with the extracted array before the comparator, top_switch and vcm_divider were drawn. Typ is tt at 0.6 V, Min and Max are over the three corners and 0 to 1.2 V. The charge is what each input's 100 Ω source takes back in the 40 ns after track falls, when the sampling switches open and the plates take the first trial.
+- S: the bench `sleep` (`python3 -m skybisar.sleep_bench`) at tt, ss_cold and ff_hot in the clean-clone CI run of the README on commit bc350de (Corners and crossings, "Sleep bench"). The current is the mean over the last microsecond of sleep. Min is ss_cold and Max ff_hot, where leakage of the short devices that are off in sleep dominates.
 
 Notes on the figures:
 
 - The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 125 C, resistors and capacitors low). The model runs also take ss_cold to 125 C and ff_hot to -40 C, as the locked rows do.
 - The model's SNDR is computed after trim only. It applies the comparator noise, kT/C, the sampling switch's distortion and the comparator offset to a 4096-sample record.
-- Comparator noise is the comparator_noise deck's estimate at the top plates (0.169 to 0.302 mV rms, 0.221 mV at tt), divided by the input-to-top ratio of the ktc_noise deck.
+- Comparator noise is the comparator_noise deck's estimate at the top plates, divided by the input-to-top ratio of the ktc_noise deck. On the extraction the deck gives 0.161 to 0.243 mV rms over the rows' runs, against 0.178 to 0.300 mV on the schematic (`signoff sim signoff/skybisar.toml comparator_noise --corner tt,ss_cold,ff_hot [--schematic]`). The drawn latch's wiring on its decide nodes slows the decision and narrows the window over which the preamplifier's noise is integrated.
 - The analog power is the mean power drawn from vdd over the eight conversions. It leaves out the charge that the drivers take from vref and the logic, which runs in Icarus and draws nothing in the simulation.
 - The input capacitance while tracking is the whole load of one input from an AC run at 1 MHz: the 14 sampling switches with their wells, the array's extraction, the drivers and the top switch in their track state. The sampling switches are most of it (3.3 to 3.7 pF of the 4.6 pF at tt). The sampled capacitance is the part that holds the signal: the MIM of P3 to U (1.183 pF at tt, 0.962 pF at ff_hot, 1.439 pF at ss_cold) plus 0.180 pF of their couplings to nets that vinp does not drive, read by tools/datasheet.py from the extracted netlist and the MIM corner parameters of the model runs. Neither includes the wiring to the macro edge.
 - The opening of the top switch, which fixes the sampled charge, moves at most 37 fC through each input. A source of high impedance must still take up to 1.25 pC in about 2 ns once a conversion, half a cycle after the sampling instant, and settle before the next sample.
 - The reference current is the mean current of the bench's vref source over the eight conversions, the tap divider included. Max is ss_cold and Min is ff_hot. It includes the drivers' ramp devices and Miller capacitors, which charge from vref.
+
+## Layout
+
+Five blocks are drawn, each by a Magic Tcl script under layout/ (`make gds`), and each has its own sign-off configuration with DRC (Magic and KLayout, no error), LVS, its LEF and rows on its extraction. The sampling switches, the drivers and the macro's assembly are not drawn yet.
+
+| Block | Size (µm) | Area (µm²) | Matching | Rows on the extraction |
+|---|---|---|---|---|
+| cdac_array | 265.48 × 61.19 | 16,245 | common-centroid MSB columns, dummy ring, both arrays mirrored | array_dnl 0.053 to 0.103 LSB |
+| preamp | 49.50 × 71.05 | 3,517 | pair, diode and cross-coupled loads in A B B A rows with end dummies, coupling MIMs mirrored, gate routes alike | gain 4.75 to 5.66 V/V |
+| strongarm_latch | 9.90 × 20.31 | 202 | mirrored core, pairs interdigitated, clock down the axis | 0.1 mV decided in 1.2 to 6.9 ns, trip point 0.05 to 0.08 mV |
+| top_switch | 7.20 × 14.60 | 105 | top-plate switches mirrored on one gate | differential injection -0.047 to -0.068 mV |
+| vcm_divider | 56.36 × 53.38 | 3,009 | divider units in a common-centroid row with end dummies | vcm and vlsb within 1 µV of vref/2 and vref/4, vbias 0.49 to 1.03 V, 1.26 to 1.44 µA from vref |
+
+The figures are from `signoff run signoff/BLOCK.toml` at tt, ss_cold and ff_hot (the preamplifier's gain also at -40 and 125 C at each corner).
 
 ## Plots
 
@@ -157,7 +175,7 @@ Worst DNL of each of the 200 instances before and after trim at tt, 27 C, and SN
 
 ![SNDR spectrum](datasheet_spectrum.png)
 
-Spectrum of the p5 instance at ff_hot, 125 C, sample 1, the lowest SNDR of the runs (model, run M). The run's noise split at the input is 0.678 mV rms of quantization, 0.344 of comparator noise, 0.232 of kT/C, 0.126 of residual mismatch and 0.061 of switch distortion, so no harmonic stands out of the floor.
+Spectrum of the p5 instance at ss_cold, -40 C, sample 2, the lowest SNDR of the runs (model, run M). The run's noise split at the input is 0.678 mV rms of quantization, 0.180 of comparator noise, 0.149 of kT/C, 0.116 of residual mismatch and 0.306 of switch distortion. The sampling switch's distortion is largest at ss_cold and -40 C, and its harmonics stand about 20 dB above the floor there.
 
 ![Transistor-level conversions](datasheet_conversion.png)
 
@@ -165,8 +183,24 @@ The eight DC conversions of the conversion bench at the three corners, code minu
 
 ![Planted array](datasheet_planted.png)
 
-Conversions on transistors of the planted array (tests/cases/cdac_array_planted.spice, six errors of 0.25 to 1.75 LSB on both arrays), with the words that its own trim found and with zero words. The inputs sit 0.3 LSB either side of the four transitions that the words move most. From the netlist weights the selection rule predicts a worst DNL of 2.88 LSB with zero words and 1.25 LSB with the words at tt (2.75 and 1.19 LSB at ss_cold). The model's codes match all 64 transistor codes. The rule's own prediction in skybisar/planted.py misses four at tt with the words, each by one code. The run is `signoff sim benches/planted.toml planted_conversion --corner tt,ss_cold --samples 0`, the second step of `make planted`, on the schematic cells with the planted copy in place of cdac_array and nominal devices.
+Conversions on transistors of the planted array (tests/cases/cdac_array_planted.spice, six errors of 0.25 to 1.75 LSB on both arrays), with the words that its own trim found and with zero words. The inputs sit 0.3 LSB either side of the four transitions that the words move most. From the netlist weights the selection rule predicts a worst DNL of 2.88 LSB with zero words and 1.25 LSB with the words at tt (2.75 and 1.19 LSB at ss_cold). The model's codes match all 32 transistor codes at tt and 30 of 32 at ss_cold, where two codes with the words, 0.3 LSB below a transition, read one code higher (not traced). The rule's own prediction in skybisar/planted.py misses four at tt with the words, each by one code. The run is `signoff sim benches/planted.toml planted_conversion --corner tt,ss_cold --samples 0`, the second step of `make planted`, on the extraction of the drawn comparator, top_switch and vcm_divider, with the planted copy in place of cdac_array, the sampling switches and drivers as schematics, and nominal devices.
 
 ![Drawn array](cdac_array_layout.png)
 
 The drawn array, both sides with their dummy rings (`make layout-plot`).
+
+![Drawn preamplifier](preamp_layout.png)
+
+The preamplifier: the coupling MIMs at the bottom, then the input pair, the diode and cross-coupled load rows, the tail row, the sleep and reset devices and the reference resistor (`make layout-plot`).
+
+![Drawn latch](strongarm_latch_layout.png)
+
+The latch: tail, input pair, NMOS and PMOS cross pairs and precharge in the mirrored core, the clock buffer, decision buffers and set-reset latch above it (`make layout-plot`).
+
+![Drawn top_switch](top_switch_layout.png)
+
+top_switch: the two top-plate switches as mirror images south of the reset buffer, on one poly bar contacted on the axis, with the input inverter and the PMOS LSB switch east of the buffer and the NMOS LSB switch west of it (`make layout-plot`).
+
+![Drawn vcm_divider](vcm_divider_layout.png)
+
+vcm_divider: one row of resistor segments, the four divider units in the order upper1 upper2 middle lower lower middle upper2 upper1 five times between end dummies, then the bias resistors, joined on metal2 tracks north and south of the row. The decoupling MIMs lie over the row on a metal3 plate at vss (`make layout-plot`).

@@ -66,7 +66,7 @@ Each row is mismatch sample 1 of `signoff sim signoff/skybisar.toml model -j 1 -
 
 Over both samples the twelve runs give DNL p95 of 0.196 to 0.245 LSB (worst at tt, −40 C, sample 2), SNDR p5 of 60.18 to 61.00 dB, 25 to 43 instances worse after trim and 18 to 29 with exact words. Every run meets dnl_p95 ≤ 0.5 LSB and sndr_p5 ≥ 56 dB, and the 59 dB stretch row too. Of the 200 instances, 195 to 199 take the 8 LSB pedestal, up to 5 the 0 LSB one and at most 1 the 16 LSB one. One run takes 13 to 17 s of ngspice and 3.4 to 4.0 s of Python.
 
-The clean-clone CI run of the README (commit b15c2c7, with the sleep switches in the preamplifier and the divider) gave over its 12 runs a DNL p95 of 0.188 to 0.245 LSB, 0.250 to 0.315 LSB before trim, SNDR p5 of 60.18 to 61.02 dB, word errors of 0.026 to 0.030 LSB rms, 23 to 44 instances worse after trim and 18 to 28 with exact words.
+The clean-clone CI run of the README (commit b15c2c7, with the sleep switches in the preamplifier and the divider) gave over its 12 runs a DNL p95 of 0.188 to 0.245 LSB, 0.250 to 0.315 LSB before trim, SNDR p5 of 60.18 to 61.02 dB, word errors of 0.026 to 0.030 LSB rms, 23 to 44 instances worse after trim and 18 to 28 with exact words. With the comparator, top_switch and vcm_divider drawn, the clean-clone CI run on commit bc350de gave DNL p95 of 0.193 to 0.249 LSB, 0.250 to 0.315 LSB before trim, SNDR p5 of 60.40 to 61.05 dB (the worst at ss_cold, -40 C, where the switch's distortion is largest), word errors of 0.027 to 0.030 LSB rms, 23 to 53 instances worse after trim and 18 to 28 with exact words. Its block decks run on the extraction, whose comparator noise at the input is 0.17 to 0.27 mV rms against 0.18 to 0.34 mV on the schematic.
 
 ## Planted coupling slip
 
