@@ -475,4 +475,13 @@ comparator_noise is the specification's row on the schematic. The schematic's ow
 
 The faults on the drawn preamplifier were caught in the same run: preamp_load_widths by preamp_hysteresis (2.0 to 15.2 mV), coupling_tenth by model_sndr (55.45 dB at ff_hot, 125 C) and by the preamplifier's own gain row, reference_left_on by sleep_current (11.9 and 14.5 uA), and the layout slip preamp_gate_beside_reset by comparator_offset. That slip lays about 49 um of a gate_p strap along the hold line (about 5 fF), and the trip point read +18.0 mV at tt and +14.7 mV at ss_cold on sample 1, and lay beyond the bench's 20 mV range on the other four runs.
 
-The conversion runs took 19.0 to 20.3 s of CPU per simulated us in that CI run, against 10.0 to 10.3 s on the extracted array alone, and the whole CI 168 CPU minutes against 124. The cost of the extraction was not split by block.
+The conversion runs took 19.0 to 20.3 s of CPU per simulated us in that CI run, with `make planted` running beside it, and 12.6 to 13.4 s in a second clean-clone CI run on commit 3acacac with nothing else running (140 CPU minutes in all), against 10.0 to 10.3 s on the extracted array alone. Four conversion runs side by side at tt, each from a copy of the configuration with one block's layout key removed, split the cost:
+
+| Blocks drawn | CPU s per simulated us |
+|---|---|
+| all five | 11.5 |
+| all but vcm_divider | 11.5 |
+| all but the latch | 11.0 |
+| all but the preamplifier | 8.8 |
+
+The preamplifier's extraction (106 devices and 104 capacitors, against 20 devices in its schematic) is most of the cost.
