@@ -4,7 +4,7 @@ CONFIG := signoff/skybisar.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/sar_logic_cosim.sv rtl/sar_logic.sv
 TRIM_RUN := build/trim/spec/trim/tt
-BLOCKS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+BLOCKS := $(filter-out draw,$(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl)))
 GDS := $(BLOCKS:%=build/gds/%.gds)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
@@ -23,10 +23,10 @@ build/rtl/sar_logic.vvp: $(RTL) tools/icarus.sh
 rtl: build/rtl/sar_logic.vvp
 
 # DRAWN BLOCKS
-# Each layout script writes build/gds/BLOCK.gds and build/lef/BLOCK.lef. Magic can stop on a script
-# error without writing them, so old ones are removed first. Its banner goes to a log, which is
-# printed when either file is missing.
-build/gds/%.gds: layout/%.tcl
+# Each layout script sources layout/draw.tcl and writes build/gds/BLOCK.gds and build/lef/BLOCK.lef.
+# Magic can stop on a script error without writing them, so old ones are removed first. Its banner
+# goes to a log, which is printed when either file is missing.
+build/gds/%.gds: layout/%.tcl layout/draw.tcl
 	rm -f $@ build/lef/$*.lef
 	mkdir -p build/gds build/lef
 	$(MAGIC) $< > build/gds/$*.log 2>&1 || { cat build/gds/$*.log; exit 1; }

@@ -92,7 +92,7 @@ proc strap_x {g index} {
 # DRAWING
 # side is +1 for the N array (east of the seam) and -1 for the P array, its mirror image.
 set side 1
-proc on_grid {value} { return [format %.3f [expr {round($value * 200.0) / 200.0}]] }
+source layout/draw.tcl
 proc place {x1 y1 x2 y2} {
     global side seam_half
     set a [expr {$side * ($seam_half + $x1)}]
@@ -100,20 +100,6 @@ proc place {x1 y1 x2 y2} {
     if {$a > $b} { set t $a; set a $b; set b $t }
     if {$y1 > $y2} { set t $y1; set y1 $y2; set y2 $t }
     box values [on_grid $a]um [on_grid $y1]um [on_grid $b]um [on_grid $y2]um
-}
-proc rect {layer x1 y1 x2 y2} {
-    place $x1 $y1 $x2 $y2
-    paint $layer
-}
-proc square {layer x y size} {
-    set h [expr {$size / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-proc pin {name layer x1 y1 x2 y2} {
-    global ports
-    place $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make [expr {[lsearch -exact $ports $name] + 1}]
 }
 
 # A MIM of w by l centred at x, y: capm, its metal3 plate and a contact up to metal4.

@@ -23,22 +23,11 @@ set riser_w 0.5
 set plate_margin 0.14       ;# capm.3
 
 # DRAWING
-proc on_grid {value} { return [format %.3f [expr {round($value * 200.0) / 200.0}]] }
-proc rect {layer x1 y1 x2 y2} {
+source layout/draw.tcl
+proc place {x1 y1 x2 y2} {
     if {$x1 > $x2} { set t $x1; set x1 $x2; set x2 $t }
     if {$y1 > $y2} { set t $y1; set y1 $y2; set y2 $t }
     box values [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
-    paint $layer
-}
-proc pin {name layer x1 y1 x2 y2} {
-    global ports
-    box values [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
-    label $name c $layer
-    port make [expr {[lsearch -exact $ports $name] + 1}]
-}
-proc tag {name layer x1 y1 x2 y2} {
-    box values [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
-    label $name c $layer
 }
 
 # In row coordinates u runs along the row from the left edge of its diffusion, and v runs from the

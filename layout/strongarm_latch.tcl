@@ -74,17 +74,16 @@ set decide_n_crossing [expr {$node_far + 3.865}]
 set clock_run [expr {$north - 0.4}]
 
 # DRAWING PRIMITIVES
-proc on_grid {value} { return [format %.3f [expr {round($value * 200.0) / 200.0}]] }
+source layout/draw.tcl
 # Every x is multiplied by side, so the west half is painted again mirrored with side -1.
 set side 1
-proc rect {layer x1 y1 x2 y2} {
+proc place {x1 y1 x2 y2} {
     global side
     set x1 [expr {$x1 * $side}]
     set x2 [expr {$x2 * $side}]
     if {$x1 > $x2} { set t $x1; set x1 $x2; set x2 $t }
     if {$y1 > $y2} { set t $y1; set y1 $y2; set y2 $t }
     box values [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
-    paint $layer
 }
 proc li {x y1 y2} { rect locali [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2 }
 proc mcon_at {x y} {
@@ -111,12 +110,6 @@ proc m2 {x y1 y2} { rect metal2 [expr {$x - 0.16}] [expr {$y1 - 0.16}] [expr {$x
 proc mark {name layer x y} {
     box values [on_grid [expr {$x - 0.05}]]um [on_grid [expr {$y - 0.05}]]um [on_grid [expr {$x + 0.05}]]um [on_grid [expr {$y + 0.05}]]um
     label $name c $layer
-}
-proc pin {name layer x1 y1 x2 y2} {
-    global ports
-    box values [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
-    label $name c $layer
-    port make [expr {[lsearch -exact $ports $name] + 1}]
 }
 
 # DEVICE ROWS

@@ -29,7 +29,7 @@ set south_edge -1.2
 # DRAWING
 # side is -1 west of the axis and +1 east of it; x is measured from the axis toward that side.
 set side 1
-proc on_grid {value} { return [format %.3f [expr {round($value * 200.0) / 200.0}]] }
+source layout/draw.tcl
 proc place {x1 y1 x2 y2} {
     global side
     set a [expr {$side * $x1}]
@@ -37,24 +37,6 @@ proc place {x1 y1 x2 y2} {
     if {$a > $b} { set t $a; set a $b; set b $t }
     if {$y1 > $y2} { set t $y1; set y1 $y2; set y2 $t }
     box values [on_grid $a]um [on_grid $y1]um [on_grid $b]um [on_grid $y2]um
-}
-proc rect {layer x1 y1 x2 y2} {
-    place $x1 $y1 $x2 $y2
-    paint $layer
-}
-proc square {layer x y size} {
-    set h [expr {$size / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-proc pin {name layer x1 y1 x2 y2} {
-    global ports
-    place $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make [expr {[lsearch -exact $ports $name] + 1}]
-}
-proc tag {name layer x1 y1 x2 y2} {
-    place $x1 $y1 $x2 $y2
-    label $name c $layer
 }
 
 # A transistor of nf fingers with its diffusion's south-west corner at x, y. Returns the centres of

@@ -47,7 +47,7 @@ set resistors {
 # Shapes are placed relative to origin_x, origin_y, which the transistor section moves.
 set origin_x 0
 set origin_y 0
-proc on_grid {value} { return [format %.3f [expr {round($value * 200.0) / 200.0}]] }
+source layout/draw.tcl
 proc place {x1 y1 x2 y2} {
     global origin_x origin_y
     if {$x1 > $x2} { set t $x1; set x1 $x2; set x2 $t }
@@ -57,24 +57,6 @@ proc place {x1 y1 x2 y2} {
     set y1 [on_grid [expr {$y1 + $origin_y}]]
     set y2 [on_grid [expr {$y2 + $origin_y}]]
     box values ${x1}um ${y1}um ${x2}um ${y2}um
-}
-proc rect {layer x1 y1 x2 y2} {
-    place $x1 $y1 $x2 $y2
-    paint $layer
-}
-proc square {layer x y size} {
-    set h [expr {$size / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-proc pin {name layer x1 y1 x2 y2} {
-    global ports
-    place $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make [expr {[lsearch -exact $ports $name] + 1}]
-}
-proc tag {name layer x1 y1 x2 y2} {
-    place $x1 $y1 $x2 $y2
-    label $name c $layer
 }
 
 proc li_m1 {x y} {
