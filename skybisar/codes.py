@@ -47,6 +47,12 @@ def rising_edges(time, wave, vdd):
     return np.asarray(time)[index]
 
 
+def falling_edges(time, wave, vdd):
+    above = np.asarray(wave) > 0.5 * vdd
+    index = np.nonzero(above[:-1] & ~above[1:])[0] + 1
+    return np.asarray(time)[index]
+
+
 def sample_at(time, wave, instants):
     return np.interp(instants, time, wave)
 

@@ -129,13 +129,6 @@ def deck(vdiff, word_list, logic_image, levels, netlist, table, after):
     ])
 
 
-# MEASUREMENTS
-def falling_edges(time, wave, vdd):
-    above = np.asarray(wave) > 0.5 * vdd
-    index = np.nonzero(above[:-1] & ~above[1:])[0] + 1
-    return np.asarray(time)[index]
-
-
 def main():
     folder = spice.run_folder()
     vdd = spice.corner_value("vdd")
@@ -173,7 +166,7 @@ def main():
 
     # SLEEP WINDOW FROM POWER_DOWN
     down_rise = codes.rising_edges(time, probe["power_down"], vdd)
-    down_fall = falling_edges(time, probe["power_down"], vdd)
+    down_fall = codes.falling_edges(time, probe["power_down"], vdd)
     if len(down_rise) != 1 or len(down_fall) != 1 or not sleep_rise < down_rise[0] < down_fall[0]:
         raise codes.MeasurementError(f"power_down rose at {down_rise} s and fell at {down_fall} s, "
                                      "expected one pulse after sleep rises")
