@@ -108,7 +108,6 @@ Other measured figures, each from the named run:
 - The largest of the 64 offset samples on the extraction is 9.58 mV, against the 10 mV of the comparator_offset row, which judges samples 1 and 2 (6.39 mV at most).
 - The layout slip preamp_gate_beside_reset puts the trip point beyond the offset bench's ±20 mV range in four of its six runs. It is caught, and the two runs that read a figure give 14.7 and 18.0 mV.
 - The trim's reference for the LSB node load still adds 0.3 fF for the reset switch's junction, from an AC run of the schematic top_switch. The crossings, the input load and `make trim` (trim/typical.txt, which the conversion bench reads) were not rerun on the drawn blocks.
-- The five layout scripts repeat their small drawing procedures (rect, pin and the box arithmetic) rather than sharing one file.
 
 ## Planted faults
 
@@ -142,7 +141,7 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 | Folder | Contents |
 |---|---|
 | `cells/` | one block a file, hand-written SPICE; `cdac_array.spice` comes from `tools/cdac_array_netlist.py` |
-| `layout/` | one Magic Tcl script a drawn block (array, preamplifier, latch, reset switches, taps), each writing its GDS and LEF under build/, and the plot script |
+| `layout/` | one Magic Tcl script a drawn block (array, preamplifier, latch, reset switches, taps), each writing its GDS and LEF under build/, their shared drawing procedures (`draw.tcl`) and the plot script |
 | `rtl/` | the logic and its d_cosim wrapper |
 | `benches/` | plain ngspice decks, and the configurations of the crossings and the planted array, which CI does not run |
 | `skybisar/` | the Python of the command benches: conversion, trim procedure, model, agreement, measurement |
