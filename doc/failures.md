@@ -72,6 +72,10 @@ Each entry is a failure met while designing, with its cause and the fix that sta
 
 **Narrow fingers raised the latch's mismatch.** The first mirrored latch drew its input pair in 1 um fingers and both cross pairs in 0.5 um fingers. The kit's mismatch model gives narrow fingers more spread than one device of the same width (Vgs sigma at 10 uA over 48 samples: 5.72 mV for one 4/0.15 NMOS, 9.04 mV for four 1 um fingers), and the comparator's 64-sample offset sigma at the top plates rose from 3.47 to 4.49 mV. The pairs are now two fingers a side, 2 um for the input pair and 1 um for the cross pairs, and the latch's own trip-point sigma over 64 samples is 10.97 mV against 9.83 mV for the schematic. The preamplifier's 5 um pair fingers spread as its single 80 um device does.
 
+**Two decide_n contacts too close.** The NMOS and PMOS drain columns of decide_n stand 0.3 um apart, so their two metal contacts came 0.13 um apart against 0.19 um, which Magic and KLayout both flagged. The PMOS column now joins the NMOS one in local interconnect under one contact.
+
+**The latch bench stalled at its second clock edge.** A transient stopped at 93.75 ns with "Timestep too small" on an input source's branch whenever a source had a breakpoint at 78.0 or 78.2 ns. The input sources now switch at 78.15 ns with the 125 ns period.
+
 **Preamplifier hold coupling lopsided.** The first preamplifier put the hold switches at the ends of the pair's gate buses, unmirrored, and the extraction gave 1.98 fF from hold to gate_n against 0.74 fF to gate_p, several mV of offset at about 3.3 mV per fF. The switches now sit beside the coupling plates in mirrored strips, and both gates see 0.098 fF.
 
 **LU.3 on the preamplifier tail row.** The 36 um row had taps only at its ends, so pdiff in the middle lay more than 15 um from a tap. A tap strip now runs under the gate bars, tied to vdd through the two dummies' gate contacts.
