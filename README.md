@@ -90,7 +90,7 @@ Other measured figures, each from the named run:
 - CPU time of the whole circuit on the extraction: 12.6 to 13.4 s per simulated us in the conversion runs of the CI run on 3acacac, against 10.0 to 10.3 s with only the array drawn, with the sequencer at rest through the table fill, one ngspice thread. In four conversion runs side by side at tt, the preamplifier as a schematic took 8.8 s per us against 11.5 s with every block drawn, and vcm_divider and the latch made little difference (11.5 and 11.0 s).
 - Drawn blocks on their own configurations (CI on bc350de): preamplifier gain 4.75 to 5.66 V/V; latch decision on 0.1 mV about its trip point 1.17 to 6.86 ns, trip point 0.054 to 0.083 mV, and -2.944 mV read for 3 mV planted; top_switch differential injection -0.047 to -0.068 mV, and -6.906 mV read for 5 fF planted; vcm_divider vcm and vlsb within 1 nV of vref/2 and vref/4, vbias 0.493, 0.741 and 1.033 V at ss_cold, tt and ff_hot, 1.26 to 1.44 uA from vref, and -1.113 mV read for 5 nA planted on vcm. Areas are in doc/datasheet.md, "Layout".
 - Logic: 5,118 cells, 194 flops, 640 latches and 38,572 um2 after the stock flow, against 8,333 cells, 922 flops and 83,627 um2 for the table of flops (doc/logic_flow.md). The routed netlist matches the model on all 64 conversions that the flow simulates for its power.
-- Whole CI: `CI=true HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run` in a fresh clone beside the shared lock, on commit bc350de, exited 0 in 35.5 minutes on 8 cores and 168.3 CPU minutes (9,905 s user and 193 s system). `make planted` ran beside it on two cores for its first 28 minutes. All six configurations ended SIGNOFF PASS with the locked limits compared: skybisar with 41 of 41 rows met and 7 of 7 planted faults caught, cdac_array and preamp with their rows and one fault each, strongarm_latch, top_switch and vcm_divider with their rows. A second clean-clone CI on commit 3acacac, which adds only these documents, with nothing else running, exited 0 in 28.5 minutes and 140.0 CPU minutes (8,232 s user and 168 s system), with every configuration at SIGNOFF PASS and every row's figure the same as on bc350de. The earlier clean-clone runs, on b15c2c7 and 44b706d with only the array drawn, took 29.4 and 27.0 minutes and 123.8 and 111.8 CPU minutes. The commits after 3acacac change only README.md.
+- Whole CI: `CI=true HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run` in a fresh clone beside the shared lock, on commit bc350de, exited 0 in 35.5 minutes on 8 cores and 168.3 CPU minutes (9,905 s user and 193 s system). `make planted` ran beside it on two cores for its first 28 minutes. All six configurations ended SIGNOFF PASS with the locked limits compared: skybisar with 41 of 41 rows met and 7 of 7 planted faults caught, cdac_array and preamp with their rows and one fault each, strongarm_latch, top_switch and vcm_divider with their rows. A second clean-clone CI on commit 3acacac, which adds only these documents, with nothing else running, exited 0 in 28.5 minutes and 140.0 CPU minutes (8,232 s user and 168 s system), with every configuration at SIGNOFF PASS and every row's figure the same as on bc350de. A third, on commit 8336c22, after the layout scripts took their drawing procedures from layout/draw.tcl (every GDS and LEF unchanged) and the sleep bench its falling edges from skybisar/codes.py, exited 0 in 29.8 minutes and 163.1 CPU minutes (9,615 s user and 170 s system) with nothing else running, again with every configuration at SIGNOFF PASS and the same figures. Its conversion runs took 15.3 to 16.7 s of CPU per simulated us against 12.6 to 13.4 on 3acacac, so the machine's rate moved by about a fifth between the two runs. The earlier clean-clone runs, on b15c2c7 and 44b706d with only the array drawn, took 29.4 and 27.0 minutes and 123.8 and 111.8 CPU minutes. The commits after 8336c22 change only README.md and doc/failures.md.
 - Sampling switch: worst R·C 0.334 ns at 0.875 V input at ss_cold (`signoff sim signoff/skybisar.toml sample_switch_rc --corner ss_cold`).
 - Bottom-plate driver: 32 units settle to 1e-4 of a step in 15.7 ns at ss_cold, break-before-make gap at least 0.10 ns, and a falling plate trails a rising one at every corner, so a 32-unit pair dips its top node by at most 3.4 mV (`signoff sim signoff/skybisar.toml driver_settling driver_race --corner tt,ss_cold,ff_hot`).
 
@@ -102,7 +102,7 @@ Other measured figures, each from the named run:
 - The trim's offset test conversion reads ±1.5 LSB on the two mismatch samples whose comparator bench gives 0.6 and 1.3 LSB at the input. The difference was not traced.
 - trim_offset_known_answer runs at tt alone, because the same planted width ratio gives less than the 5 sigma offset at ss_cold.
 - Idling the preamplifier while the array tracks would save 0.030 mW at tt, but on one of two mismatch samples it moved the trip point by 34 mV at tt and 110 mV at ff_hot, so it is not built (doc/corners.md).
-- The drawn blocks raised the CPU time of the whole circuit by about 30 % (12.6 to 13.4 s per simulated us in CI against 10.0 to 10.3), most of it in the preamplifier's extraction of 106 devices, and CI takes 140 CPU minutes here, 168 with two more simulations running beside it. Fewer, wider fingers in the preamplifier (its pair and tail are 36 and 26 fingers) are the first thing to try.
+- The drawn blocks raised the CPU time of the whole circuit by about 30 % (12.6 to 13.4 s per simulated us in CI against 10.0 to 10.3), most of it in the preamplifier's extraction of 106 devices, and CI takes 140 to 163 CPU minutes here, 168 with two more simulations running beside it. Fewer, wider fingers in the preamplifier (its pair and tail are 36 and 26 fingers) are the first thing to try.
 - The latch's NMOS cross pair, drawn as two 1 um fingers a side, still spreads more than the schematic's single 2 um device (15.7 against 11.2 mV of Vgs sigma), and the latch's own trip-point sigma is 10.97 mV against 9.83 mV for the schematic. One 2 um finger a side would close the gap (doc/corners.md, "Drawn comparator").
 - On the drawn blocks, two of the 32 planted-array codes at ss_cold read one code above the model (`make planted`). Both lie 0.3 LSB below a transition, and the cause was not traced.
 - The largest of the 64 offset samples on the extraction is 9.58 mV, against the 10 mV of the comparator_offset row, which judges samples 1 and 2 (6.39 mV at most).
