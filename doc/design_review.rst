@@ -266,3 +266,9 @@ Fourth review: lean logic, sleep, trim margin and the drawn comparator
        takes back, and the datasheet states both
      - input_load bench at tt, ss_cold and ff_hot (Corners and crossings, "Input load")
      - yes: 4.30 to 4.92 pF over 0 to 1.2 V; up to 1.25 pC back into the source at the first trial
+   * - Model DNL and INL leave out the drawn top_switch's LSB-node wiring; the datasheet did not
+       say the inputs must hold until the last decision
+     - medium
+     - both stated in the datasheet
+     - none: documents only
+     - no

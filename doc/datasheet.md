@@ -35,7 +35,7 @@ A conversion takes 16 cycles of the 16 MHz clock (62.5 ns each), so the rate is 
 | 5 to 14 | Trials for bits 9 to 0. The latch fires at each falling edge and its decision is registered at the next rising edge. |
 | 15 | Last decision registered and code assembled. |
 
-The code of an input sampled in cycle 4 appears with valid in cycle 0 of the next conversion. Codes from reset and from test mode are never flagged valid.
+The code of an input sampled in cycle 4 appears with valid in cycle 0 of the next conversion. The inputs must stay steady from the sampling instant until the last decision at the falling edge of cycle 14. A step in that time couples through the off sampling switches and the drivers into the held plates and can move the code, so a multiplexer ahead of the converter switches in cycle 15 or while the converter tracks. Codes from reset and from test mode are never flagged valid.
 
 After power-up, rst_n must be held low for 3 µs. The vcm tap sees the top plates through about 200 kΩ and recovers from their power-up charge with a time constant of about 0.9 µs. The third rising edge after rst_n rises begins the first cycle 0.
 
@@ -141,6 +141,7 @@ Notes on the figures:
 
 - The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 125 C, resistors and capacitors low). The model runs also take ss_cold to 125 C and ff_hot to -40 C, as the locked rows do.
 - The model's SNDR is computed after trim only. It applies the comparator noise, kT/C, the sampling switch's distortion and the comparator offset to a 4096-sample record.
+- The model takes the LSB node load from the top level's estimates (0.5 fF of route and 0.3 fF of reset junction). The drawn top_switch adds more wiring to each LSB node, which makes the LSB section lighter than P3 on the extraction and adds a DNL step at every eighth code that the model leaves out, so the model's DNL and INL figures are optimistic.
 - Comparator noise is the comparator_noise deck's estimate at the top plates, divided by the input-to-top ratio of the ktc_noise deck. On the extraction the deck gives 0.161 to 0.243 mV rms over the rows' runs, against 0.178 to 0.300 mV on the schematic (`signoff sim signoff/skybisar.toml comparator_noise --corner tt,ss_cold,ff_hot [--schematic]`). The drawn latch's wiring on its decide nodes slows the decision and narrows the window over which the preamplifier's noise is integrated.
 - The analog power is the mean power drawn from vdd over the eight conversions. It leaves out the charge that the drivers take from vref and the logic, which runs in Icarus and draws nothing in the simulation.
 - The input capacitance while tracking is the whole load of one input from an AC run at 1 MHz: the 14 sampling switches with their wells, the array's extraction, the drivers and the top switch in their track state. The sampling switches are most of it (3.3 to 3.7 pF of the 4.6 pF at tt). The sampled capacitance is the part that holds the signal: the MIM of P3 to U (1.183 pF at tt, 0.962 pF at ff_hot, 1.439 pF at ss_cold) plus 0.180 pF of their couplings to nets that vinp does not drive, read by tools/datasheet.py from the extracted netlist and the MIM corner parameters of the model runs. Neither includes the wiring to the macro edge.

@@ -26,7 +26,7 @@ A test conversion of production trim starts from mask A and moves to mask B and 
 | MIM per area and edge bias | plain capacitors set to the kit's `sw_cap_mim_ca` and `sw_cap_mim_dw` at the corner | C = ca (w + dw)(l + dw) for every extracted MIM |
 | Unit mismatch | 1000 kit units at the drawn unit's size, relative sigma | each device drawn with sigma scaled by the root of the unit's area over its own |
 | Couplings, bridge, Cp | extracted cdac_array in `$SIGNOFF_NETLIST`, grouped as the trim bench does | added to the components, the bridge and the LSB node |
-| LSB node route and reset junction | the top level's estimates (0.5 fF and 0.3 fF) | in Cp |
+| LSB node route and reset junction | the top level's estimates (0.5 fF and 0.3 fF); the drawn top_switch's wiring on the LSB nodes is left out | in Cp |
 | C_x | set so that the nominal array samples the ktc bench's input_to_top | lumps the preamplifier input, route and switch junctions |
 | Comparator noise | comparator_noise `input_noise_mv` (an estimate, top plates) | per decision, divided by input_to_top |
 | Offset | mean −1.03 mV and sigma 3.47 mV at the top plates, 64 samples at tt (`make offset`), typed into model/parameters.py | drawn for each instance, fixed, divided by input_to_top |
